@@ -1,0 +1,63 @@
+# pennon-ring: build, design runs and tests.
+#   make ring     the main job: the whole ring at typical, its figures and a PNG of the eight phases
+#   make test     the Python tests (measurement, trim procedure)
+#   make signoff  the project's sign-off (`signoff run`, every row at every corner)
+# Everything that signoff reads is built from spice/ by `make netlists`.
+SHELL   := bash
+VENV    := build/venv
+PY      := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
+
+.PHONY: all netlists venv ring test signoff res-tc stage-k stage-dc servo cmfb \
+        mode-en-ramp mode-reenable mode-kick-off modes clean
+
+all: netlists
+
+venv: $(VENV)/.done
+$(VENV)/.done:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $(PIPS)
+	touch $@
+
+# loop-gain copies for the stability benches (generated, never committed)
+netlists: build/brk/pr_stage_brk.spice build/brk/pr_bias_brk.spice
+build/brk/pr_stage_brk.spice: spice/pr_stage.spice tools/breakloop
+	@mkdir -p $(@D)
+	tools/breakloop $< cmo XM7 XM8 > $@
+build/brk/pr_bias_brk.spice: spice/pr_bias.spice tools/breakloop
+	@mkdir -p $(@D)
+	tools/breakloop $< $(SERVO_NET) $(SERVO_INSTANCES) > $@
+
+# the servo's loop is cut here (see benches/servo.sp)
+SERVO_NET       := xnode
+SERVO_INSTANCES := XMx
+
+# --- the main job ------------------------------------------------------------------------
+ring: venv netlists
+	tools/simrun tt benches/ring.sp build/run/ring_tt > /dev/null
+	SIGNOFF_DIR=build/run/ring_tt SIGNOFF_VDD=1.2 $(PY) benches/ring_post.py
+	$(PY) -m pennon.plot build/run/ring_tt/ring.txt build/ring_tt.png
+	@echo "plot: build/ring_tt.png"
+
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv netlists
+	signoff run signoff/pennon_ring.toml
+
+# --- design runs (one bench, one corner; CORNER=tt|slow|fast) -----------------------------
+CORNER ?= tt
+res-tc:
+	tools/simrun $(CORNER) benches/res_tc.sp build/run/res_tc_$(CORNER)
+stage-k: netlists
+	tools/simrun $(CORNER) benches/stage_k.sp build/run/stage_k_$(CORNER)
+stage-dc: netlists
+	tools/simrun $(CORNER) benches/stage_dc.sp build/run/stage_dc_$(CORNER)
+servo: netlists
+	tools/simrun $(CORNER) benches/servo.sp build/run/servo_$(CORNER)
+cmfb: netlists
+	tools/simrun $(CORNER) benches/cmfb.sp build/run/cmfb_$(CORNER)
+
+clean:
+	rm -rf build/run build/brk build/signoff

@@ -1,0 +1,64 @@
+"""Command bench `trim`: the production trim on the simulated part, then one run at the row's
+temperature and supply (architecture sections 4 and 5; design-review R4, R5, R9).
+
+Rows: freq_trimmed (f_trim_mhz), drift (drift_pct), thd and thd_typical (thd_pct).
+The trim runs at 27 C, 1.2 V at the corner's process (at most three ngspice runs, nominal model
+parameters only, pennon.trim); the part keeps its codes and is then run once at SIGNOFF_TEMP,
+SIGNOFF_VDD (the row's `at`). Both conditions are echoed. Every figure of a run is taken only
+after the shared sustained-oscillation check. Exits non-zero when a simulation fails or the
+trim cannot trim the part (a missing figure fails its row).
+Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pennon import nominal  # noqa: E402
+from pennon.chip import SimulationError, SpiceChip  # noqa: E402
+from pennon.measure import (MeasureError, check_sustained, harmonics, startup_time,  # noqa: E402
+                            thd_from)
+from pennon.record import PHASES, RecordError, check_meta  # noqa: E402
+from pennon.trim import TrimError, trim  # noqa: E402
+
+
+def main() -> int:
+    env = os.environ
+    temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
+    chip = SpiceChip(Path(env["SIGNOFF_DIR"]) / "chip", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, trim at {nominal.TRIM_TEMP:g} C "
+          f"{nominal.TRIM_VDD:g} V, row at {temp:g} C {vdd:g} V")
+    try:
+        res = trim(chip, prefix="trim")
+    except TrimError as e:
+        print(f"trim: the part was not trimmed: {e}")
+        return 1
+    for line in res.lines():
+        print(line)
+    for flag in res.flags:
+        print(f"trim: flag {flag}")
+
+    chip.set_conditions(temp, vdd)
+    rec = chip.run("row")
+    check_meta(rec, res.ft, res.gt, temp, vdd, "row")
+    print(f"temp_row = {rec.meta.temp:g}")
+    print(f"vdd_row = {rec.meta.vdd:g}")
+    s = check_sustained(rec)
+    f = s.freq.f
+    thd = thd_from(harmonics(rec, PHASES, f))
+    print(f"f_row_mhz = {f / 1e6:.6f}")
+    print(f"drift_pct = {abs(f / res.f_hz - 1) * 100:.4f}")
+    print(f"thd_pct = {max(thd.values()):.4f}")
+    print(f"t_start_row_us = {startup_time(rec, f, chip.t_en) * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, RecordError, MeasureError) as e:
+        print(f"trim: no figure: {type(e).__name__}: {e}")
+        sys.exit(1)

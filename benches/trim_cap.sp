@@ -1,0 +1,122 @@
+* trim_cap: capacitance of one pr_trim array at `top` per code, .ac at 1 MHz (pennon-ring)
+* C = Im(I)/(2*pi*f*V) into `top`, held at the ring's output common mode (0.70 V) by the AC probe
+* (an ideal source at the pin: it is the measurement). Bits driven by DC sources at vdd or 0
+* through 1 kOhm. All 64 codes are swept (alterparam), so the worst step is over every code.
+* Prints C at codes 0, 1, 24, 31, 32, 62, 63 (fF), the unit step Cu = (C(63)-C(0))/63, the
+* array's off residual C(0), the worst code-step deviation from Cu, and, with the rest of the
+* node cfix scaled with the array (all of it MIM), cfix = C(24)*(3.98/1.096 - 1), so that at tt
+* it is 3.98 pF - C(24) (architecture section 3: the tt centre; 1.096 pF is C(24) at tt from this
+* bench), the worst frequency step Cu/(C(n)+Cu) and C(0), C(63) against the centre. Each bit's switch time constant Ron*Cbit comes from the
+* admittance the bit adds at 200 MHz (where Ron is visible above the off bits' leakage),
+* 1/(Y(2^k) - Y(0)) = Ron + 1/(jwC).
+.param code=24
+.param b0 = {code - 2*floor(code/2)}
+.param b1 = {floor(code/2) - 2*floor(code/4)}
+.param b2 = {floor(code/4) - 2*floor(code/8)}
+.param b3 = {floor(code/8) - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b5 = {floor(code/32) - 2*floor(code/64)}
+Vtop top 0 dc 0.70 ac 1
+Vg5 g5 0 {vdd*b5}
+Rg5 g5 ft5 1k
+Vg4 g4 0 {vdd*b4}
+Rg4 g4 ft4 1k
+Vg3 g3 0 {vdd*b3}
+Rg3 g3 ft3 1k
+Vg2 g2 0 {vdd*b2}
+Rg2 g2 ft2 1k
+Vg1 g1 0 {vdd*b1}
+Rg1 g1 ft1 1k
+Vg0 g0 0 {vdd*b0}
+Rg0 g0 ft0 1k
+Xt top 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
+.control
+set rp = $curplot
+* results start at zero, so a run that fails leaves C = 0 (never a plausible old value)
+let yr = vector(64)*0
+let yi = vector(64)*0
+let hr = vector(64)*0
+let hi = vector(64)*0
+let n = 0
+while n < 64
+  alterparam code = $&n
+  reset
+  ac lin 1 1meg 1meg
+  let y = -i(vtop)
+  set ap = $curplot
+  ac lin 1 200meg 200meg
+  let y = -i(vtop)
+  set hp = $curplot
+  setplot $rp
+  let yr[n] = real({$ap}.y)
+  let yi[n] = imag({$ap}.y)
+  let hr[n] = real({$hp}.y)
+  let hi[n] = imag({$hp}.y)
+  let n = n + 1
+end
+let w = 2*pi*1e6
+let cc = yi/w
+let cu = (cc[63] - cc[0])/63
+let cfix = cc[24]*(3.98/1.096 - 1)
+let dstep = 0
+let fstep = 0
+let n = 0
+while n < 63
+  let dc = cc[n+1] - cc[n]
+  let d = abs(dc/cu - 1)
+  if d > dstep
+    let dstep = d
+  end
+  let s = dc/(cc[n+1] + cfix)
+  if s > fstep
+    let fstep = s
+  end
+  let n = n + 1
+end
+let tmax = 0
+let k = 0
+let b = 1
+while k < 6
+  let zr = hr[b] - hr[0]
+  let zi = hi[b] - hi[0]
+  let m2 = zr*zr + zi*zi
+  let rs = zr/m2
+  let cb = cc[b] - cc[0]
+  let tau = rs*cb*1e9
+  echo "tau_ns_bit$&k = $&tau"
+  if tau > tmax
+    let tmax = tau
+  end
+  let k = k + 1
+  let b = 2*b
+end
+let f0 = cc[0]*1e15
+let f1 = cc[1]*1e15
+let f24 = cc[24]*1e15
+let f31 = cc[31]*1e15
+let f32 = cc[32]*1e15
+let f62 = cc[62]*1e15
+let f63 = cc[63]*1e15
+let fu = cu*1e15
+let dpct = dstep*100
+let fpct = fstep*100
+let r0 = (cc[0] + cfix)/(cc[24] + cfix)
+let r63 = (cc[63] + cfix)/(cc[24] + cfix)
+let cuc0 = cu/(cc[0] + cfix)*100
+echo "c_ft00_ff = $&f0"
+echo "c_ft01_ff = $&f1"
+echo "c_ft24_ff = $&f24"
+echo "c_ft31_ff = $&f31"
+echo "c_ft32_ff = $&f32"
+echo "c_ft62_ff = $&f62"
+echo "c_ft63_ff = $&f63"
+echo "cu_ff = $&fu"
+echo "residual_ff = $&f0"
+echo "step_dnl_pct = $&dpct"
+echo "fstep_max_pct = $&fpct"
+echo "c0_ratio = $&r0"
+echo "c63_ratio = $&r63"
+echo "cu_c0_pct = $&cuc0"
+echo "tau_max_ns = $&tmax"
+.endc
+.end
