@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
 
-.PHONY: all netlists venv ring test signoff res-tc stage-k stage-dc servo cmfb \
+.PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-dc servo cmfb \
         mode-en-ramp mode-reenable mode-kick-off modes clean
 
 all: netlists
@@ -30,8 +30,8 @@ build/brk/pr_bias_brk.spice: spice/pr_bias.spice tools/breakloop
 	tools/breakloop $< $(SERVO_NET) $(SERVO_INSTANCES) > $@
 
 # the servo's loop is cut here (see benches/servo.sp)
-SERVO_NET       := xnode
-SERVO_INSTANCES := XMx
+SERVO_NET       := vtail
+SERVO_INSTANCES := Xrep
 
 # --- the main job ------------------------------------------------------------------------
 ring: venv netlists
@@ -52,6 +52,8 @@ res-tc:
 	tools/simrun $(CORNER) benches/res_tc.sp build/run/res_tc_$(CORNER)
 stage-k: netlists
 	tools/simrun $(CORNER) benches/stage_k.sp build/run/stage_k_$(CORNER)
+stage-fixed: netlists
+	tools/simrun $(CORNER) benches/stage_fixed.sp build/run/stage_fixed_$(CORNER)
 stage-dc: netlists
 	tools/simrun $(CORNER) benches/stage_dc.sp build/run/stage_dc_$(CORNER)
 servo: netlists

@@ -27,9 +27,10 @@ class Chip(ABC):
 
     #: enable edge in the record (s); the ring bench uses the same 1 us
     t_en: float = 1e-6
-    #: latest kick release in the record (s): rdy within 2 us of en, release 1 us after rdy
-    #: (architecture section 3, start-up); the growth fit starts after it
-    t_release: float = 1e-6 + 3e-6
+    #: earliest kick release in the record (s): the hold lasts ~1 us after rdy, which comes
+    #: after en (architecture section 3, start-up); the growth fit never starts before it
+    #: (measure.growth_rate finds the growing stretch itself)
+    t_release: float = 1e-6 + 0.3e-6
 
     def __init__(self) -> None:
         self.ft = nominal.FT_DEFAULT

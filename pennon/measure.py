@@ -302,6 +302,22 @@ def quadrature_envelope(rec: Record, offsets: dict | None = None):
     return rec.t, 0.5 * (e1 + e2)
 
 
+def period_detrend(rec: Record, f: float) -> dict:
+    """Each differential less its centred moving average over one period 1/f: offsets and slow
+    drifts go, while a growing sine e^(sigma t) sin(w t) stays one (a linear, time-invariant
+    filter changes its amplitude and phase by a constant, never its growth rate)."""
+    m = max(2, int(round(1.0 / (f * rec.dt))))
+    out = {}
+    for p in DIFF_PAIRS:
+        x = differential(rec, p)
+        c = np.concatenate(([0.0], np.cumsum(x)))
+        ma = np.full_like(x, np.nan)
+        h = m // 2
+        ma[h:len(x) - (m - h) + 1] = (c[m:] - c[:-m]) / m
+        out[p[0]] = x - ma
+    return out
+
+
 @dataclass
 class Growth:
     sigma: float  # 1/s
@@ -314,21 +330,27 @@ class Growth:
 
 
 def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: float = 0.020,
-                top: float = 0.150, settle: float = 0.3e-6, min_span: float = 0.5e-6) -> Growth:
-    """Growth rate sigma of the start-up envelope: a straight line through ln(envelope) between
-    floor and top (V pp), after the kick's release plus settle (the ring's other three modes
-    decay at least (1 + k/sqrt(2))/tau, so 0.3 us leaves e^-3.5 of them at 1 MHz)."""
-    offsets = None
+                top: float = 0.150, settle: float = 0.3e-6, min_span: float = 0.5e-6,
+                resid_tol: float = 0.02, shape_tol: float = 0.25) -> Growth:
+    """Growth rate sigma of the start-up envelope, read only in small signal (below top, V pp).
+
+    The fit is the one exponential that carries the envelope up to top: from the first time
+    the quadrature envelope passes top, its window grows back in time while a straight line
+    through ln(envelope) holds every point within resid_tol, the envelope stays above floor
+    and the time after t_release + settle (t_release: the earliest the kick can let go; the
+    ring's other three modes decay at least (1 + k/sqrt(2))/tau, so 0.3 us leaves e^-3.5 of
+    them). The kick's hold and release, where the envelope is flat or dips, end it. A window
+    that does not grow as one exponential (its two halves' rates differ by more than
+    shape_tol) is refused: a kick that leaves the ring near or above top at release gives an
+    approach to a plateau, not a growth (second review, case 1)."""
     if f is not None:
-        try:
-            period = 1.0 / f
-            t1 = rec.t_end
-            rec.require_span(t1 - MIN_CYCLES * period, "offsets")
-            m = rec.t >= t1 - MIN_CYCLES * period
-            offsets = {p[0]: _mean_over(rec.t[m], differential(rec, p)[m]) for p in DIFF_PAIRS}
-        except RecordError:
-            offsets = None
-    t, env = quadrature_envelope(rec, offsets)
+        d = period_detrend(rec, f)
+        t = rec.t
+        env = 0.5 * (2 * np.sqrt(d["ph000"] ** 2 + d["ph090"] ** 2)
+                     + 2 * np.sqrt(d["ph045"] ** 2 + d["ph135"] ** 2))
+        env = np.where(np.isfinite(env), env, 0.0)
+    else:
+        t, env = quadrature_envelope(rec)
     start = t_release + settle
     after = np.nonzero(t >= start)[0]
     if len(after) == 0:
@@ -339,19 +361,46 @@ def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: fl
                            f"{start * 1e6:.3g} us, above the {top * 1e3:.0f} mVpp top of the "
                            f"growth fit: the kick leaves no small-signal start-up to read k from")
     over = np.nonzero(env[i0:] > top)[0]
-    i1 = i0 + int(over[0]) if len(over) else len(env)
-    seg = slice(i0, i1)
-    low = np.nonzero(env[seg] < floor)[0]
-    if len(low):
-        i0 = i0 + int(low[-1]) + 1  # the contiguous part above the floor that ends at the top
-    tt, ee = t[i0:i1], env[i0:i1]
+    if len(over) == 0:
+        raise MeasureError(f"growth fit: the envelope never reaches {top * 1e3:.0f} mVpp "
+                           f"after {start * 1e6:.3g} us")
+    i1 = i0 + int(over[0])
+    # grow the fit window back from the top, 50 ns at a time, while one straight line through
+    # ln(envelope) still holds every point to within resid_tol; the kick's hold and release,
+    # where the envelope is flat or dips, break the line and end the window
+    lg = np.log(np.maximum(env, 1e-9))
+    step = max(1, int(round(0.05e-6 / rec.dt)))
+    j = i1 - max(2, int(round(min_span / rec.dt)))
+    if j < i0:
+        raise MeasureError(f"growth fit: the envelope reaches {top * 1e3:.0f} mVpp within "
+                           f"{min_span * 1e6:.3g} us of {start * 1e6:.3g} us: too little "
+                           f"small-signal growth to read k from")
+    best = None
+    while j >= i0 and env[j] >= floor:
+        tt_, yy_ = t[j:i1], lg[j:i1]
+        a1, b1 = np.polyfit(tt_, yy_, 1)
+        if np.max(np.abs(yy_ - (a1 * tt_ + b1))) > resid_tol:
+            break
+        best = j
+        j -= step
+    if best is None:
+        raise MeasureError(f"growth fit: the last {min_span * 1e6:.3g} us below "
+                           f"{top * 1e3:.0f} mVpp do not follow one exponential")
+    j = best
+    tt, ee = t[j:i1], env[j:i1]
     if len(tt) < 20 or (tt[-1] - tt[0]) < min_span:
         span = (tt[-1] - tt[0]) * 1e6 if len(tt) > 1 else 0.0
-        raise MeasureError(f"growth fit: only {span:.3g} us of the envelope between "
-                           f"{floor * 1e3:.0f} and {top * 1e3:.0f} mVpp after the release "
-                           f"(>= {min_span * 1e6:.3g} us needed)")
+        raise MeasureError(f"growth fit: only {span:.3g} us of steady growth between the "
+                           f"release and {top * 1e3:.0f} mVpp (>= {min_span * 1e6:.3g} us needed)")
     y = np.log(ee)
     slope, icpt = np.polyfit(tt, y, 1)
+    h = len(tt) // 2
+    s1 = np.polyfit(tt[:h], y[:h], 1)[0]
+    s2 = np.polyfit(tt[h:], y[h:], 1)[0]
+    if abs(s1 - s2) > shape_tol * abs(slope):
+        raise MeasureError(f"growth fit: the envelope does not grow as one exponential between "
+                           f"{ee[0] * 1e3:.0f} and {ee[-1] * 1e3:.0f} mVpp (rates "
+                           f"{s1:.3g} and {s2:.3g} 1/s in its two halves)")
     resid = y - (slope * tt + icpt)
     return Growth(float(slope), float(tt[0]), float(tt[-1]), len(tt), float(ee[0]), float(ee[-1]),
                   float(np.sqrt(np.mean(resid ** 2))))

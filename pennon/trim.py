@@ -11,8 +11,9 @@ design's nominal model (pennon.nominal), at 27 C and 1.2 V, in at most three run
 2. ft from f(32), the model's C(code) ratio and its w0(k) shift:
    f(ft, gt) = f(32) * C(32)/C(ft) * (1 + shift(k(gt)))/(1 + shift(k11)); the code whose
    prediction is nearest the target. Write both codes.
-3. Verify; step ft once by one code if the reading is further than half a step from 1 MHz,
-   and read that code (the third run). If the verify run does not oscillate at the chosen gt,
+3. Verify; if the reading is further than half a step from 1 MHz, recompute ft from it with
+   the C(code) ratio alone (same gain code, so no shift enters) and read that code (the third
+   run). If the verify run does not oscillate at the chosen gt,
    go back to gt = 11 (flag) and read that instead.
 
 Every record must match its request (codes, T, V, run id): a stale record is refused (R5).
@@ -93,6 +94,18 @@ def choose_ft(f32: float, k11: float, gt: int, f_target: float = nominal.F_TARGE
     lo = min(max(int(math.floor(x)), nominal.FT_MIN), nominal.FT_MAX)
     hi = min(lo + 1, nominal.FT_MAX)
     ft = min((lo, hi), key=lambda c: abs(predict_f(f32, k11, c, gt, ft_meas) - f_target))
+    return ft, nominal.FT_MIN - 0.5 <= x <= nominal.FT_MAX + 0.5
+
+
+def choose_ft_from(f_read: float, ft_read: int, f_target: float = nominal.F_TARGET) -> tuple:
+    """(ft, in_range): from a reading at (ft_read, gt), the code of the same gt nearest the
+    target by the capacitance ratio alone."""
+    c_need = float(nominal.c_code(ft_read)) * f_read / f_target
+    x = (c_need - nominal.C0) / nominal.CU
+    lo = min(max(int(math.floor(x)), nominal.FT_MIN), nominal.FT_MAX)
+    hi = min(lo + 1, nominal.FT_MAX)
+    ft = min((lo, hi), key=lambda c: abs(f_read * float(nominal.c_code(ft_read) / nominal.c_code(c))
+                                         - f_target))
     return ft, nominal.FT_MIN - 0.5 <= x <= nominal.FT_MAX + 0.5
 
 
@@ -195,15 +208,17 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
         else:
             err = rd.f_hz / f_target - 1.0
             if abs(err) > nominal.half_step(ft):
-                new = min(max(ft + (1 if err > 0 else -1), nominal.FT_MIN), nominal.FT_MAX)
+                # same gain code: only the capacitance ratio moves the frequency, so the code
+                # is recomputed from this reading (as many codes as it takes), not stepped by one
+                new, in_range = choose_ft_from(rd.f_hz, ft, f_target)
+                if not in_range:
+                    res.flags.append(f"ft_range: the target needs a code outside 0..63; ft = {new}")
                 if new != ft:
                     res.f_predicted_hz = rd.f_hz * float(nominal.c_code(ft) / nominal.c_code(new))
                     ft = new
                     rec, rd = ses.run(ft, gt)
                     if not rd.sustained:
                         _fail(chip, f"no oscillation after the step: {rd.note}", res)
-                else:
-                    res.flags.append("ft_range: the step would leave 0..63")
         res.ft, res.gt, res.f_hz = ft, gt, rd.f_hz
         return res
     except RecordError as e:

@@ -21,8 +21,8 @@ XRn1 outn rn vss rsil w=0.5u l=1274u b=0
 XRn2 rn cm vss rhigh w=2.5u l=40.7u b=0
 * fixed capacitance per output: the rest of C = 3.98 pF at the centre code comes from the trim
 * array, the next stage's gates, drains, resistor ends, wiring and the 0.2 pF output load
-XCp outp vss cap_cmim w=37u l=37u
-XCn outn vss cap_cmim w=37u l=37u
+XCp outp vss cap_cmim w=42.2u l=42.2u
+XCn outn vss cap_cmim w=42.2u l=42.2u
 Xcmfb vdd vss cm vcmref cmo vcmb pr_cmfb
 * estimated wire loads (estimates, to be replaced by extraction): output nets run ~150 um
 * across the core to the next stage and the trim array, midpoint ~30 um

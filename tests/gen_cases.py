@@ -181,6 +181,31 @@ def main():
          "amp_pp": e_ss, "vdd": 1.2},
         "en at 1 us, kick released at 2.5 us, exponential growth for k = 1.52 to 450 mVpp")
 
+    # the kick as built (architecture section 3, second review case 1): o1 held, the envelope
+    # settles to ~70 mVpp under the hold, dips as the hold lets go at 2.3 us, then grows at k
+    tau_h, e_hold, t_hold, t_rel2, e_rel = 0.15e-6, 0.070, 1.3e-6, 2.3e-6, 0.062
+    hold = e_hold * (1 - np.exp(-np.clip(t25 - t_hold, 0, None) / tau_h))
+    dip = e_hold + (e_rel - e_hold) * np.clip((t25 - (t_rel2 - 0.1e-6)) / 0.1e-6, 0, 1)
+    grow = np.minimum(e_rel * np.exp(sigma_s * (t25 - t_rel2)), e_ss)
+    env = np.where(t25 < t_rel2 - 0.1e-6, hold, np.where(t25 < t_rel2, dip, grow))
+    cols = phases_signal(t25, f_s, env, NOMINAL_LAG)
+    c["startup_hold"] = save_npz(
+        "startup_hold", t25, cols, supply(t25, i_on=130e-6, i_dis=37e-9, t_en=t_en, f=f_s),
+        {"f_hz": f_s, "k": k_s, "sigma": sigma_s, "t_en": t_en, "t_release_min": 1.3e-6},
+        "hold plateau at 70 mVpp, release dip to 62 mVpp at 2.3 us, growth for k = 1.52")
+
+    # a kick far too big (second review case 1): the hold carries the ring to a 540 mVpp
+    # plateau, above the small-signal top; no growth at k exists to be read
+    env = np.where(t25 < t_hold, 0.0,
+                   np.where(t25 < 3.0e-6, 0.540 * (1 - np.exp(-(t25 - t_hold) / 0.3e-6)),
+                            e_ss + (0.540 * (1 - math.exp(-1.7e-6 / 0.3e-6)) - e_ss)
+                            * np.exp(-np.clip(t25 - 3.0e-6, 0, None) / 1e-6)))
+    cols = phases_signal(t25, f_s, env, NOMINAL_LAG)
+    c["kick_big"] = save_npz(
+        "kick_big", t25, cols, supply(t25, i_on=130e-6, i_dis=37e-9, t_en=t_en, f=f_s),
+        {"f_hz": f_s, "t_release_min": 1.3e-6},
+        "kick ramps the envelope to 540 mVpp under the hold, then it settles to 450 mVpp")
+
     # -- records in the decks' format ------------------------------------------------------
     names = ["time"] + [f"v({p})" for p in PHASES] + ["i(vsup)"]
     tt = np.arange(0, 12e-6, 20e-9)

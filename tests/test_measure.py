@@ -120,6 +120,24 @@ def test_k_recovered_from_growing_sine():
     assert 0.020 <= g.env0 and g.env1 <= 0.150
 
 
+def test_k_read_through_the_kick_hold_and_release():
+    # the kick as built: plateau under the hold, a dip at release, then growth; the fit is
+    # told only the earliest release (en + 0.3 us) and must find the growth itself
+    rec, truth = load_case("startup_hold")
+    f = m.check_sustained(rec).freq.f
+    g = m.growth_rate(rec, truth["t_release_min"], f)
+    assert m.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(truth["k"], abs=5e-3)
+    assert g.t0 >= 2.3e-6 and g.env1 <= 0.150
+
+
+def test_growth_refuses_a_kick_above_small_signal():
+    # second review case 1: a kick that carries the ring over the fit's top under the hold
+    # leaves no growth at k; the fit must refuse rather than read a wrong k
+    rec, truth = load_case("kick_big")
+    with pytest.raises(m.MeasureError):
+        m.growth_rate(rec, truth["t_release_min"], truth["f_hz"])
+
+
 def test_growth_needs_a_small_signal_start():
     # read from a time when the envelope is already over the fit's 150 mVpp top: refused
     rec, truth = load_case("startup")
