@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
 
 .PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-dc servo cmfb \
-        mode-en-ramp mode-reenable mode-kick-off modes clean
+        mode-en-ramp mode-reenable mode-kick-off modes ring-codes trim-cap stage-fixed clean
 
 all: netlists
 
@@ -60,6 +60,28 @@ servo: netlists
 	tools/simrun $(CORNER) benches/servo.sp build/run/servo_$(CORNER)
 cmfb: netlists
 	tools/simrun $(CORNER) benches/cmfb.sp build/run/cmfb_$(CORNER)
+
+# --- mode changes (design-review R3): results go in docs/review.md ----------------------------
+mode-en-ramp: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_en_ramp_$(CORNER) tren=10u tstop=36u > /dev/null
+	$(PY) benches/mode_post.py en_ramp build/run/mode_en_ramp_$(CORNER)
+mode-reenable: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_reenable_$(CORNER) pwen=15u peren=15.5u tstop=31.4u > /dev/null
+	$(PY) benches/mode_post.py reenable build/run/mode_reenable_$(CORNER)
+mode-kick-off: venv
+	tools/simrun $(CORNER) benches/mode_kick_off.sp build/run/mode_kick_off_$(CORNER)
+	$(PY) benches/mode_post.py kick_off build/run/mode_kick_off_$(CORNER)
+modes: mode-en-ramp mode-reenable mode-kick-off
+
+# --- the ring at chosen codes (CODES="ftc=24 gtc=1"), for the nominal model's figures --------
+CODES ?= ftc=24 gtc=3
+ring-codes: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) $(CODES) > /dev/null
+	$(PY) -c "from pennon.record import read_record; from pennon import measure as m; \
+	r = read_record('build/run/ring_codes_$(CORNER)/ring.txt', sidecar=False); s = m.check_sustained(r); \
+	print('f_mhz =', s.freq.f / 1e6); print('amp_min_mvpp =', s.amp_min_pp * 1e3)"
+trim-cap:
+	tools/simrun $(CORNER) benches/trim_cap.sp build/run/trim_cap_$(CORNER)
 
 clean:
 	rm -rf build/run build/brk build/signoff

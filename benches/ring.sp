@@ -3,18 +3,27 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * benches/ring_post.py, each only after the sustained-oscillation check, design-review R5).
 * Supply from {vdd}; iref 10 uA with 10 MOhm; en and codes through 1 kOhm with 5 ns edges;
 * 0.2 pF on every output. Default codes: ft = 24, gt = 11.
+* The run is a power-up: vdd ramps from 0 over 100 ns at t = 0 and the transient starts from
+* every node at 0 V (uic), with no operating point: at ss, -40 C the disabled macro's nodes that
+* only leakage holds (trim bottom plates, the kick's shunt) leave ngspice's operating point
+* singular (docs/design-notes.md, item 12). The disabled current is taken from a second,
+* transient run with en held low, averaged over its last 1 us after 29 us (idle = 0 skips it:
+* the trim's chip runs).
 .include spice/pr_stage.spice
 .include spice/pr_core.spice
 .include spice/pennon_ring.spice
 .param ftc=24 gtc=3 ten=1u
+* en: rises at ten over tren; the mode runs (Makefile: mode-*) set tren, and pwen/peren to
+* take en low after pwen and high again at ten + peren; tstop is the run's length
+.param tren=5n pwen=1 peren=2 tstop=26u idle=1
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
-.csparam vddv={vdd} ftv={ftc} gtv={gtc}
-vsup vdd 0 {vdd}
+.csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle}
+vsup vdd 0 pwl(0 0 100n {vdd})
 Iref 0 iref 10u
 Rref iref 0 10Meg
-Ven end 0 pulse(0 {vdd} {ten} 5n 5n 1 2)
+Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
 Ren end en 1k
 Vf5 f5d 0 {b5*vdd}
 Vf4 f4d 0 {b4*vdd}
@@ -44,7 +53,7 @@ C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) v(vdd) i(vsup)
 .control
 set noaskquit
-tran 2n 26u 0 5n
+tran 2n $&tstopv 0 5n uic
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -52,5 +61,12 @@ option numdgt=9
 wrdata ring.txt v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup)
 let tv = @rref[temp]
 echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv run=ring" > ring.meta
+if idlev > 0.5
+  alter @ven[pulse] = [ 0 0 1 5n 5n 1 2 ]
+  tran 20n 30u 0 uic
+  meas tran idis_a avg i(vsup) from=29u to=30u
+  let idis_na = -idis_a*1e9
+  echo "idis_na = $&idis_na"
+end
 .endc
 .end

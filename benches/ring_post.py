@@ -3,10 +3,10 @@
 Reads the record and its sidecar (ring.meta), checks the sidecar against the run (temperature
 and supply from SIGNOFF_TEMP and SIGNOFF_VDD, the default codes), runs the shared sustained
 check first (pennon.measure, design-review R5), then prints, as `name = number`:
-f_mhz, phase_step_err_deg, quad_err_deg, t_start_us, power_uw, amp_min_mvpp, idis_na.
+f_mhz, phase_step_err_deg, quad_err_deg, t_start_us, power_uw, amp_min_mvpp. (The disabled
+current, idis_na, is printed by the deck itself from its second, en-low transient.)
 If the ring is not sustained it prints the reason and no ring figure, and exits non-zero: a
-figure never passes by being absent. The disabled current (before en) does not depend on the
-ring and is printed whenever the record is readable.
+figure never passes by being absent.
 usage: python3 benches/ring_post.py [RECORD]   (default $SIGNOFF_DIR/ring.txt)
 """
 from __future__ import annotations
@@ -18,11 +18,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pennon import nominal  # noqa: E402
-from pennon.measure import MeasureError, NotSustained, ring_figures, supply_current_na  # noqa: E402
+from pennon.measure import MeasureError, NotSustained, ring_figures  # noqa: E402
 from pennon.record import RecordError, check_meta, read_record  # noqa: E402
 
 T_EN = 1e-6  # s, en rises at 1 us in the ring deck
-T_DIS = 0.9e-6  # s, the disabled current is read just before en (averaged over 50 ns)
 
 
 def main(argv) -> int:
@@ -47,11 +46,6 @@ def main(argv) -> int:
     except (MeasureError, RecordError) as e:
         print(f"ring_post: no ring figure: {e}")
         status = 1
-    try:
-        print(f"idis_na = {supply_current_na(rec, T_DIS):.3f}")
-    except RecordError as e:
-        print(f"ring_post: no disabled current: {e}")
-        status = status or 1
     return status
 
 

@@ -12,7 +12,9 @@ pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it ma
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc}
-vsup vsrc 0 dc {vdd} sin({vdd} 20m 200k)
+* power-up from t = 0 (uic, as benches/ring.sp), the tone in series with the ramp
+vsup vsrc vtn pwl(0 0 100n {vdd})
+vtone vtn 0 sin(0 20m 200k)
 Rsup vsrc vdd 1
 Iref 0 iref 10u
 Rref iref 0 10Meg
@@ -46,7 +48,7 @@ C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) v(vdd) i(vsup)
 .control
 set noaskquit
-tran 2n 56u 0 5n
+tran 2n 56u 0 5n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -9,6 +9,13 @@ A run powers the part up with en low, raises en at t_en and records the eight si
 outputs and the supply current, uniformly sampled (pennon.record). Its sidecar echoes the codes,
 temperature, supply and the run id it was given; the trim refuses a record whose sidecar does not
 match (a stale record, R5).
+
+Output loading (second review of the plan, case 2): the ph outputs are the integrators' own
+nodes, so any load on them is part of the frequency. A tester records them only through the
+front end's permanently connected buffers, which load each phase with the same 0.2 pF in test
+and in service; no pad, probe or instrument input may touch a ph node directly (1 pF more on
+ph000 and ph180 moves f by about 5.6%, which the trim would then trim into the part). Every
+simulated run (benches/ring.sp) connects that same 0.2 pF to each output.
 """
 from __future__ import annotations
 
@@ -97,8 +104,13 @@ class SpiceChip(Chip):
         header, n = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={self.vdd:g}", header)
         if n != 1:
             raise RuntimeError("the sign-off header has no .param vdd line")
+        body, n = re.subn(r"(?mi)^\.end\s*\Z", "", body.rstrip())
+        if n != 1:
+            raise RuntimeError("the ring deck does not end with .end")
+        # idle = 0: no disabled-current run (a tester's trim reads only the ring's record); the
+        # last .param of a name wins, and both go before .end
         return "\n".join([head, header, f".include {self.netlist}", body.rstrip(),
-                          f".param vdd={self.vdd:g}", ""])
+                          ".param idle=0", f".param vdd={self.vdd:g}", ".end", ""])
 
     def run(self, run_id: str) -> Record:
         folder = self.workdir / run_id

@@ -1,5 +1,5 @@
 * pr_kick: start-up kick of the ring (pennon-ring, architecture R3)
-* While rdy is low, and for ~1 us after it rises, stage 1's outputs are held: a shunt (Rsh with a
+* While rdy is low, and for ~1.8 us after it rises (1.0 us at ff), stage 1's outputs are held: a shunt (Rsh with a
 * transmission gate at each end) across o1p-o1n cuts stage 1's differential gain to ~0.11 of
 * its value, so the ring's loop gain (~0.7 < 4) cannot oscillate while held; once rdy is high a
 * push-pull current (o1p from vdd, o1n to vss) sets o1 to ~+11 mV (o2..o4 follow at k, k^2, k^3
@@ -16,10 +16,14 @@
 XMa1 rb rdy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMa2 rb rdy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* --- delay: Rd = 1.44 MOhm (rhigh, ~1060 squares) into Cd = 1.0 pF (MIM): RC*ln2 ~ 1.0 us to the
-* inverter's threshold; the PMOS charges only while rdy is high, the NMOS empties Cd in ns
+* --- delay: Rd = 2.9 MOhm (rhigh, ~2120 squares) into Cd = 1.0 pF (MIM): ~1.8 us at tt to the
+* first inverter's threshold. Half of it (1.44 MOhm) gave 0.92 us at tt but 0.51 us at ff, 85 C
+* (1.33 us at ss): at ff the ring was let go before its pattern settled, the start-up envelope
+* carried the decaying modes up to the growth fit's top and the trim could not read k; the
+* hold now lasts >= 1 us at every corner (1.04 us at ff, 85 C, 1.32 V; 1.88 us at tt).
+* The PMOS charges Cd only while rdy is high; the NMOS empties it in ns when rdy falls.
 XMc1 cr rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRd cr c vss rhigh w=0.5u l=530u b=0
+XRd cr c vss rhigh w=0.5u l=1060u b=0
 XCd c vss cap_cmim w=26u l=26u
 XMc2 c rb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

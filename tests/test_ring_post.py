@@ -11,7 +11,7 @@ from pennon.record import PHASES, Meta, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ["f_mhz", "phase_step_err_deg", "quad_err_deg", "t_start_us", "power_uw",
-           "amp_min_mvpp", "idis_na"]
+           "amp_min_mvpp"]
 
 
 def run_post(tmp_path, case, meta):
@@ -38,14 +38,13 @@ def test_prints_every_ring_figure(tmp_path):
     assert figs["t_start_us"] == pytest.approx(truth["t_start_s"] * 1e6, abs=0.3)
     assert figs["power_uw"] == pytest.approx(truth["power_uw"], abs=0.5)
     assert figs["amp_min_mvpp"] == pytest.approx(450, abs=2)
-    assert figs["idis_na"] == pytest.approx(37, abs=0.5)
 
 
 def test_decaying_ring_prints_no_ring_figure(tmp_path):
     p, figs, _ = run_post(tmp_path, "decay_large", Meta(24, 3, 27.0, 1.2, "r1"))
     assert p.returncode != 0
     assert "not sustained" in p.stdout
-    assert not set(figs) & set(FIGURES[:-1])
+    assert not set(figs) & set(FIGURES)
 
 
 def test_stale_sidecar_refused(tmp_path):

@@ -1,0 +1,62 @@
+"""Figures of the mode-change runs (design-review R3; Makefile targets mode-*).
+
+usage: python3 benches/mode_post.py MODE RUN_DIR
+  en_ramp    en ramped 0 -> vdd over 10 us from 1 us: the ring must start and be sustained
+  reenable   en high at 1 us, low at 16 us, high again 0.5 us later (until 31.5 us, the run
+             ends at 31.4 us): it must start again
+  kick_off   the kick's hold never lets go: no oscillation may appear
+Prints `name = number` lines and `mode_ok = 1` or `mode_ok = 0`; exits 1 when the mode fails and
+2 when the record cannot be read (a check that cannot run fails).
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pennon.measure import (DIFF_PAIRS, MeasureError, NotSustained, check_sustained,  # noqa: E402
+                            differential, phases, startup_time)
+from pennon.record import RecordError, read_record  # noqa: E402
+
+# the last rising edge of en in each mode's deck (s), from which start-up is timed
+LAST_EDGE = {"en_ramp": 1e-6, "reenable": 16.505e-6}
+HELD_MAX_PP = 0.020  # V: "no oscillation" is below 20 mVpp differential (a tenth of 200 mVpp)
+
+
+def main(argv) -> int:
+    if len(argv) != 3 or argv[1] not in ("en_ramp", "reenable", "kick_off"):
+        print(__doc__)
+        return 2
+    mode, run = argv[1], Path(argv[2])
+    try:
+        rec = read_record(run / "ring.txt", sidecar=(mode != "kick_off"))
+    except RecordError as e:
+        print(f"mode_post: record refused: {e}")
+        return 2
+    if mode == "kick_off":
+        late = rec.t >= rec.t_end - 10e-6
+        pp = max(float(np.ptp(differential(rec, p)[late])) for p in DIFF_PAIRS)
+        print(f"held_pp_mv = {pp * 1e3:.3f}")
+        ok = pp < HELD_MAX_PP
+    else:
+        try:
+            s = check_sustained(rec)
+            f = s.freq.f
+            ph = phases(rec, f)
+            print(f"f_mhz = {f / 1e6:.6f}")
+            print(f"amp_min_mvpp = {s.amp_min_pp * 1e3:.2f}")
+            print(f"phase_step_err_deg = {ph.phase_step_err_deg:.4f}")
+            print(f"t_start_us = {startup_time(rec, f, LAST_EDGE[mode]) * 1e6:.4f}")
+            ok = True
+        except (NotSustained, MeasureError) as e:
+            print(f"mode_post: {e}")
+            ok = False
+    print(f"mode_ok = {int(ok)}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -29,3 +29,105 @@ corner's: typ at tt, wcs at slow, bcs at fast). Schematic view.
   before the trim. This is the largest single term of the drift budget.
 - Both resistors make full thermal noise in .noise: integrated output noise over 1..100 kHz
   against 4kTR gives 1.000 (rsil) and 1.001 (rhigh) at 27 C.
+
+### k of one stage over temperature: servo closed against a fixed tail current (R1)
+Run: `make stage-fixed` (benches/stage_fixed.sp, tt models, -40/27/85 C in one run). Schematic.
+Both copies of the stage are loaded as in the ring. The fixed tail current is the one the servo
+chooses at 27 C (9.79 uA a side).
+
+| bias | k at -40 C | k at 27 C | k at 85 C | span |
+|---|---|---|---|---|
+| replica servo (pr_bias) | 1.5735 | 1.5742 | 1.5757 | 0.14% |
+| fixed tail current | 1.7606 | 1.5742 | 1.4339 | 22.8% (+11.8% / -8.9%) |
+
+The central contradiction of the design, shown: at a fixed current the lightly degenerated pair
+would leave the THD window when cold and stop oscillating when hot; with the servo k is a
+resistor and mirror ratio and moves 0.14% over the range. `make stage-k` (benches/stage_k.sp,
+tt, 27 C) gives k = 1.42237, 1.47312, 1.52352, 1.57415 for gt = 00, 01, 10, 11 (steps 3.2 to
+3.4% of k), and the replica servo's loop (`make servo`) has 15.5 dB of DC loop gain, 626 kHz
+unity gain and 93.7 deg of phase margin; the CMFB loop (`make cmfb`) 29.6 dB, 683 kHz, 89.9 deg.
+
+### The stage's differential DC transfer curve at typical
+Run: `make stage-dc` (benches/stage_dc.sp, tt, 27 C, gt = 11, servo closed). Schematic.
+k0 = 1.574 at zero; the large-signal gain vout/vin is 1% below k0 at 0.145 V differential in
+and 10% below at 0.316 V; the incremental gain halves at 0.373 V; at 0.6 V in, 0.627 V out. The
+output common mode moves -1.5 mV from 0 to 0.4 V in. The knee is soft and far out: the ring at
+tt settles at 870 mVpp differential (435 mV peak a stage), about twice the planning budget of
+400..500 mVpp, where the curve's describing-function gain falls to 1.414. THD after trim at tt
+is 0.84% at gt = 01 (trim bench), within the 1% stretch row.
+
+## Design failures, their causes and fixes
+
+Each was met while building the first cut (issue 2); the run that showed it is named.
+
+1. **Tail-current copies off by ~30%.** Failed: the first bias mirrored the tail current into
+   the loads and the CMFB tail through plain NMOS mirrors; the copies were 20..40% off the
+   tails. Cause: this kit's NMOS output resistance is poor (0.25..0.9 MOhm at these lengths), so
+   a copy at another Vds is a different current. Fix: every copy of the tail current in
+   pr_bias is stacked under a pair replica with its gate on vcmref, so it sits at the tail's Vds
+   (XMlr/XMlt for vload, XMcr/XMct for vcmb), and the sinks that set n and m are cascoded (vcn).
+2. **PMOS mirror ratio wrong with wide fingers.** Failed: a 24 um single-finger PMOS mirrored
+   with the wrong ratio. Cause: the kit's PSP devices hold their model only up to 10 um a
+   finger. Fix: every wide device is drawn in fingers of 10 um or less (ng = 3, 4).
+3. **Replica pair pushed into triode at 1.08 V, 85 C.** Failed (pr_bias, `make stage-k` at the
+   corners, first cut of the servo): k rose to 1.87. Cause: a 12u/3u PMOS mirror on the replica
+   needed so much Vsg that the replica's drains fell below its pair's saturation; its Gm fell
+   and the servo raised the tails. Fix: a wide, short mirror (24u/1.5u, W/L = 16).
+4. **vcmref ran away with the servo.** Failed: vcmref fed from the servo node rose with the
+   overshooting tail current at start-up, squeezed the replica into triode, and the servo
+   latched with vtail high. Fix: vcmref from a fixed copy of Iref through a Vgs replica (XMr)
+   and a composite resistor Rm.
+5. **k fell 4% from -40 to 85 C at ss, 1.08 V.** Cause: Rm of rsil alone made the vcmref margin
+   PTAT; at 85 C vcmref reached 0.78 V, the loads' Vsd fell to 0.30 V and their ro collapsed.
+   Fix: Rm of the rsil+rhigh composite (flat over temperature).
+6. **Kick shunt left the held ring ringing.** Failed: with a 30 kOhm shunt across stage 1 the
+   held ring rang for ~0.7 us. Fix: ~10 kOhm (rhigh 6.8k between transmission gates): the held
+   loop gain is ~0.7 and the slowest pole decays in ~0.3 us.
+7. **Frequency 19% high at the first fixed MIM.** Failed: `make ring` gave 1.195 MHz with a
+   37 um MIM per output. Cause: the first sizing took the planning budget of 3.98 pF as the
+   node's capacitance, while the ring's frequency sees R_eff below the 40.1 kOhm loss resistor
+   (load and pair output resistance in parallel) and every parasitic. Fix: the MIM was sized
+   from the ring's own frequency, then resized with the trim array (item 8): 42.2 um now,
+   0.99865 MHz at code 24.
+8. **Trim reach missed.** Failed: the ring at ft = 0 and 63 (`make ring-codes`) gave
+   f(24)/f(0) = 0.755 (needs <= 0.735) and f(24)/f(63) = 1.398 (needs >= 1.43). Cause: the
+   array's unit (44.2 fF) was sized against a node of 3.98 pF, and the frequency's capacitance
+   at code 24 is 98 Cu, not 90. Fix: unit 5.63 um (Cu = 48.0 fF), fixed MIM 42.2 um: the
+   node at code 0 is 66.25 Cu; f(24)/f(0) = 0.7341, f(24)/f(63) = 1.4324, largest step 1.49%.
+9. **The trim missed 1% at tt.** Failed: the trim bench at tt gave 0.98972 MHz (ft = 22,
+   gt = 01). Causes: the nominal model's frequency shift with k was the planning table (2x too
+   small at k = 1.57: the circuit's soft knee lets the amplitude reach 870 mVpp), and the
+   verify step moved ft by one code only. Fix: the shift measured on the ring at each gain code
+   (pennon/nominal.py names the runs), and the verify run recomputes ft from its own reading by
+   the C ratio alone (same gt). Now 1.0023 MHz at tt in two runs.
+10. **k unread from the start-up.** Failed (trim at tt, first cut): the growth fit started at a
+   fixed 4 us after en and found the envelope already above 150 mVpp; with the fit's start
+   chosen by the data, offsets removed as a 5-cycle mean of a still-settling record put a
+   ripple on the envelope and broke the fit on the synthetic chip. Fix: the fit window grows
+   back from where the envelope first passes 150 mVpp while one exponential holds it to 2%;
+   offsets go by a one-period moving average (pennon/measure.py, growth_rate). k read at tt:
+   1.5844 at gt = 11 against 1.5742 from the stage AC bench (+0.65%); 1.5319/1.5235 (gt = 10),
+   1.4808/1.4731 (gt = 01).
+11. **Kick hold too short at ff.** Failed (sign-off run, fast corner, trim): the hold lasted
+   0.51 us at ff, 85 C (0.92 us at tt); the ring was let go before its pattern settled and the
+   envelope carried the decaying modes up to 150 mVpp, so k was unread. Cause: RC times the
+   inverter threshold, both low at ff. Fix: Rd doubled; the hold is 1.04 us at ff, 1.88 us at tt.
+12. **No operating point at ss, -40 C.** Failed (sign-off run, slow corner): every ring deck
+   stopped with 'timestep too small' in the operating point. Cause: the trim array's
+   switched-off bottom plates and the kick's shunt mid-nodes are held only by the devices'
+   leakage, which at ss, -40 C is nil, and ngspice's gmin does not reach into the OSDI PSP
+   devices; with both present (each alone converged) the matrix is near singular. Fix:
+   `rshunt=1e12` in the sign-off's [spice] options and tools/simrun: 1 TOhm from every node to
+   ground, at most 1.3 pA a node: a numerical aid, counted in every supply figure (the
+   disabled current from `make ring` at tt was 6.54 nA before, 6.75 nA after, with the kick's
+   longer delay of item 11 in the same change).
+13. **k spread under mismatch (open).** Found: `signoff sim ... ring --corner tt` with 30
+   mismatch samples gave amplitudes from 237 to 1149 mVpp and f from 0.965 to 1.076 MHz at
+   default codes; one sample grew too slowly to be sustained within 25 us. `tools/simrun tt
+   benches/stage_k.sp ... seed=1..10` gives k from 1.444 to 1.747 (sigma ~6.5%). Cause: the
+   replica servo compares a small differential (Vx = 0.1 V, Gm*Vx = 3.9 uA) against offsets
+   that scale with the whole tail current: the replica's PMOS mirror (~1.7% of 9.8 uA), its
+   split tails through Rs (~2% of 9.8 uA times 20 kOhm) and its pair's Vt, together ~6 mV
+   sigma referred to Vx. To do (issue 3): raise Vx toward the replica's linear range, average
+   several replicas, larger mirror devices; the target is sigma(k) <= 1%. Listed in
+   signoff/pending under phase_error.
