@@ -1,7 +1,11 @@
-"""PNG plots of a ring record: the eight phases over the last cycles, and the start-up envelope.
+"""PNG plots for the datasheet.
 
-usage: python -m pennon.plot RECORD PNG [--title TEXT]
-The record is a ring bench's wrdata file (with its ring.meta sidecar beside it).
+usage: python -m pennon.plot ring RECORD PNG [--title TEXT]
+         the eight phases over the last cycles, and the start-up of the four differentials
+         (RECORD: a ring bench's wrdata file, with its ring.meta sidecar beside it)
+       python -m pennon.plot stage-dc TXT PNG
+         one stage's differential DC transfer curve and its incremental gain
+         (TXT: stage_dc.txt written by benches/stage_dc.sp)
 """
 from __future__ import annotations
 
@@ -43,13 +47,35 @@ def plot_ring(rec, png: str, title: str = "", n_cycles: int = 3) -> None:
     plt.close(fig)
 
 
+def plot_stage_dc(txt: str, png: str) -> None:
+    d = np.loadtxt(txt)
+    vin, vo, g = d[:, 0], d[:, 1], d[:, 3]
+    fig, a1 = plt.subplots(figsize=(6.0, 3.6))
+    a1.plot(vin, vo, lw=1.2, label="vout (differential)")
+    a1.set_xlabel("differential input (V)")
+    a1.set_ylabel("differential output (V)")
+    a1.grid(alpha=0.3)
+    a2 = a1.twinx()
+    a2.plot(vin, g, lw=1.0, ls="--", color="tab:red", label="d vout / d vin")
+    a2.set_ylabel("incremental gain")
+    a1.set_title("one stage, DC transfer at tt, gt = 11 (benches/stage_dc.sp)")
+    fig.legend(loc="lower right", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("record")
+    ap.add_argument("kind", choices=("ring", "stage-dc"))
+    ap.add_argument("data")
     ap.add_argument("png")
     ap.add_argument("--title", default="")
     a = ap.parse_args(argv)
-    plot_ring(read_record(a.record), a.png, a.title)
+    if a.kind == "ring":
+        plot_ring(read_record(a.data), a.png, a.title)
+    else:
+        plot_stage_dc(a.data, a.png)
     return 0
 
 

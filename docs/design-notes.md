@@ -131,3 +131,12 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    sigma referred to Vx. To do (issue 3): raise Vx toward the replica's linear range, average
    several replicas, larger mirror devices; the target is sigma(k) <= 1%. Listed in
    signoff/pending under phase_error.
+14. **The ring's common mode latches at fast (open, being fixed).** Found: sign-off, trim bench
+   at fast, row at 85 C, 1.08 V (ft = 60, gt = 11): no oscillation; stages 1 and 3 sat with both
+   outputs at 0.465 V, stages 2 and 4 at 0.925 V. Cause: the common mode goes round the four
+   stages with no inversion, so the ring's CM loop gain is the fourth power of a stage's
+   d(CMout)/d(CMin). `make stage-cm` (benches/stage_cm.sp) gives -0.25 at tt, -0.22 at slow,
+   but -1.12 at fast and -1.41 at fast with 1.08 V: a higher input CM lifts the tails' Vds, the
+   poor NMOS output resistance lets the tail current rise, and the CMFB's loop gain (29.6 dB at
+   tt, less at ff and hot) cannot hold the output CM against it. With |slope| > 1 the ring's CM
+   has a second stable state. Fix: see the entry that closes it.
