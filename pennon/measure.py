@@ -330,7 +330,7 @@ class Growth:
 
 
 def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: float = 0.020,
-                top: float = 0.150, settle: float = 0.3e-6, min_span: float = 0.5e-6,
+                top: float = 0.150, settle: float = 0.3e-6, min_span: float = 0.3e-6,
                 resid_tol: float = 0.02, shape_tol: float = 0.25) -> Growth:
     """Growth rate sigma of the start-up envelope, read only in small signal (below top, V pp).
 

@@ -15,20 +15,20 @@ TRIM_VDD = 1.2  # V
 
 # -- capacitance per output against the 6-bit code -------------------------------------------
 # Cu: the step per code of one pr_trim array, benches/trim_cap.sp at tt (`make trim-cap`,
-# schematic: cu_ff = 47.998; worst code-step deviation from Cu 0.17%).
-CU = 48.00e-15  # F
+# schematic: cu_ff = 47.150; worst code-step deviation from Cu under 0.2%).
+CU = 47.15e-15  # F
 # the array alone at code 0: off residual and its estimated wiring (trim_cap tt, residual_ff).
 C_ARRAY0 = 36.21e-15  # F
 # The whole node as the ring sees it, in units of Cu: from the ring at tt, gt = 11, codes 0 and
-# 24 (`make ring-codes`, schematic: f(0) = 1.36043 MHz, f(24) = 0.99865 MHz), with f taken as
-# 1/C: C(0)/C(24) = 0.73407, so C(0) = 66.25 Cu. This is the frequency's capacitance, in
+# 24 (`make ring-codes`, schematic: f(0) = 1.35847 MHz, f(24) = 0.99673 MHz), with f taken as
+# 1/C: C(0)/C(24) = 0.73371, so C(0) = 66.13 Cu. This is the frequency's capacitance, in
 # which the loads' and pairs' output resistance (R_eff below R) and every parasitic count.
 FT_CENTRE = 24
-C0 = 66.25 * CU  # F, 3.180 pF (Cu/C0 = 1.509%)
-C_CENTRE = C0 + FT_CENTRE * CU  # F, 4.332 pF
-# R_eff: the ring's linear frequency at code 24 is 0.96836 MHz (below: from the growth at
-# gt = 00), so R_eff = 1/(2 pi f C(24)) = 37.9 kOhm against the 40.1 kOhm loss resistor
-R_LOSS = 37.94e3  # Ohm
+C0 = 66.13 * CU  # F, 3.118 pF (Cu/C0 = 1.512%)
+C_CENTRE = C0 + FT_CENTRE * CU  # F, 4.250 pF
+# R_eff: the ring's linear frequency at code 24 is 0.98489 MHz (below: from the growth at
+# gt = 00), so R_eff = 1/(2 pi f C(24)) = 38.0 kOhm against the 40.1 kOhm loss resistor
+R_LOSS = 38.03e3  # Ohm
 
 # -- codes -----------------------------------------------------------------------------------
 FT_MIN, FT_MAX = 0, 63
@@ -38,18 +38,20 @@ GT_DEFAULT = 3  # gt = 11, the highest k (section 2)
 FT_MEASURE = 32  # the code of the trim's first run (section 5)
 
 # k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic:
-# k = 1.42237, 1.47312, 1.52352, 1.57415 for gt = 00, 01, 10, 11)
-K_RATIO = {0: 1.42237 / 1.57415, 1: 1.47312 / 1.57415, 2: 1.52352 / 1.57415, 3: 1.0}
+# k = 1.42648, 1.47563, 1.52451, 1.57372 for gt = 00, 01, 10, 11)
+K_RATIO = {0: 1.42648 / 1.57372, 1: 1.47563 / 1.57372, 2: 1.52451 / 1.57372, 3: 1.0}
 K_MARGIN = 1.47  # the start-up margin the trim keeps (architecture section 5)
 
 # frequency shift with k, w0*tau - 1 (f = (1 + shift)/(2 pi R C)): the ring at tt, code 24,
-# each gain code (`make ring-codes`, schematic): steady f = 0.96954, 0.98115, 0.99865 MHz at
-# k = 1.473, 1.524, 1.574 against the linear frequency 0.96836 MHz, read from the growth at
-# gt = 00 (k = 1.422: 0.97398 MHz over 5..12 us, divided by k/sqrt(2)). At k = sec(pi/4) the
-# amplitude is zero and the ring is linear: no shift. The point at k = 1.70 is the last
-# segment's slope carried on (no code reaches it at tt; mismatch can).
-SHIFT_K = (math.sqrt(2.0), 1.473, 1.524, 1.574, 1.70)
-SHIFT = (0.0, 0.00122, 0.01321, 0.03128, 0.0768)
+# each gain code (`make ring-codes`, schematic): steady f = 0.98381, 0.98893, 0.99773 MHz at
+# k = 1.4756, 1.5245, 1.5737 against the linear frequency 0.98587 MHz, read from the growth at
+# gt = 00 (k = 1.4265: 0.99442 MHz over 7..14 us, divided by k/sqrt(2)); the runs had the
+# fixed MIM at 40.8 um, and the shift is a ratio, so it holds at 41.0 um. At k = sec(pi/4) the
+# amplitude is zero and the ring is linear: no shift. Near it the shift is slightly negative
+# (the steady ring at gt = 01 runs 0.2% below the linear frequency). The point at k = 1.70 is
+# the last segment's slope carried on (no code reaches it at tt; mismatch can).
+SHIFT_K = (math.sqrt(2.0), 1.4756, 1.5245, 1.5737, 1.70)
+SHIFT = (0.0, -0.0021, 0.0031, 0.0120, 0.0349)
 
 
 def c_code(ft) -> float:

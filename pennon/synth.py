@@ -32,10 +32,10 @@ from .record import PHASES, Meta, Record, read_record, write_record
 MODES = ("good", "dead", "low_margin", "decays", "stale")
 
 VCM = 0.70  # V, output common mode (architecture section 2: 0.62..0.78 V)
-# V, tanh knee: 870 mVpp differential at k = 1.574 as the ring at tt (`make ring`, schematic:
-# amp_min_mvpp = 869.7); the circuit's compression is sharper than tanh (600 mVpp at k = 1.473
-# against ~430 here), so the knee fits the default gain code only
-L_KNEE = 0.64
+# V, tanh knee: ~617 mVpp differential at k = 1.574 as the ring at tt (`make ring`, schematic:
+# amp_min_mvpp = 616.7); the circuit's compression is sharper than tanh (401 mVpp at k = 1.476
+# against ~300 here), so the knee fits the default gain code only
+L_KNEE = 0.454
 I_ON = 120e-6  # A, supply current enabled
 I_DIS = 25e-9  # A, supply current disabled
 T_RDY = 0.5e-6  # s, en to rdy

@@ -89,10 +89,13 @@ XRa3 vcmref rbm vss rsil w=0.5u l=626u b=0
 XRa4 rbm rb vss rhigh w=2.5u l=20.6u b=0
 
 * --- vload: PMOS diode 16u/3u in four fingers, fed one tail unit through a pair replica at
-* vcmref (so this copy sees the stages' tail Vds); stage loads 12u/3u (three fingers) carry 0.75
+* vcmref (so this copy sees the stages' tail Vds); stage loads 12u/3u (three fingers) carry 0.75.
+* XMlr is the stage pair's size (8u/4u, ls within 3 mV of the tails' drains): left at 4u/4u, its
+* larger Vgs put XMlt 67..90 mV below the tails, the loads got 0.72 of the tail and the CMFB
+* share sat at 58% of its range at ff, 85 C, 1.08 V (up-authority 21%)
 XMld vload vload vdd vdd sg13_lv_pmos w=16u l=3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMls vload en vls vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMlr vls vcmref ls vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMlr vls vcmref ls vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMlt ls vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * --- vcmb: half a tail unit (8u/3u from vload) into the CMFB tail's replica 4u/2u, stacked under
@@ -102,9 +105,12 @@ XMcr vcmb vcmref cs2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XMct cs2 vcmb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * --- rdy: a quarter tail unit (from vload) against a fixed fraction of Iref; rd rises once the
-* load bias carries more than the threshold, two inverters make the level
+* load bias carries more than the threshold, two inverters make the level. Threshold ~0.31 uA
+* (0.5u/2u on ng, a quarter of a 1.25 uA finger): the quarter tail unit is 0.7 uA at ss, -40 C,
+* gt = 00 (tails 2.8 uA) and 2.9 uA at ff, 85 C. At 0.8 uA (1.28u/2u) it never tripped at ss,
+* -40 C, gt = 10 once the 8u/4u pair had lowered the tails to 3.1 uA: no kick, no oscillation
 XMrp rd vload vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMrn rd ng vss vss sg13_lv_nmos w=1.28u l=2u ng=1 ad=0.4352p as=0.4352p pd=3.24u ps=3.24u
+XMrn rd ng vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMrz rd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMq1 rdb rd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMq2 rdb rd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

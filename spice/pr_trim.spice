@@ -21,74 +21,74 @@ XM2 b2 ft2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u
 XM1 b1 ft1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XM0 b0 ft0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * bit 5: 32 units
-XC5_01 top b5 cap_cmim w=5.63u l=5.63u
-XC5_02 top b5 cap_cmim w=5.63u l=5.63u
-XC5_03 top b5 cap_cmim w=5.63u l=5.63u
-XC5_04 top b5 cap_cmim w=5.63u l=5.63u
-XC5_05 top b5 cap_cmim w=5.63u l=5.63u
-XC5_06 top b5 cap_cmim w=5.63u l=5.63u
-XC5_07 top b5 cap_cmim w=5.63u l=5.63u
-XC5_08 top b5 cap_cmim w=5.63u l=5.63u
-XC5_09 top b5 cap_cmim w=5.63u l=5.63u
-XC5_10 top b5 cap_cmim w=5.63u l=5.63u
-XC5_11 top b5 cap_cmim w=5.63u l=5.63u
-XC5_12 top b5 cap_cmim w=5.63u l=5.63u
-XC5_13 top b5 cap_cmim w=5.63u l=5.63u
-XC5_14 top b5 cap_cmim w=5.63u l=5.63u
-XC5_15 top b5 cap_cmim w=5.63u l=5.63u
-XC5_16 top b5 cap_cmim w=5.63u l=5.63u
-XC5_17 top b5 cap_cmim w=5.63u l=5.63u
-XC5_18 top b5 cap_cmim w=5.63u l=5.63u
-XC5_19 top b5 cap_cmim w=5.63u l=5.63u
-XC5_20 top b5 cap_cmim w=5.63u l=5.63u
-XC5_21 top b5 cap_cmim w=5.63u l=5.63u
-XC5_22 top b5 cap_cmim w=5.63u l=5.63u
-XC5_23 top b5 cap_cmim w=5.63u l=5.63u
-XC5_24 top b5 cap_cmim w=5.63u l=5.63u
-XC5_25 top b5 cap_cmim w=5.63u l=5.63u
-XC5_26 top b5 cap_cmim w=5.63u l=5.63u
-XC5_27 top b5 cap_cmim w=5.63u l=5.63u
-XC5_28 top b5 cap_cmim w=5.63u l=5.63u
-XC5_29 top b5 cap_cmim w=5.63u l=5.63u
-XC5_30 top b5 cap_cmim w=5.63u l=5.63u
-XC5_31 top b5 cap_cmim w=5.63u l=5.63u
-XC5_32 top b5 cap_cmim w=5.63u l=5.63u
+XC5_01 top b5 cap_cmim w=5.58u l=5.58u
+XC5_02 top b5 cap_cmim w=5.58u l=5.58u
+XC5_03 top b5 cap_cmim w=5.58u l=5.58u
+XC5_04 top b5 cap_cmim w=5.58u l=5.58u
+XC5_05 top b5 cap_cmim w=5.58u l=5.58u
+XC5_06 top b5 cap_cmim w=5.58u l=5.58u
+XC5_07 top b5 cap_cmim w=5.58u l=5.58u
+XC5_08 top b5 cap_cmim w=5.58u l=5.58u
+XC5_09 top b5 cap_cmim w=5.58u l=5.58u
+XC5_10 top b5 cap_cmim w=5.58u l=5.58u
+XC5_11 top b5 cap_cmim w=5.58u l=5.58u
+XC5_12 top b5 cap_cmim w=5.58u l=5.58u
+XC5_13 top b5 cap_cmim w=5.58u l=5.58u
+XC5_14 top b5 cap_cmim w=5.58u l=5.58u
+XC5_15 top b5 cap_cmim w=5.58u l=5.58u
+XC5_16 top b5 cap_cmim w=5.58u l=5.58u
+XC5_17 top b5 cap_cmim w=5.58u l=5.58u
+XC5_18 top b5 cap_cmim w=5.58u l=5.58u
+XC5_19 top b5 cap_cmim w=5.58u l=5.58u
+XC5_20 top b5 cap_cmim w=5.58u l=5.58u
+XC5_21 top b5 cap_cmim w=5.58u l=5.58u
+XC5_22 top b5 cap_cmim w=5.58u l=5.58u
+XC5_23 top b5 cap_cmim w=5.58u l=5.58u
+XC5_24 top b5 cap_cmim w=5.58u l=5.58u
+XC5_25 top b5 cap_cmim w=5.58u l=5.58u
+XC5_26 top b5 cap_cmim w=5.58u l=5.58u
+XC5_27 top b5 cap_cmim w=5.58u l=5.58u
+XC5_28 top b5 cap_cmim w=5.58u l=5.58u
+XC5_29 top b5 cap_cmim w=5.58u l=5.58u
+XC5_30 top b5 cap_cmim w=5.58u l=5.58u
+XC5_31 top b5 cap_cmim w=5.58u l=5.58u
+XC5_32 top b5 cap_cmim w=5.58u l=5.58u
 * bit 4: 16 units
-XC4_01 top b4 cap_cmim w=5.63u l=5.63u
-XC4_02 top b4 cap_cmim w=5.63u l=5.63u
-XC4_03 top b4 cap_cmim w=5.63u l=5.63u
-XC4_04 top b4 cap_cmim w=5.63u l=5.63u
-XC4_05 top b4 cap_cmim w=5.63u l=5.63u
-XC4_06 top b4 cap_cmim w=5.63u l=5.63u
-XC4_07 top b4 cap_cmim w=5.63u l=5.63u
-XC4_08 top b4 cap_cmim w=5.63u l=5.63u
-XC4_09 top b4 cap_cmim w=5.63u l=5.63u
-XC4_10 top b4 cap_cmim w=5.63u l=5.63u
-XC4_11 top b4 cap_cmim w=5.63u l=5.63u
-XC4_12 top b4 cap_cmim w=5.63u l=5.63u
-XC4_13 top b4 cap_cmim w=5.63u l=5.63u
-XC4_14 top b4 cap_cmim w=5.63u l=5.63u
-XC4_15 top b4 cap_cmim w=5.63u l=5.63u
-XC4_16 top b4 cap_cmim w=5.63u l=5.63u
+XC4_01 top b4 cap_cmim w=5.58u l=5.58u
+XC4_02 top b4 cap_cmim w=5.58u l=5.58u
+XC4_03 top b4 cap_cmim w=5.58u l=5.58u
+XC4_04 top b4 cap_cmim w=5.58u l=5.58u
+XC4_05 top b4 cap_cmim w=5.58u l=5.58u
+XC4_06 top b4 cap_cmim w=5.58u l=5.58u
+XC4_07 top b4 cap_cmim w=5.58u l=5.58u
+XC4_08 top b4 cap_cmim w=5.58u l=5.58u
+XC4_09 top b4 cap_cmim w=5.58u l=5.58u
+XC4_10 top b4 cap_cmim w=5.58u l=5.58u
+XC4_11 top b4 cap_cmim w=5.58u l=5.58u
+XC4_12 top b4 cap_cmim w=5.58u l=5.58u
+XC4_13 top b4 cap_cmim w=5.58u l=5.58u
+XC4_14 top b4 cap_cmim w=5.58u l=5.58u
+XC4_15 top b4 cap_cmim w=5.58u l=5.58u
+XC4_16 top b4 cap_cmim w=5.58u l=5.58u
 * bit 3: 8 units
-XC3_01 top b3 cap_cmim w=5.63u l=5.63u
-XC3_02 top b3 cap_cmim w=5.63u l=5.63u
-XC3_03 top b3 cap_cmim w=5.63u l=5.63u
-XC3_04 top b3 cap_cmim w=5.63u l=5.63u
-XC3_05 top b3 cap_cmim w=5.63u l=5.63u
-XC3_06 top b3 cap_cmim w=5.63u l=5.63u
-XC3_07 top b3 cap_cmim w=5.63u l=5.63u
-XC3_08 top b3 cap_cmim w=5.63u l=5.63u
+XC3_01 top b3 cap_cmim w=5.58u l=5.58u
+XC3_02 top b3 cap_cmim w=5.58u l=5.58u
+XC3_03 top b3 cap_cmim w=5.58u l=5.58u
+XC3_04 top b3 cap_cmim w=5.58u l=5.58u
+XC3_05 top b3 cap_cmim w=5.58u l=5.58u
+XC3_06 top b3 cap_cmim w=5.58u l=5.58u
+XC3_07 top b3 cap_cmim w=5.58u l=5.58u
+XC3_08 top b3 cap_cmim w=5.58u l=5.58u
 * bit 2: 4 units
-XC2_01 top b2 cap_cmim w=5.63u l=5.63u
-XC2_02 top b2 cap_cmim w=5.63u l=5.63u
-XC2_03 top b2 cap_cmim w=5.63u l=5.63u
-XC2_04 top b2 cap_cmim w=5.63u l=5.63u
+XC2_01 top b2 cap_cmim w=5.58u l=5.58u
+XC2_02 top b2 cap_cmim w=5.58u l=5.58u
+XC2_03 top b2 cap_cmim w=5.58u l=5.58u
+XC2_04 top b2 cap_cmim w=5.58u l=5.58u
 * bit 1: 2 units
-XC1_01 top b1 cap_cmim w=5.63u l=5.63u
-XC1_02 top b1 cap_cmim w=5.63u l=5.63u
+XC1_01 top b1 cap_cmim w=5.58u l=5.58u
+XC1_02 top b1 cap_cmim w=5.58u l=5.58u
 * bit 0: 1 unit
-XC0_01 top b0 cap_cmim w=5.63u l=5.63u
+XC0_01 top b0 cap_cmim w=5.58u l=5.58u
 * estimated wire loads (estimates, to be replaced by extraction): the Metal5 bottom plates and
 * their straps to the switches, ~0.3 fF a unit (M5 over field, ~7 aF/um2 on 29 um2, plus
 * fringe); the TopMetal1 top-plate bus across the 8x8 array (~55 um a side), ~8 fF

@@ -128,9 +128,22 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    replica servo compares a small differential (Vx = 0.1 V, Gm*Vx = 3.9 uA) against offsets
    that scale with the whole tail current: the replica's PMOS mirror (~1.7% of 9.8 uA), its
    split tails through Rs (~2% of 9.8 uA times 20 kOhm) and its pair's Vt, together ~6 mV
-   sigma referred to Vx. To do (issue 3): raise Vx toward the replica's linear range, average
-   several replicas, larger mirror devices; the target is sigma(k) <= 1%. Listed in
-   signoff/pending under phase_error.
+   sigma referred to Vx. The target is sigma(k) <= 1%. Listed in signoff/pending under
+   phase_error.
+   - Where it comes from (tt, seeds 1..20, one group's mismatch on at a time, sigma of k at
+     gt = 11): the n and m sinks on the ng mirror 3.40%; the replica's PMOS mirror 2.16%; the
+     replica's split tails 2.14% (their current difference through Rs); the replica's pair
+     1.65%; everything outside the servo 0.47% together (Ra, the stages' tails, R and Rs).
+   - rhigh matches poorly: the sigma of two equal resistors' difference is 0.72% for rhigh
+     2.5u x 40u and 0.27% for 5u x 80u, against 0.22% for rsil 0.5u x 318u and 0.035% for
+     rsil 2u x 1274u. Matched resistors are to be rsil-rich and wide.
+   - Attempt 1 (a helper's scratch copy, not merged): n and m from a degenerated sub-mirror of
+     unit devices, the PMOS mirror 88u/5.5u (W/L kept at 16: a W/L = 1 mirror needed 0.89 V of
+     Vsg and put the replica in triode; a degenerated one collapsed at slow), Vx 0.175 V, and
+     a hand-built replica with one common tail (removes the tail-difference offset): sigma
+     0.78% at tt (1.491..1.544), but at ff, 85 C the common tail node fell to ~0.1 V, the
+     replica carried 11..18 uA a side and k rose to 1.8..2.0. Rejected: the common tail.
+     Longer replica tails (24u/6u) did not track the stages' 8u/2u (k -13% at tt).
 14. **The ring's common mode latches at fast (open, being fixed).** Found: sign-off, trim bench
    at fast, row at 85 C, 1.08 V (ft = 60, gt = 11): no oscillation; stages 1 and 3 sat with both
    outputs at 0.465 V, stages 2 and 4 at 0.925 V. Cause: the common mode goes round the four
