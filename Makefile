@@ -10,7 +10,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
 
 .PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb \
-        mode-en-ramp mode-reenable mode-kick-off modes ring-codes trim-cap docs-plots clean
+        mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
+        mode-gt00 stack modes ring-codes trim-cap docs-plots clean
 
 all: netlists
 
@@ -70,10 +71,24 @@ mode-en-ramp: venv
 mode-reenable: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/mode_reenable_$(CORNER) pwen=15u peren=15.5u tstop=31.4u > /dev/null
 	$(PY) benches/mode_post.py reenable build/run/mode_reenable_$(CORNER)
+mode-rail-high: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_rail_high_$(CORNER) pull=1 prail=1 idle=0 > /dev/null
+	$(PY) benches/mode_post.py rail build/run/mode_rail_high_$(CORNER)
+mode-rail-low: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_rail_low_$(CORNER) pull=1 prail=0 idle=0 > /dev/null
+	$(PY) benches/mode_post.py rail build/run/mode_rail_low_$(CORNER)
+mode-vdd-ramp: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_vdd_ramp_$(CORNER) ten=0 tvdd=10u tstop=36u idle=0 > /dev/null
+	$(PY) benches/mode_post.py vdd_ramp build/run/mode_vdd_ramp_$(CORNER)
+mode-gt00: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_gt00_$(CORNER) gtc=0 idle=0 > /dev/null
+	$(PY) benches/mode_post.py gt00 build/run/mode_gt00_$(CORNER)
+stack: netlists
+	tools/simrun $(CORNER) benches/stack.sp build/run/stack_$(CORNER)
 mode-kick-off: venv
 	tools/simrun $(CORNER) benches/mode_kick_off.sp build/run/mode_kick_off_$(CORNER)
 	$(PY) benches/mode_post.py kick_off build/run/mode_kick_off_$(CORNER)
-modes: mode-en-ramp mode-reenable mode-kick-off
+modes: mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp mode-gt00
 
 # --- the ring at chosen codes (CODES="ftc=24 gtc=1"), for the nominal model's figures --------
 CODES ?= ftc=24 gtc=3

@@ -16,11 +16,23 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * en: rises at ten over tren; the mode runs (Makefile: mode-*) set tren, and pwen/peren to
 * take en low after pwen and high again at ten + peren; tstop is the run's length
 .param tren=5n pwen=1 peren=2 tstop=26u idle=1
+* tvdd: the supply's ramp from 0 at t = 0. pull, prail: a bench fixture for the mode runs that
+* start from either output rail: with pull = 1 every output is pulled through 1 kOhm to prail
+* (0 or 1 for vdd) until 0.9 us, while en is still low; with pull = 0 (the ring bench) it is off
+.param tvdd=100n pull=0 prail=0
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle}
-vsup vdd 0 pwl(0 0 100n {vdd})
+vsup vdd 0 pwl(0 0 {tvdd} {vdd})
+Bp000 ph000 0 i = {pull} * (v(ph000) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp045 ph045 0 i = {pull} * (v(ph045) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp090 ph090 0 i = {pull} * (v(ph090) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp135 ph135 0 i = {pull} * (v(ph135) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp180 ph180 0 i = {pull} * (v(ph180) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp225 ph225 0 i = {pull} * (v(ph225) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp270 ph270 0 i = {pull} * (v(ph270) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+Bp315 ph315 0 i = {pull} * (v(ph315) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
 Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})

@@ -144,7 +144,7 @@ Each was met while building the first cut (issue 2); the run that showed it is n
      0.78% at tt (1.491..1.544), but at ff, 85 C the common tail node fell to ~0.1 V, the
      replica carried 11..18 uA a side and k rose to 1.8..2.0. Rejected: the common tail.
      Longer replica tails (24u/6u) did not track the stages' 8u/2u (k -13% at tt).
-14. **The ring's common mode latches at fast (open, being fixed).** Found: sign-off, trim bench
+14. **The ring's common mode latched at fast (fixed).** Found: sign-off, trim bench
    at fast, row at 85 C, 1.08 V (ft = 60, gt = 11): no oscillation; stages 1 and 3 sat with both
    outputs at 0.465 V, stages 2 and 4 at 0.925 V. Cause: the common mode goes round the four
    stages with no inversion, so the ring's CM loop gain is the fourth power of a stage's
@@ -152,4 +152,36 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    but -1.12 at fast and -1.41 at fast with 1.08 V: a higher input CM lifts the tails' Vds, the
    poor NMOS output resistance lets the tail current rise, and the CMFB's loop gain (29.6 dB at
    tt, less at ff and hot) cannot hold the output CM against it. With |slope| > 1 the ring's CM
-   has a second stable state. Fix: see the entry that closes it.
+   has a second stable state. The deeper cause is headroom, not CMFB gain: the servo fixes the
+   pair's gm, so at ff, 85 C the 4u/4u pair ran 14.2 uA a side in strong inversion (Vgs 0.48 V
+   against vcmref 0.61 V), the tails sat at Vds 0.13 V in triode with gds ~44 uS (nine times tt),
+   and no realistic CMFB gain covers that. Fix (a helper's block, merged): the pair at 8u/4u
+   reaches the same gm at gm/Id ~13 with less current (5.9 uA a side at tt, 11.6 at ff, 85 C,
+   1.08 V); Vgs is 0.35..0.37 V at every corner, the tails stay saturated (Vds 0.26..0.36 V).
+   `make stage-cm` slope at vcmref after: -0.22 tt, -0.20 slow, -0.25 fast, -0.27 fast at
+   1.08 V; the ring oscillates at ff, 85 C, 1.08 V (ft = 24 and 60). The fixed MIM went from
+   42.2 to 40.8 um for the next stage's larger gates (a first try at 40.9 um gave 0.9948 MHz)
+   and then to 41.0 um with the trim unit at 5.58 um (item 16). pr_bias's load copy XMlr had to
+   follow the pair (8u/4u): at 4u/4u its larger Vgs put the copy 67..90 mV below the tails, the
+   loads got 0.72 of the tail instead of 0.75 and the CMFB's upward authority fell to 21% at ff,
+   85 C, 1.08 V. Side effects: amplitude at tt 870 -> 617 mVpp, at slow 539 -> 397 mVpp (the
+   pair's linear range is its tail current times Rs); power at tt 204 -> 142 uW.
+15. **No kick at ss, -40 C after the pair change.** Failed (trim bench at slow and at tt, row
+   at -40 C): 0.0 mVpp, the ring never started. Cause: rdy compares a quarter of a tail unit
+   with a fixed 0.8 uA from Iref; with the 8u/4u pair the tails fell to ~3.1 uA at ss, -40 C
+   (0.78 uA against 0.8), so rdy never rose (and chattered near the threshold at tt, -40 C,
+   1.32 V, gt = 01), the kick held stage 1 for ever and the ring, noiseless in ngspice, stayed
+   balanced. Fix: threshold 0.31 uA (0.5u/2u on the ng mirror); the hold now ends 1.0 us (ff,
+   85 C) to 3.3 us (ss, -40 C) after rdy.
+16. **Trim step over 1.5% after the pair change.** `make ring-codes` gave f(24)/f(0) = 0.7287:
+   the node at code 0 was 64.45 Cu, so the step at code 0 was 1.53%. The window is narrow:
+   C(0) <= 0.735 C(24) needs C(0) <= 66.6 Cu, a step <= 1.5% needs C(0) >= 65.7 Cu. Fix: unit
+   5.58 um (Cu 47.15 fF) and fixed MIM 41.0 um: C(0) = 66.13 Cu, f(24)/f(0) = 0.7337,
+   f(24)/f(63) = 1.4329, step 1.49%, f(24) = 0.9967 MHz at tt.
+17. **k unread at ff.** The kick holds the ring in the shape 1 : k : k^2 : k^3 (stage 1 shunted),
+   not in the oscillating mode's shape, so its release also starts the three decaying modes; at
+   ff, gt = 11 (k ~1.6) the envelope reaches 150 mVpp only ~0.4 us after they have died, and the
+   fit's 0.5 us minimum window always took some of them in. Fix: minimum window 0.3 us (the
+   window still grows back while one exponential holds every point to 2%). k read at tt against
+   the stage AC bench: 1.5885/1.5737 (gt = 11), 1.5371/1.5245, 1.4870/1.4756 (+0.8%); at ff,
+   27 C, 1.2 V: 1.6148.
