@@ -20,15 +20,15 @@ CU = 47.15e-15  # F
 # the array alone at code 0: off residual and its estimated wiring (trim_cap tt, residual_ff).
 C_ARRAY0 = 36.21e-15  # F
 # The whole node as the ring sees it, in units of Cu: from the ring at tt, gt = 11, codes 0 and
-# 24 (`make ring-codes`, schematic: f(0) = 1.35847 MHz, f(24) = 0.99673 MHz), with f taken as
+# 24 (`make ring-codes`, schematic: f(0) = 1.35884 MHz, f(24) = 0.99700 MHz), with f taken as
 # 1/C: C(0)/C(24) = 0.73371, so C(0) = 66.13 Cu. This is the frequency's capacitance, in
 # which the loads' and pairs' output resistance (R_eff below R) and every parasitic count.
 FT_CENTRE = 24
 C0 = 66.13 * CU  # F, 3.118 pF (Cu/C0 = 1.512%)
 C_CENTRE = C0 + FT_CENTRE * CU  # F, 4.250 pF
-# R_eff: the ring's linear frequency at code 24 is 0.98489 MHz (below: from the growth at
-# gt = 00), so R_eff = 1/(2 pi f C(24)) = 38.0 kOhm against the 40.1 kOhm loss resistor
-R_LOSS = 38.03e3  # Ohm
+# R_eff: the ring's linear frequency at code 24 is 0.98405 MHz (below: from gt = 00), so
+# R_eff = 1/(2 pi f C(24)) = 38.1 kOhm against the 40.1 kOhm loss resistor
+R_LOSS = 38.06e3  # Ohm
 
 # -- codes -----------------------------------------------------------------------------------
 FT_MIN, FT_MAX = 0, 63
@@ -38,20 +38,20 @@ GT_DEFAULT = 3  # gt = 11, the highest k (section 2)
 FT_MEASURE = 32  # the code of the trim's first run (section 5)
 
 # k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic:
-# k = 1.42648, 1.47563, 1.52451, 1.57372 for gt = 00, 01, 10, 11)
-K_RATIO = {0: 1.42648 / 1.57372, 1: 1.47563 / 1.57372, 2: 1.52451 / 1.57372, 3: 1.0}
+# k = 1.43368, 1.48077, 1.52791, 1.57539 for gt = 00, 01, 10, 11)
+K_RATIO = {0: 1.43368 / 1.57539, 1: 1.48077 / 1.57539, 2: 1.52791 / 1.57539, 3: 1.0}
 K_MARGIN = 1.47  # the start-up margin the trim keeps (architecture section 5)
 
 # frequency shift with k, w0*tau - 1 (f = (1 + shift)/(2 pi R C)): the ring at tt, code 24,
-# each gain code (`make ring-codes`, schematic): steady f = 0.98381, 0.98893, 0.99773 MHz at
-# k = 1.4756, 1.5245, 1.5737 against the linear frequency 0.98587 MHz, read from the growth at
-# gt = 00 (k = 1.4265: 0.99442 MHz over 7..14 us, divided by k/sqrt(2)); the runs had the
-# fixed MIM at 40.8 um, and the shift is a ratio, so it holds at 41.0 um. At k = sec(pi/4) the
-# amplitude is zero and the ring is linear: no shift. Near it the shift is slightly negative
-# (the steady ring at gt = 01 runs 0.2% below the linear frequency). The point at k = 1.70 is
-# the last segment's slope carried on (no code reaches it at tt; mismatch can).
-SHIFT_K = (math.sqrt(2.0), 1.4756, 1.5245, 1.5737, 1.70)
-SHIFT = (0.0, -0.0021, 0.0031, 0.0120, 0.0349)
+# each gain code (`make ring-codes`, schematic): steady f = 0.98402, 0.98328, 0.98840,
+# 0.99700 MHz at k = 1.4337, 1.4808, 1.5279, 1.5754, against the linear frequency 0.98405 MHz
+# (the growth at gt = 00 over 7..14 us, 0.99766 MHz, divided by k/sqrt(2); the steady ring at
+# gt = 00, 211 mVpp, runs at 0.98402). At k = sec(pi/4) the amplitude is zero and the ring is
+# linear: no shift; near it the shift is slightly negative (gt = 01 runs 0.08% below). The
+# point at k = 1.70 is the last segment's slope carried on (no code reaches it at tt;
+# mismatch and the fast corner can).
+SHIFT_K = (math.sqrt(2.0), 1.4337, 1.4808, 1.5279, 1.5754, 1.70)
+SHIFT = (0.0, 0.0000, -0.0008, 0.0044, 0.0132, 0.0363)
 
 
 def c_code(ft) -> float:

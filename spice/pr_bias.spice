@@ -2,9 +2,9 @@
 * sets k as a resistor ratio, 2-bit gain trim, load and CMFB bias, vcmref, enable gating, rdy.
 *
 * Servo (architecture R1): a fifth pr_gm (Xrep), on the same vtail as the stages, sees
-* Vx = n*Iref*Ra about vcmref (Ra = the loss resistor's rsil+rhigh composite, n*Iref from XMn).
+* Vx = n*Iref*Ra about vcmref (Ra ~1.75x the loss resistor, rsil+rhigh; n*Iref from unit sinks).
 * A PMOS mirror turns its output current difference 2i into a current into xs; the coded sink
-* m*Iref (XMm + bits) takes it out. xs (high impedance, Cc) drives the PMOS that feeds the vtail
+* m*Iref (units XMm1..5 + bits) takes it out. xs (high impedance, Cc) drives the PMOS that feeds the vtail
 * diode, so the loop settles at 2i = m*Iref: Gm = (m/n)/Ra and k = Gm*R = (m/n)*R/Ra.
 * Loop sign: Gm low -> 2i < m*Iref -> xs falls -> more feed current -> vtail up -> Gm up.
 * Start-up: with vtail at 0 the replica is off and the m*Iref sink pulls xs low (feed on); with
@@ -33,60 +33,104 @@ XMbp vcn vp vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.
 XMcb vcn vcn vb2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMib vb2 vb2 vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 
-* --- n*Iref = 2.5 uA (two fingers), cascoded, drawn through Ra from ra to rb: Vx = 0.1 V at tt
-XMn nc ng vss vss sg13_lv_nmos w=3.16u l=2u ng=2 ad=0.6004p as=1.074p pd=3.92u ps=7.68u
-XMcn rb vcn nc vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-
-* --- m*Iref: base (gt = 00) plus two switched bits, one cascode (density of XMcb) into xs.
-* base 3 fingers; bit1 ~ +6.7%, bit0 ~ +3.3% of the base (narrow long devices: their error is a
-* fraction of a step); NMOS switches on the bit drains, gates straight from the pins
-XMm mc ng vss vss sg13_lv_nmos w=4.559u l=2u ng=3 ad=1.094p as=1.094p pd=7.52u ps=7.52u
-XMb1 mb1 ng vss vss sg13_lv_nmos w=0.585u l=4.48u ng=1 ad=0.1989p as=0.1989p pd=1.85u ps=1.85u
-XMs1 mc gt1 mb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMb0 mb0 ng vss vss sg13_lv_nmos w=0.3u l=5.39u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMs0 mc gt0 mb0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* --- n and m from a sub-mirror of separate unit devices (1.05 uA each): 4u/8u with 167 kOhm of
+* rhigh under the source (0.17 V of degeneration, several times the unit's 1/gm), so a unit's
+* current is set by its resistor more than by its Vt (the old 2u/2u-density sinks on ng spread k
+* by 3.4%); the input units' error is common to n and m and cancels in k. Units are separate
+* instances, each with its own resistor.
+* input: two units fed 2.1 uA by a PMOS copy of vp (2.66u/3u): two units' current charges the
+* gate line of all eleven at start-up (one unit's current put the servo's start ~0.2 us later
+* than the core's and the kick went out to an unbiased ring at fast)
+XMup vu vp vdd vdd sg13_lv_pmos w=2.66u l=3u ng=1 ad=0.9044p as=0.9044p pd=5.98u ps=5.98u
+XMu1 vu vu su1 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRu1 su1 vss vss rhigh w=2.5u l=302u b=0
+XMu2 vu vu su2 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRu2 su2 vss vss rhigh w=2.5u l=302u b=0
+* n*Iref = two units (2.1 uA) drawn through Ra from ra to rb (no cascode: degeneration and L = 8u
+* give ~50 MOhm out; rb sits near the input units' drain level): Vx = n*Iref*Ra = 0.138 V at tt,
+* 1.8x the old 0.078 V, so the replica's offsets weigh 1.8x less in k; more Vx compresses the
+* replica (its large-signal Gm falls below the stages' small-signal Gm) by an amount that moves
+* with temperature, which Ra's composition below takes out
+XMn1 rb vu sn1 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRn1 sn1 vss vss rhigh w=2.5u l=302u b=0
+XMn2 rb vu sn2 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRn2 sn2 vss vss rhigh w=2.5u l=302u b=0
+* m*Iref base (gt = 00): five units (5.2 uA; m/n = 2.5 with Ra ~1.75 R) into xm
+XMm1 xm vu sm1 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRm1u sm1 vss vss rhigh w=2.5u l=302u b=0
+XMm2 xm vu sm2 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRm2u sm2 vss vss rhigh w=2.5u l=302u b=0
+XMm3 xm vu sm3 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRm3u sm3 vss vss rhigh w=2.5u l=302u b=0
+XMm4 xm vu sm4 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRm4u sm4 vss vss rhigh w=2.5u l=302u b=0
+XMm5 xm vu sm5 vss sg13_lv_nmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRm5u sm5 vss vss rhigh w=2.5u l=302u b=0
+* gain bits: scaled copies of the unit (W and 1/R scaled alike, so the same Vgs and IR drop and a
+* current in the unit's ratio): bit1 0.433 unit (+8.7% of the base), bit0 0.224 unit (+4.5%;
+* k moves as m^0.82 through the replica's compression, so the k steps are +7.1% and +3.6%),
+* narrower rhigh for the same squares (a bit's error is a fraction of a small step); switched on
+* their drains from the pins
+XMb1 mb1 vu sb1 vss sg13_lv_nmos w=1.731u l=8u ng=1 ad=0.5885p as=0.5885p pd=4.142u ps=4.142u
+XRb1 sb1 vss vss rhigh w=1.5u l=418.8u b=0
+XMs1 xm gt1 mb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMb0 mb0 vu sb0 vss sg13_lv_nmos w=0.8956u l=8u ng=1 ad=0.3045p as=0.3045p pd=2.471u ps=2.471u
+XRb0 sb0 vss vss rhigh w=1u l=539.5u b=0
+XMs0 xm gt0 mb0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMms xs en xm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMcm xm vcn mc vss sg13_lv_nmos w=4.5u l=1u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
 
 * --- header of the replica family (mirror and feed), off with en low: at ff, 85 C a long NMOS
 * at Vgs = 0 leaks ~110 nA (8u/2u), so every path from vdd through the replica's pair and tails
-* must have a short off device in it; 32u/0.5u drops ~10 mV at 3 tail units and leaks ~8 nA
+* must have a short off device in it; 32u/0.5u drops ~15 mV at ~36 uA and leaks ~8 nA
 XMh vdr enb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
-* --- replica transconductor and its PMOS mirror (diode on the inp device's drain). The mirror is
-* wide and short (W/L = 16) so its Vsg stays near |Vt|: the replica's drains sit at vdd - Vsg,
-* below the stages' outputs, and at 1.08 V, 85 C, ~17 uA a 12u/3u mirror put the replica pair in
-* triode (its Gm fell, the servo raised the tails, k rose to 1.87)
+* --- replica transconductor: a pr_gm instance (exactly the stages' transconductor, split tails
+* included, so any change to pr_gm reaches the replica), on the stages' vtail
 Xrep vss ra rb xs dr vtail pr_gm
-XMd dr dr vdr vdd sg13_lv_pmos w=24u l=1.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-XMo xs dr vdr vdd sg13_lv_pmos w=23.775u l=1.5u ng=4 ad=4.517p as=6.3p pd=25.3u ps=37.78u
-* Cc: dominant pole at xs, referred to the feed's source so its Vsg holds under supply ripple
-XCc xs vdr cap_cmim w=36u l=36u
+* PMOS mirror (diode on the inp device's drain): W/L = 16 keeps Vsg near |Vt|, so the replica's
+* drains sit at vdd - Vsg, out of triode at slow (W/L = 1 put the replica in triode; a degenerated
+* mirror collapsed at slow). 64u/4u in 8 fingers: 256 um2, 7x the old 24u/1.5u (its error, a
+* fraction of the ~10 uA side current against the 2i it compares, is ~0.4% of k). Not larger:
+* above the mirror pole the tails' common-mode current reaches xs uncancelled, a right-half-plane
+* zero near 0.2x that pole; 88u/5.5u put it near 1 MHz and the margin fell to 29..55 deg
+XMd dr dr vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XMo xs dr vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+* Cc: dominant pole at xs, referred to the feed's source so its Vsg holds under supply ripple;
+* 60u x 60u: the loop gain grows with Vx (1.8x), so 2.8x the old 36u x 36u keeps the unity gain
+* near 0.5 MHz, below the mirror's zero (pm 70..73 deg over the corners)
+XCc xs vdr cap_cmim w=60u l=60u
 
-* --- vtail: feed (gate xs) into a diode-connected tail unit ----------------------------------------
-XMft vtail xs vdr vdd sg13_lv_pmos w=24u l=1.5u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* --- vtail: feed (gate xs) into a diode-connected tail unit; the feed is the mirror's device at
+* about its current (one tail unit), so xs sits near dr's level and XMo's Vds is XMd's
+XMft vtail xs vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 XMt vtail vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * --- vcmref = Vgs(pair replica) + margin, from a fixed current so that it cannot run away with
 * the loop (fed from xs, vcmref rose with the overshooting tail current, squeezed the replica
 * into triode and the servo latched with vtail high).
 * PMOS copy of Iref: 2.5 uA sink (not cascoded: vcn needs vp first) into a 4u/3u diode (vp);
-* 16u/3u (4 fingers) gives 10 uA into ra; n*Iref runs ra -> vcmref -> rb and 7.5 uA (about a
-* tail unit) flows in the replica XMr, gate on vcmref like the stages' pairs, source on Rm.
+* 16.3u/3u (4 fingers) gives ~10.2 uA into ra; n*Iref runs ra -> vcmref -> rb and ~8 uA (about
+* a tail unit) flows in the replica XMr, gate on vcmref like the stages' pairs, source on Rm.
+* (16.3u, not 16u: with n from the unit sub-mirror vcmref fell 9 mV at fast and the ring, whose
+* start at ff, 85 C is steep in vcmref, no longer started; 16.3u puts vcmref back where it was)
 * Margin = ~9 uA * Rm (27 kOhm, the loss resistor's composite: flat over temperature). Rm of
 * rsil alone (PTAT margin) put vcmref at 0.78 V at ss, 85 C, 1.08 V: the loads' Vsd fell to
 * 0.30 V, their ro collapsed and k fell 4% from -40 to 85 C
 XMpn vps ng vss vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 XMps vp en vps vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMpd vp vp vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMfc ra vp vdd vdd sg13_lv_pmos w=16u l=3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+XMfc ra vp vdd vdd sg13_lv_pmos w=16.3u l=3u ng=4 ad=3.097p as=4.32p pd=17.82u ps=26.57u
 XMr ra vcmref sm vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRm1 sm smm vss rsil w=0.5u l=750u b=0
 XRm2 smm vss vss rhigh w=2.5u l=24.6u b=0
-* Ra = 40 kOhm in two halves, each the composite of pr_gm's Rs (rsil 43%, rhigh 57%)
-XRa1 ra ram vss rsil w=0.5u l=626u b=0
-XRa2 ram vcmref vss rhigh w=2.5u l=20.6u b=0
-XRa3 vcmref rbm vss rsil w=0.5u l=626u b=0
-XRa4 rbm rb vss rhigh w=2.5u l=20.6u b=0
+* Ra ~69 kOhm (~1.75 R) in two halves of rsil + rhigh. rsil 39% instead of R's 43%: Ra's TC is
+* ~-180 ppm/K against R's ~0, which cancels the replica's compression drift at Vx = 0.138 V
+* (tails rise with T at fixed Gm, so the side swing i/Itail and the compression fall; with R's
+* own mix k fell 0.6% from -40 to 85 C at Vx = 0.174 V). Curvature is left: +0.16%/+0.12% at
+* -40/85 C. rhigh 5u wide (4x the stage's area) so Ra adds little to the R/Ra mismatch
+XRa1 ra ram vss rsil w=0.5u l=928.6u b=0
+XRa2 ram vcmref vss rhigh w=5u l=80.7u b=0
+XRa3 vcmref rbm vss rsil w=0.5u l=928.6u b=0
+XRa4 rbm rb vss rhigh w=5u l=80.7u b=0
 
 * --- vload: PMOS diode 16u/3u in four fingers, fed one tail unit through a pair replica at
 * vcmref (so this copy sees the stages' tail Vds); stage loads 12u/3u (three fingers) carry 0.75.
