@@ -69,7 +69,7 @@ mode-en-ramp: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/mode_en_ramp_$(CORNER) tren=10u tstop=36u > /dev/null
 	$(PY) benches/mode_post.py en_ramp build/run/mode_en_ramp_$(CORNER)
 mode-reenable: venv
-	tools/simrun $(CORNER) benches/ring.sp build/run/mode_reenable_$(CORNER) pwen=15u peren=15.5u tstop=31.4u > /dev/null
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_reenable_$(CORNER) pwen=25u peren=25.5u tstop=51.4u > /dev/null
 	$(PY) benches/mode_post.py reenable build/run/mode_reenable_$(CORNER)
 mode-rail-high: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/mode_rail_high_$(CORNER) pull=1 prail=1 idle=0 > /dev/null

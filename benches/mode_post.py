@@ -2,8 +2,8 @@
 
 usage: python3 benches/mode_post.py MODE RUN_DIR
   en_ramp    en ramped 0 -> vdd over 10 us from 1 us: the ring must start and be sustained
-  reenable   en high at 1 us, low at 16 us, high again 0.5 us later (until 31.5 us, the run
-             ends at 31.4 us): it must start again
+  reenable   en high at 1 us, low at 26 us, high again 0.5 us later (until 51.5 us, the run
+             ends at 51.4 us): it must start again
   kick_off   the kick's hold never lets go: no oscillation may appear
   rail       outputs pulled to one rail until 0.9 us (en low), en at 1 us: it must start
   vdd_ramp   en high from t = 0 while vdd ramps over 10 us: it must start
@@ -27,7 +27,7 @@ from pennon.measure import (DIFF_PAIRS, MeasureError, NotSustained, check_sustai
 from pennon.record import RecordError, read_record  # noqa: E402
 
 # the last rising edge of en in each mode's deck (s), from which start-up is timed
-LAST_EDGE = {"en_ramp": 1e-6, "reenable": 16.505e-6, "rail": 1e-6, "vdd_ramp": 0.0, "gt00": 1e-6}
+LAST_EDGE = {"en_ramp": 1e-6, "reenable": 26.505e-6, "rail": 1e-6, "vdd_ramp": 0.0, "gt00": 1e-6}
 HELD_MAX_PP = 0.020  # V: "no oscillation" is below 20 mVpp differential (a tenth of 200 mVpp)
 
 

@@ -27,7 +27,7 @@ def plot_ring(rec, png: str, title: str = "", n_cycles: int = 3) -> None:
     f = s.freq.f
     t1 = rec.t_end
     m = rec.t >= t1 - n_cycles / f
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7.0, 6.0))
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.5, 5.5))
     for p in PHASES:
         a1.plot((rec.t[m] - rec.t[m][0]) * 1e6, rec[p][m], lw=1.0, label=p)
     a1.set_xlabel("time (us), last cycles")
@@ -35,15 +35,16 @@ def plot_ring(rec, png: str, title: str = "", n_cycles: int = 3) -> None:
     a1.set_title(title or f"eight phases, f = {f / 1e6:.4f} MHz")
     a1.legend(ncol=4, fontsize=7, loc="upper right")
     a1.grid(alpha=0.3)
+    step = max(1, len(rec.t) // 2500)  # a light PNG: about 2500 points a trace
     for p in DIFF_PAIRS:
-        a2.plot(rec.t * 1e6, differential(rec, p), lw=0.6, label=f"{p[0]} - {p[1]}")
+        a2.plot(rec.t[::step] * 1e6, differential(rec, p)[::step], lw=0.6, label=f"{p[0]} - {p[1]}")
     a2.set_xlabel("time (us), en rises at 1 us")
     a2.set_ylabel("differential (V)")
     a2.set_title("start-up: the four differential pairs")
     a2.legend(ncol=2, fontsize=7, loc="lower right")
     a2.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    fig.savefig(png, dpi=72)
     plt.close(fig)
 
 

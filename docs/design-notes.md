@@ -33,28 +33,36 @@ corner's: typ at tt, wcs at slow, bcs at fast). Schematic view.
 ### k of one stage over temperature: servo closed against a fixed tail current (R1)
 Run: `make stage-fixed` (benches/stage_fixed.sp, tt models, -40/27/85 C in one run). Schematic.
 Both copies of the stage are loaded as in the ring. The fixed tail current is the one the servo
-chooses at 27 C (9.79 uA a side).
+chooses at 27 C (9.79 uA a side). First cut (4u/4u pair, first pr_bias):
 
 | bias | k at -40 C | k at 27 C | k at 85 C | span |
 |---|---|---|---|---|
 | replica servo (pr_bias) | 1.5735 | 1.5742 | 1.5757 | 0.14% |
 | fixed tail current | 1.7606 | 1.5742 | 1.4339 | 22.8% (+11.8% / -8.9%) |
 
+As built now (8u/4u pair, pr_bias with the unit sub-mirror, design-notes items 13, 14; fixed
+tail 5.73 uA): servo 1.5879 / 1.5754 / 1.5842 (+0.80%, +0.56%), fixed 1.7587 / 1.5754 / 1.4390.
+
 The central contradiction of the design, shown: at a fixed current the lightly degenerated pair
 would leave the THD window when cold and stop oscillating when hot; with the servo k is a
-resistor and mirror ratio and moves 0.14% over the range. `make stage-k` (benches/stage_k.sp,
-tt, 27 C) gives k = 1.42237, 1.47312, 1.52352, 1.57415 for gt = 00, 01, 10, 11 (steps 3.2 to
-3.4% of k), and the replica servo's loop (`make servo`) has 15.5 dB of DC loop gain, 626 kHz
-unity gain and 93.7 deg of phase margin; the CMFB loop (`make cmfb`) 29.6 dB, 683 kHz, 89.9 deg.
+resistor and mirror ratio and moved 0.14% over the range in the first cut (0.8% now: the
+replica's compression at the larger Vx moves with temperature). `make stage-k` (benches/
+stage_k.sp, tt, 27 C) gave k = 1.42237, 1.47312, 1.52352, 1.57415 for gt = 00..11 in the first
+cut, now 1.43368, 1.48077, 1.52791, 1.57539 (steps 3.0 to 3.2% of k). The replica servo's loop
+(`make servo`, now): 27.5 dB of DC loop gain, 662 kHz unity gain, 70.5 deg of phase margin at
+tt (first cut: 15.5 dB, 626 kHz, 93.7 deg); the CMFB loop (`make cmfb`, now) 30.7 dB, 445 kHz,
+90.1 deg.
 
 ### The stage's differential DC transfer curve at typical
 Run: `make stage-dc` (benches/stage_dc.sp, tt, 27 C, gt = 11, servo closed). Schematic.
-k0 = 1.574 at zero; the large-signal gain vout/vin is 1% below k0 at 0.145 V differential in
-and 10% below at 0.316 V; the incremental gain halves at 0.373 V; at 0.6 V in, 0.627 V out. The
-output common mode moves -1.5 mV from 0 to 0.4 V in. The knee is soft and far out: the ring at
-tt settles at 870 mVpp differential (435 mV peak a stage), about twice the planning budget of
-400..500 mVpp, where the curve's describing-function gain falls to 1.414. THD after trim at tt
-is 0.84% at gt = 01 (trim bench), within the 1% stretch row.
+First cut (4u/4u pair): k0 = 1.574; vout/vin 1% below k0 at 0.145 V differential in, 10% below
+at 0.316 V; incremental gain halved at 0.373 V; 0.627 V out at 0.6 V in; output CM -1.5 mV from
+0 to 0.4 V in. The ring then settled at 870 mVpp differential, twice the planning budget of
+400..500 mVpp, and THD after trim at tt was 0.84% (gt = 01).
+Now (8u/4u pair, less tail current, a shorter linear range): k0 = 1.5754; 1% at 0.095 V, 10%
+at 0.243 V, incremental gain halved at 0.275 V, 0.472 V out at 0.6 V in, output CM -3.2 mV.
+The ring settles at 619 mVpp at tt (sign-off ring bench) and THD after trim at tt is 1.03%
+(sign-off trim bench, gt = 01): the 1% stretch row is missed by 0.03% (signoff/pending).
 
 ## Design failures, their causes and fixes
 
@@ -121,7 +129,7 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    ground, at most 1.3 pA a node: a numerical aid, counted in every supply figure (the
    disabled current from `make ring` at tt was 6.54 nA before, 6.75 nA after, with the kick's
    longer delay of item 11 in the same change).
-13. **k spread under mismatch (open).** Found: `signoff sim ... ring --corner tt` with 30
+13. **k spread under mismatch (cut from ~5% to 1.4% sigma).** Found: `signoff sim ... ring --corner tt` with 30
    mismatch samples gave amplitudes from 237 to 1149 mVpp and f from 0.965 to 1.076 MHz at
    default codes; one sample grew too slowly to be sustained within 25 us. `tools/simrun tt
    benches/stage_k.sp ... seed=1..10` gives k from 1.444 to 1.747 (sigma ~6.5%). Cause: the
@@ -144,6 +152,28 @@ Each was met while building the first cut (issue 2); the run that showed it is n
      0.78% at tt (1.491..1.544), but at ff, 85 C the common tail node fell to ~0.1 V, the
      replica carried 11..18 uA a side and k rose to 1.8..2.0. Rejected: the common tail.
      Longer replica tails (24u/6u) did not track the stages' 8u/2u (k -13% at tt).
+   - Attempt 2 (a helper's block, merged): the replica stays one pr_gm instance (it follows
+     the stages' transconductor exactly); n and m come from a sub-mirror of separate 4u/8u unit
+     devices, each with 167 kOhm of rhigh under its source (n = 2 units, m base = 5; the input
+     diode's error cancels in m/n), gain bits as scaled units switched on their drains; the
+     PMOS mirror and feed 64u/4u in 8 fingers (W/L 16) with Cc 60u x 60u; Vx 0.078 -> 0.138 V
+     (Ra ~1.75 R). On the way: two replicas in parallel cost 31 uA more (rejected); a mirror of
+     88u/5.5u left 28.5 deg of phase margin with Cc 36u and 54.5 deg with 60u (above the
+     mirror's pole the tails' common-mode current reaches xs uncancelled: a right-half-plane
+     zero), hence 64u/4u; with one input unit the servo started late and the ring failed to
+     start at ff (two units, and XMfc 16.3u to put vcmref back). Per group after (tt, seeds
+     1..20): replica tails 1.08%, replica pair and Rs 0.87%, PMOS mirror 0.44%, outside the
+     servo 0.40%, sub-mirror 0.22%, Ra 0.08%.
+   - Merged with the 8u/4u pair (item 14) the replica compresses more at Vx = 0.138 V and the
+     compression moves with temperature: with Ra at the helper's mix (rsil 39%) k was +1.63%
+     at -40 C and -0.37% at 85 C (`make stage-fixed`). Ra's rsil share went to 35.5% (TC1
+     about -400 ppm/K, against ~0 for R) and its length rescaled for k: now k = 1.5879,
+     1.5754, 1.5842 at -40, 27, 85 C (+0.80%, +0.56%: curvature left), and 1.43368, 1.48077,
+     1.52791, 1.57539 at gt = 00..11 (`make stage-k`). Over seeds 1..20 at tt (`tools/simrun tt
+     benches/stage_k.sp ... seed=N`): mean 1.5781, sigma 1.38%, 1.541..1.613. Servo phase
+     margin 70.5 deg tt, 65.0 slow, 73.9 fast (`make servo`). The 1% aim is not met: the
+     replica's own tails and pair now dominate, and only more Vx (limited by the compression's
+     temperature drift) or more replicas (limited by current) would cut them further.
 14. **The ring's common mode latched at fast (fixed).** Found: sign-off, trim bench
    at fast, row at 85 C, 1.08 V (ft = 60, gt = 11): no oscillation; stages 1 and 3 sat with both
    outputs at 0.465 V, stages 2 and 4 at 0.925 V. Cause: the common mode goes round the four
