@@ -215,3 +215,9 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    window still grows back while one exponential holds every point to 2%). k read at tt against
    the stage AC bench: 1.5885/1.5737 (gt = 11), 1.5371/1.5245, 1.4870/1.4756 (+0.8%); at ff,
    27 C, 1.2 V: 1.6148.
+18. **Re-enable run judged too early.** Failed: `make mode-reenable` (en low at 16 us, high 0.5 us
+   later, run to 31.4 us) gave "irregular cycles" at tt once the kick's hold had grown to 1.9 us,
+   and at slow (0.75 MHz) also with the run to 41.4 us. Cause: the sustained check wants ten
+   settled cycles, and the ring was still growing (its period is shorter while it grows); the
+   ring had restarted. Fix: en low at 26 us, high at 26.5 us, run to 51.4 us: it restarts and is
+   sustained at tt, slow and fast (3.80, 6.45, 1.98 us after the second edge).
