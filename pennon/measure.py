@@ -288,18 +288,17 @@ def startup_time(rec: Record, f: float, t_en: float, level: float = SUSTAIN_MIN_
 
 
 # -- growth rate and k -----------------------------------------------------------------------
-def quadrature_envelope(rec: Record, offsets: dict | None = None):
+def quadrature_envelope(rec: Record, f: float | None = None):
     """(t, pp): mean of the envelopes 2*sqrt(d000^2 + d090^2) and 2*sqrt(d045^2 + d135^2) of the
-    quadrature pairs of differentials, each differential less its offset if given."""
-    d = {}
-    for p in DIFF_PAIRS:
-        x = differential(rec, p)
-        if offsets:
-            x = x - offsets.get(p[0], 0.0)
-        d[p[0]] = x
+    quadrature pairs of differentials; with f given, each differential is first taken less its
+    one-period moving average (period_detrend), and the half period at each end, where that
+    average is not defined, reads 0."""
+    d = period_detrend(rec, f) if f is not None else {p[0]: differential(rec, p)
+                                                         for p in DIFF_PAIRS}
     e1 = 2 * np.sqrt(d["ph000"] ** 2 + d["ph090"] ** 2)
     e2 = 2 * np.sqrt(d["ph045"] ** 2 + d["ph135"] ** 2)
-    return rec.t, 0.5 * (e1 + e2)
+    env = 0.5 * (e1 + e2)
+    return rec.t, np.where(np.isfinite(env), env, 0.0)
 
 
 def period_detrend(rec: Record, f: float) -> dict:
@@ -343,14 +342,7 @@ def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: fl
     that does not grow as one exponential (its two halves' rates differ by more than
     shape_tol) is refused: a kick that leaves the ring near or above top at release gives an
     approach to a plateau, not a growth (second review, case 1)."""
-    if f is not None:
-        d = period_detrend(rec, f)
-        t = rec.t
-        env = 0.5 * (2 * np.sqrt(d["ph000"] ** 2 + d["ph090"] ** 2)
-                     + 2 * np.sqrt(d["ph045"] ** 2 + d["ph135"] ** 2))
-        env = np.where(np.isfinite(env), env, 0.0)
-    else:
-        t, env = quadrature_envelope(rec)
+    t, env = quadrature_envelope(rec, f)
     start = t_release + settle
     after = np.nonzero(t >= start)[0]
     if len(after) == 0:
