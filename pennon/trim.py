@@ -78,35 +78,41 @@ class TrimResult:
                 f"trim_runs = {len(self.readings)}", f"trim_flags = {len(self.flags)}"]
 
 
+def _ratio_w(k11: float, gt: int) -> float:
+    """The model's frequency ratio from the shift with k, gain code gt against gt = 11."""
+    return (1.0 + nominal.shift(nominal.k_of_gt(k11, gt))) / (1.0 + nominal.shift(k11))
+
+
 def predict_f(f32: float, k11: float, ft: int, gt: int, ft_meas: int = nominal.FT_MEASURE) -> float:
     """The nominal model's frequency at (ft, gt), scaled from the reading at (ft_meas, 11)."""
-    ratio_c = float(nominal.c_code(ft_meas) / nominal.c_code(ft))
-    ratio_w = (1.0 + nominal.shift(nominal.k_of_gt(k11, gt))) / (1.0 + nominal.shift(k11))
-    return f32 * ratio_c * ratio_w
+    return f32 * float(nominal.c_code(ft_meas) / nominal.c_code(ft)) * _ratio_w(k11, gt)
+
+
+def _nearest_code(f_read: float, ft_read: int, f_target: float, ratio_w: float = 1.0) -> tuple:
+    """(ft, in_range): the code whose frequency, scaled from a reading at ft_read by the
+    capacitance ratio and by ratio_w, is nearest f_target."""
+    c_need = float(nominal.c_code(ft_read)) * f_read / f_target * ratio_w
+    x = (c_need - nominal.C0) / nominal.CU
+    lo = min(max(int(math.floor(x)), nominal.FT_MIN), nominal.FT_MAX)
+    hi = min(lo + 1, nominal.FT_MAX)
+
+    def f_at(c):
+        return f_read * float(nominal.c_code(ft_read) / nominal.c_code(c)) * ratio_w
+
+    ft = min((lo, hi), key=lambda c: abs(f_at(c) - f_target))
+    return ft, nominal.FT_MIN - 0.5 <= x <= nominal.FT_MAX + 0.5
 
 
 def choose_ft(f32: float, k11: float, gt: int, f_target: float = nominal.F_TARGET,
               ft_meas: int = nominal.FT_MEASURE) -> tuple:
     """(ft, in_range): the code whose predicted frequency is nearest f_target."""
-    ratio_w = (1.0 + nominal.shift(nominal.k_of_gt(k11, gt))) / (1.0 + nominal.shift(k11))
-    c_need = float(nominal.c_code(ft_meas)) * f32 / f_target * ratio_w
-    x = (c_need - nominal.C0) / nominal.CU
-    lo = min(max(int(math.floor(x)), nominal.FT_MIN), nominal.FT_MAX)
-    hi = min(lo + 1, nominal.FT_MAX)
-    ft = min((lo, hi), key=lambda c: abs(predict_f(f32, k11, c, gt, ft_meas) - f_target))
-    return ft, nominal.FT_MIN - 0.5 <= x <= nominal.FT_MAX + 0.5
+    return _nearest_code(f32, ft_meas, f_target, _ratio_w(k11, gt))
 
 
 def choose_ft_from(f_read: float, ft_read: int, f_target: float = nominal.F_TARGET) -> tuple:
     """(ft, in_range): from a reading at (ft_read, gt), the code of the same gt nearest the
     target by the capacitance ratio alone."""
-    c_need = float(nominal.c_code(ft_read)) * f_read / f_target
-    x = (c_need - nominal.C0) / nominal.CU
-    lo = min(max(int(math.floor(x)), nominal.FT_MIN), nominal.FT_MAX)
-    hi = min(lo + 1, nominal.FT_MAX)
-    ft = min((lo, hi), key=lambda c: abs(f_read * float(nominal.c_code(ft_read) / nominal.c_code(c))
-                                         - f_target))
-    return ft, nominal.FT_MIN - 0.5 <= x <= nominal.FT_MAX + 0.5
+    return _nearest_code(f_read, ft_read, f_target)
 
 
 def choose_gt(k11: float) -> int | None:
