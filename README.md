@@ -64,7 +64,7 @@ extracted layout. What is not met yet, and why, is listed in `signoff/pending` (
 Design runs and their figures: `docs/design-notes.md`; the review table: `docs/review.md`;
 the datasheet: `docs/datasheet.md`.
 
-The last whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 285 s (4 min 45 s)
+The last whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 286 s (4 min 46 s)
 on 2026-12-25 and ended SIGNOFF OPEN, with the pending list as in `signoff/pending`.
 
 ## Set-up and the two main commands
@@ -104,5 +104,5 @@ held off).
 `.ci/run` installs what it uses (python3-venv and make by apt where missing, the pip packages
 into build/venv), passes with an empty HOME, builds from source, runs `signoff run` on each
 configuration in `signoff/`, runs `make test` and prints `signoff/pending`.
-Wall time of the last whole run on a clean clone: 285 s (4 min 45 s) on 8 cores, 2026-12-25
+Wall time of the last whole run on a clean clone: 286 s (4 min 46 s) on 8 cores, 2026-12-25
 (design-review R9: the aim is 30 minutes; the sign-off takes about 4.5 minutes of it).
