@@ -6,7 +6,7 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * The run is a power-up: vdd ramps from 0 over 100 ns at t = 0 and the transient starts from
 * every node at 0 V (uic), with no operating point: at ss, -40 C the disabled macro's nodes that
 * only leakage holds (trim bottom plates, the kick's shunt) leave ngspice's operating point
-* singular (docs/design-notes.md, item 12). The disabled current is taken from a second,
+* singular (doc/design-notes.md, item 12). The disabled current is taken from a second,
 * transient run with en held low, averaged over its last 1 us after 29 us (idle = 0 skips it:
 * the trim's chip runs).
 .include spice/pr_stage.spice

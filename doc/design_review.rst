@@ -36,7 +36,7 @@ targets run one bench at one corner (CORNER=tt unless a corner is named).
 2. **A tester on the unbuffered outputs shifts the trimmed frequency.** Held for the plan: the
    ph pins are the integrator nodes, and 1 pF more on two of them moves f by about 5.6%.
    Handled in the chip interface (pennon/chip.py, module text) and the datasheet
-   (docs/datasheet.md, "Outputs and their load" and "Production trim"): the tester reads the
+   (doc/datasheet.md, "Outputs and their load" and "Production trim"): the tester reads the
    outputs only through the front end's permanently connected buffers, with the same 0.2 pF per
    phase in test and in service; no pad or probe may touch a ph node. Every simulated trim run
    and every row run connects the same 0.2 pF. Status: fixed (in the interface and the

@@ -61,8 +61,8 @@ lock's corners tt (27 C, 1.2 V), slow (ss, wcs, -40 C, 1.08 V), fast (ff, bcs, 8
 Figures come from the schematic view: every block as transistors of the kit, with junction areas
 and estimated wire loads, simulated in ngspice 45; no layout is drawn yet, so no figure is from an
 extracted layout. What is not met yet, and why, is listed in `signoff/pending` (CI prints it).
-Design runs and their figures: `docs/design-notes.md`; the review table: `docs/review.md`;
-the datasheet: `docs/datasheet.md`.
+Design runs and their figures: `doc/design-notes.md`; the review table: `doc/design_review.rst`;
+the datasheet: `doc/datasheet.md`.
 
 The last whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 286 s (4 min 46 s)
 on 2026-12-25 and ended SIGNOFF OPEN, with the pending list as in `signoff/pending`.
@@ -97,7 +97,7 @@ held off).
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py` |
 | `signoff/` | the sign-off configuration, the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
 | `tools/` | `simrun` (one design run with the sign-off's models), `breakloop` (loop-gain copies), `results_md` (writes the results table above) |
-| `docs/` | design notes, review table, datasheet, plots |
+| `doc/` | design notes, review table, datasheet, plots |
 
 ## CI
 

@@ -44,7 +44,7 @@ common mode about 0.70 V at tt (0.703 V in the `make mode-reenable` record; 0.71
   at ss, -40 C); the ring then grows from about 70 mVpp. Time from en to 200 mVpp on every
   differential pair: 4.29 us at tt, 7.12 us at slow, 2.36 us at fast (sign-off startup row).
   It starts with en ramped over 10 us, with en high while vdd ramps over 10 us, from either
-  output rail, and again 0.5 us after a disable (`make modes`; docs/review.md, R3); with the kick
+  output rail, and again 0.5 us after a disable (`make modes`; doc/design_review.rst, R3); with the kick
   held the ring stays still (0.000 mVpp), so the start comes from the kick.
 - **Default codes** (the trim register's reset): ft = 24, gt = 11: 0.9970 MHz at tt (sign-off
   main_typical); 0.752 MHz at slow and 1.406 MHz at fast before trim (sign-off ring bench).
