@@ -11,7 +11,7 @@ PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
 
 .PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
-        mode-gt00 stack modes ring-codes trim-cap docs-plots clean
+        mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean
 
 all: netlists
 
@@ -47,7 +47,7 @@ test: venv
 signoff: venv netlists
 	signoff run signoff/pennon_ring.toml
 
-# --- design runs (one bench, one corner; CORNER=tt|slow|fast) -----------------------------
+# --- design runs (one bench, one corner; CORNER=tt|slow|fast|ss_bcs|ff_wcs) -----------------------------
 CORNER ?= tt
 res-tc:
 	tools/simrun $(CORNER) benches/res_tc.sp build/run/res_tc_$(CORNER)
@@ -90,10 +90,14 @@ mode-kick-off: venv
 	$(PY) benches/mode_post.py kick_off build/run/mode_kick_off_$(CORNER)
 modes: mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp mode-gt00
 
+# --- crossings of process and passives against the box, outside CI (results: design notes) ------
+crossings: venv netlists
+	tools/crossings 4
+
 # --- the ring at chosen codes (CODES="ftc=24 gtc=1"), for the nominal model's figures --------
 CODES ?= ftc=24 gtc=3
 ring-codes: venv
-	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) $(CODES) > /dev/null
+	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) $(CODES) tstop=50u idle=0 > /dev/null
 	$(PY) -c "from pennon.record import read_record; from pennon import measure as m; \
 	r = read_record('build/run/ring_codes_$(CORNER)/ring.txt', sidecar=False); s = m.check_sustained(r); \
 	print('f_mhz =', s.freq.f / 1e6); print('amp_min_mvpp =', s.amp_min_pp * 1e3)"

@@ -34,14 +34,17 @@ def main() -> int:
     try:
         res = trim(chip, prefix="trim")
     except TrimError as e:
-        print(f"trim: the part was not trimmed: {e}")
+        print(f"trim: refused: {e}")
+        print("trim_flags = 1")
         return 1
     for line in res.lines():
         print(line)
-    for flag in res.flags:
-        print(f"trim: flag {flag}")
+    print("trim_flags = 0")
 
+    # ROW RUN
+    # 40 us: at the box's low end k may be near K_START, and the ring grows slowly to its level
     chip.set_conditions(temp, vdd)
+    chip.t_stop = 40e-6
     rec = chip.run("row")
     check_meta(rec, res.ft, res.gt, temp, vdd, "row")
     print(f"temp_row = {rec.meta.temp:g}")

@@ -10,7 +10,7 @@ outputs and the supply current, uniformly sampled (pennon.record). Its sidecar e
 temperature, supply and the run id it was given; the trim refuses a record whose sidecar does not
 match (a stale record, R5).
 
-Output loading (second review of the plan, case 2): the ph outputs are the integrators' own
+Output loading (review case C2): the ph outputs are the integrators' own
 nodes, so any load on them is part of the frequency. A tester records them only through the
 front end's permanently connected buffers, which load each phase with the same 0.2 pF in test
 and in service; no pad, probe or instrument input may touch a ph node directly (1 pF more on
@@ -39,6 +39,8 @@ class Chip(ABC):
     #: is never before en + 0.3 us; the growth fit never starts before it and finds the
     #: growing stretch itself (measure.growth_rate)
     t_release: float = 1e-6 + 0.3e-6
+    #: record length (s); None keeps the instrument's own
+    t_stop: float | None = None
 
     def __init__(self) -> None:
         self.ft = nominal.FT_DEFAULT
@@ -110,8 +112,10 @@ class SpiceChip(Chip):
             raise RuntimeError("the ring deck does not end with .end")
         # idle = 0: no disabled-current run (a tester's trim reads only the ring's record); the
         # last .param of a name wins, and both go before .end
-        return "\n".join([head, header, f".include {self.netlist}", body.rstrip(),
-                          ".param idle=0", f".param vdd={self.vdd:g}", ".end", ""])
+        tail = [".param idle=0", f".param vdd={self.vdd:g}"]
+        if self.t_stop:
+            tail.append(f".param tstop={self.t_stop:g}")
+        return "\n".join([head, header, f".include {self.netlist}", body.rstrip(), *tail, ".end", ""])
 
     def run(self, run_id: str) -> Record:
         folder = self.workdir / run_id

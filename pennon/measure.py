@@ -48,7 +48,7 @@ class NotSustained(MeasureError):
     """The ring does not oscillate steadily: no ring figure may be taken (R5)."""
 
 
-# -- helpers ---------------------------------------------------------------------------------
+# -- common ----------------------------------------------------------------------------------
 def differential(rec: Record, pair) -> np.ndarray:
     return rec[pair[0]] - rec[pair[1]]
 
@@ -341,7 +341,7 @@ def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: fl
     them). The kick's hold and release, where the envelope is flat or dips, end it. A window
     that does not grow as one exponential (its two halves' rates differ by more than
     shape_tol) is refused: a kick that leaves the ring near or above top at release gives an
-    approach to a plateau, not a growth (second review, case 1)."""
+    approach to a plateau, not a growth (review case C1)."""
     t, env = quadrature_envelope(rec, f)
     start = t_release + settle
     after = np.nonzero(t >= start)[0]

@@ -40,7 +40,20 @@ FT_MEASURE = 32  # the code of the trim's first run (section 5)
 # k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic:
 # k = 1.43368, 1.48077, 1.52791, 1.57539 for gt = 00, 01, 10, 11)
 K_RATIO = {0: 1.43368 / 1.57539, 1: 1.48077 / 1.57539, 2: 1.52791 / 1.57539, 3: 1.0}
-K_MARGIN = 1.47  # the start-up margin the trim keeps (architecture section 5)
+
+# GAIN WINDOW OVER THE BOX
+# The code is chosen at 27 C, 1.2 V but must hold over -40..85 C, 1.08..1.32 V: k at the box's
+# low end keeps the start-up margin K_START, at its high end stays under K_THD (THD 3%).
+# Window: architecture section 3 (k after trim 1.45..1.58 over the whole box).
+K_START = 1.45
+K_THD = 1.58
+# k over the box against k at 27 C, 1.2 V, worst of the five corners: benches/stage_k.sp at fast,
+# gt = 11 (schematic): 1.5589 at -40 C, 1.08 V and 1.6157 at 85 C, 1.32 V against 1.5846
+BOX_LOW = 1.5589 / 1.5846
+BOX_HIGH = 1.6157 / 1.5846
+# k read from the start-up growth against k from the stage AC bench, tt, gt = 11 (design notes,
+# item 17: 1.5885 read, 1.5737 AC)
+READ_BIAS = 1.5885 / 1.5737
 
 # frequency shift with k, w0*tau - 1 (f = (1 + shift)/(2 pi R C)): the ring at tt, code 24,
 # each gain code (`make ring-codes`, schematic): steady f = 0.98402, 0.98328, 0.98840,

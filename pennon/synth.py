@@ -17,6 +17,9 @@ Modes, for the cases the trim must handle:
   decays      k = 1.408 at every code, kicked hard, knee far out (nearly linear): large but
               decaying slowly, as a ring just under sec(pi/4) does (R5)
   stale       the record is written once; later runs return the first run's record
+  kick_big    kicked far above small signal: the start-up growth cannot be read
+  steep_steps the part's gain steps are four times the designed ones: below gt = 11 it does not
+              oscillate, though the trim's reading at gt = 11 promises it will
 """
 from __future__ import annotations
 
@@ -29,7 +32,7 @@ from . import nominal
 from .chip import Chip
 from .record import PHASES, Meta, Record, read_record, write_record
 
-MODES = ("good", "dead", "low_margin", "decays", "stale")
+MODES = ("good", "dead", "low_margin", "decays", "stale", "kick_big", "steep_steps")
 
 VCM = 0.70  # V, output common mode (architecture section 2: 0.62..0.78 V)
 # V, tanh knee: ~617 mVpp differential at k = 1.574 as the ring at tt (`make ring`, schematic:
@@ -56,7 +59,7 @@ class SynthChip(Chip):
         self.r_scale, self.c_scale = float(r_scale), float(c_scale)
         self.mode = mode
         self.k11 = {"low_margin": 1.46}.get(mode, float(k11))
-        self.kick = 0.8 if mode == "decays" else float(kick)
+        self.kick = 0.8 if mode in ("decays", "kick_big") else float(kick)
         self.knee = 5.0 if mode == "decays" else L_KNEE
         self.t_stop, self.dt = float(t_stop), float(dt)
         self.shift_tc = float(shift_tc)  # relative change of R per C from 27 C (drift cases)
@@ -71,6 +74,9 @@ class SynthChip(Chip):
             return 1.2
         if self.mode == "decays":
             return 1.408
+        if self.mode == "steep_steps":
+            gt = self.gt if gt is None else gt
+            return self.k11 * (1.0 - 4.0 * (1.0 - nominal.K_RATIO[int(gt)]))
         return nominal.k_of_gt(self.k11, self.gt if gt is None else gt)
 
     def tau(self, ft=None) -> float:

@@ -1,22 +1,7 @@
-"""The production trim (architecture section 5; design-review R4, R5, R9).
+"""The production trim at 27 C, 1.2 V: at most three runs, tester readings and nominal parameters only.
 
-Against a Chip (pennon.chip), with only what a tester reads from the part's records and the
-design's nominal model (pennon.nominal), at 27 C and 1.2 V, in at most three runs:
-
-1. Enable at ft = 32, gt = 11. Read f and the start-up growth rate sigma;
-   k11 = sqrt(2)*(1 + sigma/w0), w0 = 2*pi*f/(1 + shift(k11)). With the designed steps of the
-   gain code pick the lowest gt whose k stays >= 1.47. If gt = 11 does not oscillate (the
-   sustained check fails), stop with TrimError and leave the default codes. If no code meets
-   the margin, keep gt = 11 and flag the part (a flag, not an error).
-2. ft from f(32), the model's C(code) ratio and its w0(k) shift:
-   f(ft, gt) = f(32) * C(32)/C(ft) * (1 + shift(k(gt)))/(1 + shift(k11)); the code whose
-   prediction is nearest the target. Write both codes.
-3. Verify; if the reading is further than half a step from 1 MHz, recompute ft from it with
-   the C(code) ratio alone (same gain code, so no shift enters) and read that code (the third
-   run). If the verify run does not oscillate at the chosen gt,
-   go back to gt = 11 (flag) and read that instead.
-
-Every record must match its request (codes, T, V, run id): a stale record is refused (R5).
+A part that cannot be trimmed is refused (TrimError, with its reason) and left at the default
+codes; no path leaves a part trimmed on a guess.
 """
 from __future__ import annotations
 
@@ -27,7 +12,7 @@ from dataclasses import dataclass, field
 
 from . import nominal
 from .chip import Chip
-from .measure import MeasureError, check_sustained, growth_rate, k_from_growth
+from .measure import Growth, MeasureError, check_sustained, growth_rate, k_from_growth
 from .record import RecordError, check_meta
 
 MAX_RUNS = 3
@@ -35,11 +20,17 @@ _SERIAL = itertools.count(1)
 
 
 class TrimError(RuntimeError):
-    """The part cannot be trimmed; the chip is left at the default codes."""
+    """The part is refused and left at the default codes; reason is one of REASONS."""
 
-    def __init__(self, message: str, result: "TrimResult | None" = None):
-        super().__init__(message)
+    def __init__(self, reason: str, message: str, result: "TrimResult | None" = None):
+        if reason not in REASONS:
+            raise ValueError(f"unknown refusal reason {reason!r}")
+        super().__init__(f"{reason}: {message}")
+        self.reason = reason
         self.result = result
+
+
+REASONS = ("no_oscillation", "k_unread", "k_margin", "k_window", "ft_range", "verify", "record")
 
 
 @dataclass
@@ -54,6 +45,7 @@ class Reading:
     amp_min_pp: float = math.nan  # V
     sigma: float = math.nan  # 1/s, first run only
     k: float = math.nan  # first run only
+    growth: Growth | None = None  # first run only
     note: str = ""
 
 
@@ -63,7 +55,6 @@ class TrimResult:
     gt: int
     f_hz: float  # from the last run (at the final codes)
     k11: float
-    flags: list = field(default_factory=list)
     readings: list = field(default_factory=list)
     f_target: float = nominal.F_TARGET
     f_predicted_hz: float = math.nan  # the model's prediction for the final codes
@@ -75,7 +66,13 @@ class TrimResult:
     def lines(self) -> list:
         return [f"ft_code = {self.ft}", f"gt_code = {self.gt}",
                 f"f_trim_mhz = {self.f_hz / 1e6:.6f}", f"k11 = {self.k11:.4f}",
-                f"trim_runs = {len(self.readings)}", f"trim_flags = {len(self.flags)}"]
+                f"trim_runs = {len(self.readings)}", *self.growth_lines()]
+
+    def growth_lines(self) -> list:
+        g = self.readings[0].growth if self.readings else None
+        if g is None:
+            return []
+        return [f"k_fit_from_mvpp = {g.env0 * 1e3:.2f}", f"k_fit_us = {(g.t1 - g.t0) * 1e6:.4f}"]
 
 
 def _ratio_w(k11: float, gt: int) -> float:
@@ -115,12 +112,19 @@ def choose_ft_from(f_read: float, ft_read: int, f_target: float = nominal.F_TARG
     return _nearest_code(f_read, ft_read, f_target)
 
 
-def choose_gt(k11: float) -> int | None:
-    """Lowest gain code whose k stays >= the margin, or None."""
+def choose_gt(k11: float) -> tuple:
+    """(gt, why): the lowest gain code whose k keeps the start-up margin at the low end of the
+    box and stays under the THD bound at its high end; gt is None (and why says so) if none."""
     for gt in range(nominal.GT_MIN, nominal.GT_MAX + 1):
-        if nominal.k_of_gt(k11, gt) >= nominal.K_MARGIN:
-            return gt
-    return None
+        k = nominal.k_of_gt(k11, gt) / nominal.READ_BIAS
+        if k * nominal.BOX_LOW < nominal.K_START:
+            continue
+        if k * nominal.BOX_HIGH > nominal.K_THD:
+            return None, (f"k_window: at gt = {gt} k is {k:.3f}, {k * nominal.BOX_HIGH:.3f} at "
+                          f"the box's high end, above {nominal.K_THD}")
+        return gt, ""
+    return None, (f"k_margin: k at gt = 11 is {k11:.3f}, {k11 * nominal.BOX_LOW:.3f} at the "
+                  f"box's low end, below {nominal.K_START}")
 
 
 def k_from_reading(sigma: float, f: float) -> float:
@@ -156,10 +160,10 @@ class _Session:
         return rec, rd
 
 
-def _fail(chip: Chip, message: str, result: TrimResult):
+def _refuse(chip: Chip, reason: str, message: str, result: TrimResult):
     chip.set_codes(nominal.FT_DEFAULT, nominal.GT_DEFAULT)
     result.ft, result.gt = nominal.FT_DEFAULT, nominal.GT_DEFAULT
-    raise TrimError(message, result)
+    raise TrimError(reason, message, result)
 
 
 def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.TRIM_TEMP,
@@ -172,61 +176,46 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
     res = TrimResult(nominal.FT_DEFAULT, nominal.GT_DEFAULT, math.nan, math.nan,
                      readings=ses.readings, f_target=f_target)
     try:
-        # 1. measure at ft = 32, gt = 11
+        # MEASURE AT FT = 32, GT = 11
         rec, rd = ses.run(nominal.FT_MEASURE, nominal.GT_MAX)
         if not rd.sustained:
-            _fail(chip, f"no oscillation at gt = 11: {rd.note}", res)
+            _refuse(chip, "no_oscillation", f"no oscillation at gt = 11: {rd.note}", res)
         f32 = rd.f_hz
         try:
             g = growth_rate(rec, chip.t_release, f32)
-            rd.sigma = g.sigma
-            rd.k = k_from_reading(g.sigma, f32)
-            res.k11 = rd.k
-            gt = choose_gt(res.k11)
-            if gt is None:
-                gt = nominal.GT_MAX
-                res.flags.append(f"k_margin: k at gt = 11 is {res.k11:.3f}, no gain code keeps "
-                                 f"k >= {nominal.K_MARGIN}")
         except MeasureError as e:
-            gt = nominal.GT_MAX
-            res.flags.append(f"k_unread: {e}; gt = 11 kept")
-        # k for the w0 shift; the nominal k at gt = 11 (1.575, section 3) when it was not read
-        k11 = res.k11 if math.isfinite(res.k11) else 1.575
+            _refuse(chip, "k_unread", str(e), res)
+        rd.sigma, rd.growth = g.sigma, g
+        rd.k = res.k11 = k_from_reading(g.sigma, f32)
+        gt, why = choose_gt(res.k11)
+        if gt is None:
+            reason, _, message = why.partition(": ")
+            _refuse(chip, reason, message, res)
 
-        # 2. frequency code from the model
-        ft, in_range = choose_ft(f32, k11, gt, f_target)
+        # FREQUENCY CODE FROM THE MODEL
+        ft, in_range = choose_ft(f32, res.k11, gt, f_target)
         if not in_range:
-            res.flags.append(f"ft_range: the target needs a code outside 0..63; ft = {ft}")
-        res.f_predicted_hz = predict_f(f32, k11, ft, gt)
+            _refuse(chip, "ft_range", f"1 MHz needs a code outside 0..63 (nearest {ft})", res)
+        res.f_predicted_hz = predict_f(f32, res.k11, ft, gt)
 
-        # 3. verify, step once if further than half a step
+        # VERIFY, ONE STEP IF FURTHER THAN HALF A STEP
         rec, rd = ses.run(ft, gt)
         if not rd.sustained:
-            if gt == nominal.GT_MAX:
-                _fail(chip, f"no oscillation at the trimmed codes: {rd.note}", res)
-            res.flags.append(f"gt_fallback: no oscillation at gt = {gt}; gt = 11 used")
-            gt = nominal.GT_MAX
-            ft, _ = choose_ft(f32, k11, gt, f_target)
-            res.f_predicted_hz = predict_f(f32, k11, ft, gt)
-            rec, rd = ses.run(ft, gt)
-            if not rd.sustained:
-                _fail(chip, f"no oscillation at the trimmed codes: {rd.note}", res)
-        else:
-            err = rd.f_hz / f_target - 1.0
-            if abs(err) > nominal.half_step(ft):
-                # same gain code: only the capacitance ratio moves the frequency, so the code
-                # is recomputed from this reading (as many codes as it takes), not stepped by one
-                new, in_range = choose_ft_from(rd.f_hz, ft, f_target)
-                if not in_range:
-                    res.flags.append(f"ft_range: the target needs a code outside 0..63; ft = {new}")
-                if new != ft:
-                    res.f_predicted_hz = rd.f_hz * float(nominal.c_code(ft) / nominal.c_code(new))
-                    ft = new
-                    rec, rd = ses.run(ft, gt)
-                    if not rd.sustained:
-                        _fail(chip, f"no oscillation after the step: {rd.note}", res)
+            _refuse(chip, "verify", f"no oscillation at ft = {ft}, gt = {gt}: {rd.note}", res)
+        if abs(rd.f_hz / f_target - 1.0) > nominal.half_step(ft):
+            # same gain code, so only the capacitance ratio moves f: recompute from this reading
+            new, in_range = choose_ft_from(rd.f_hz, ft, f_target)
+            if not in_range:
+                _refuse(chip, "ft_range", f"1 MHz needs a code outside 0..63 (nearest {new})", res)
+            if new != ft:
+                res.f_predicted_hz = rd.f_hz * float(nominal.c_code(ft) / nominal.c_code(new))
+                ft = new
+                rec, rd = ses.run(ft, gt)
+                if not rd.sustained:
+                    _refuse(chip, "verify", f"no oscillation after the step to ft = {ft}: "
+                            f"{rd.note}", res)
         res.ft, res.gt, res.f_hz = ft, gt, rd.f_hz
         return res
     except RecordError as e:
-        _fail(chip, f"record refused: {e}", res)
+        _refuse(chip, "record", f"record refused: {e}", res)
         raise  # not reached

@@ -8,7 +8,7 @@
 * The delay is a real RC (rhigh into a MIM) charged through a PMOS once rdy is high and emptied
 * at once through an NMOS when rdy falls, so a re-enable re-arms the hold.
 * With en low (rdy low) only the shunt touches the outputs: no path from vdd to vss. o1p and o1n
-* see the same devices (each side has the other's unbalance device as a twin, gate off); the lead
+* see the same devices (each side has the other's unbalance device as a twin, gate off); pennon_ring
 * puts dummy instances (rdy on vdd, released) on the other outputs so every output is equal.
 .subckt pr_kick vdd vss rdy o1p o1n
 
@@ -57,11 +57,11 @@ XMsn2 o1n hb sb vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 * 240 kOhm and ~2.1 uA out of o1n through 330 kOhm (rhigh). Each side also carries the other
 * side's device as a twin with its gate off, for equal load
 XMup o1p ub uap vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRup uap vdd vss rhigh w=0.5u l=88u b=0
+XRup uap vdd vss rhigh w=0.5u l=176u b=0
 XMun o1n u uan vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRun uan vss vss rhigh w=0.5u l=121u b=0
+XRun uan vss vss rhigh w=0.5u l=242u b=0
 XMtp o1n vdd utp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRtp utp vdd vss rhigh w=0.5u l=88u b=0
+XRtp utp vdd vss rhigh w=0.5u l=176u b=0
 XMtn o1p vss utn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRtn utn vss vss rhigh w=0.5u l=121u b=0
+XRtn utn vss vss rhigh w=0.5u l=242u b=0
 .ends pr_kick

@@ -1,25 +1,17 @@
-* pr_trim: 6-bit binary capacitor trim array on one ring output (pennon-ring)
-* C(code) = C0 + code*Cu at `top`. Bit k is 2^k unit cap_cmim, each a separate instance so the
-* binary weights match (the MIM has a perimeter term, CJSW = 40 aF/um, besides 1.5 fF/um2 of
-* area: equal units keep the ratio exact, and each unit draws its own mismatch sample).
-* Each bit's bottom plates join on one net b<k>, switched to vss by one NMOS whose width is
-* 2^k unit widths (switch scaled with the bit, so Ron*Cbit is the same for every bit).
-* Gate on ft<k>: static CMOS level, 1.08..1.32 V; high = bit in.
-* Off, the bottom plate floats on the switch's drain junction, gate overlap and its wiring (~0.45 fF a
-* unit): that residual is in series with the unit and counts in C(0) (benches/trim_cap.sp).
-* Unit: 5.40u x 5.40u = 1.5*29.16 + 0.04*21.6 = 44.60 fF drawn; less the series residual it
-*   steps C by Cu ~44.1 fF (architecture section 3: Cu/C0 in 1.502..1.522%, C0 ~2.92 pF).
-* Switch: unit W/L = 0.15u/0.13u, Ron ~5.7 kOhm at ss, -40 C, 1.08 V gate (851 Ohm*um):
-*   Ron*Cu ~0.25 ns <= 1 ns with 4x margin; minimum width keeps the off residual small.
+* pr_trim: 6-bit binary cap_cmim array on one ring output, C(code) = C0 + code*Cu
+* Units are separate instances so the binary weights keep their ratio and each unit draws its own
+* mismatch. An off bit's bottom plate floats on its switch, and that residual counts in C0.
 .subckt pr_trim top vss ft5 ft4 ft3 ft2 ft1 ft0
-* switches: W = 2^k * 0.15u, one finger each (<= 10 um a finger); ng=1: as=ad=W*0.34u,
-* ps=pd=2*(W+0.34u)
+* BIT SWITCHES
+* W scales with the bit so Ron*Cbit is equal: 0.15u/0.13u per unit, Ron*Cu ~0.25 ns at slow
 XM5 b5 ft5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 XM4 b4 ft4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XM3 b3 ft3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XM2 b2 ft2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM1 b1 ft1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XM0 b0 ft0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* UNITS
+* 5.58u x 5.58u, Cu 47.15 fF less the off residual: step <= 1.5% at every code
 * bit 5: 32 units
 XC5_01 top b5 cap_cmim w=5.58u l=5.58u
 XC5_02 top b5 cap_cmim w=5.58u l=5.58u
@@ -89,9 +81,8 @@ XC1_01 top b1 cap_cmim w=5.58u l=5.58u
 XC1_02 top b1 cap_cmim w=5.58u l=5.58u
 * bit 0: 1 unit
 XC0_01 top b0 cap_cmim w=5.58u l=5.58u
-* estimated wire loads (estimates, to be replaced by extraction): the Metal5 bottom plates and
-* their straps to the switches, ~0.3 fF a unit (M5 over field, ~7 aF/um2 on 29 um2, plus
-* fringe); the TopMetal1 top-plate bus across the 8x8 array (~55 um a side), ~8 fF
+* ESTIMATED WIRE LOADS
+* bottom plates ~0.3 fF a unit, top-plate bus across the 8x8 array ~8 fF
 XWb5 b5 vss cparasitic c=9.6f
 XWb4 b4 vss cparasitic c=4.8f
 XWb3 b3 vss cparasitic c=2.4f

@@ -181,7 +181,7 @@ def main():
          "amp_pp": e_ss, "vdd": 1.2},
         "en at 1 us, kick released at 2.5 us, exponential growth for k = 1.52 to 450 mVpp")
 
-    # the kick as built (architecture section 3, second review case 1): o1 held, the envelope
+    # the kick as built (architecture section 3, review case C1): o1 held, the envelope
     # settles to ~70 mVpp under the hold, dips as the hold lets go at 2.3 us, then grows at k
     tau_h, e_hold, t_hold, t_rel2, e_rel = 0.15e-6, 0.070, 1.3e-6, 2.3e-6, 0.062
     hold = e_hold * (1 - np.exp(-np.clip(t25 - t_hold, 0, None) / tau_h))
@@ -194,7 +194,7 @@ def main():
         {"f_hz": f_s, "k": k_s, "sigma": sigma_s, "t_en": t_en, "t_release_min": 1.3e-6},
         "hold plateau at 70 mVpp, release dip to 62 mVpp at 2.3 us, growth for k = 1.52")
 
-    # a kick far too big (second review case 1): the hold carries the ring to a 540 mVpp
+    # a kick far too big (review case C1): the hold carries the ring to a 540 mVpp
     # plateau, above the small-signal top; no growth at k exists to be read
     env = np.where(t25 < t_hold, 0.0,
                    np.where(t25 < 3.0e-6, 0.540 * (1 - np.exp(-(t25 - t_hold) / 0.3e-6)),

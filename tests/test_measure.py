@@ -131,7 +131,7 @@ def test_k_read_through_the_kick_hold_and_release():
 
 
 def test_growth_refuses_a_kick_above_small_signal():
-    # second review case 1: a kick that carries the ring over the fit's top under the hold
+    # review case C1: a kick that carries the ring over the fit's top under the hold
     # leaves no growth at k; the fit must refuse rather than read a wrong k
     rec, truth = load_case("kick_big")
     with pytest.raises(m.MeasureError):

@@ -1,6 +1,4 @@
-"""The production trim on synthetic chips (pennon.synth): the ring's equations with R, C and k
-spreads the trim does not know. Limits: 1 MHz within 1% after trim (freq_trimmed), at most
-three runs, gt the lowest code with k >= 1.47, default codes left on a refusal."""
+"""The production trim on synthetic chips: R, C and k spreads the trim does not know."""
 import math
 
 import pytest
@@ -30,9 +28,8 @@ def test_trim_reaches_1mhz(tmp_path, r, c, k11):
     res = trim(chip)
     assert len(res.readings) <= 3
     assert abs(res.f_hz / 1e6 - 1) <= F_TOL, res
-    assert res.flags == []
     assert res.k11 == pytest.approx(k11, rel=K_TOL)
-    assert res.gt == choose_gt(k11)  # the k read picks the gain code the true k would
+    assert res.gt == choose_gt(k11)[0]  # the k read picks the gain code the true k would
     assert chip.codes == (res.ft, res.gt)
     # an independent run at the final codes reads the same frequency
     f = m.check_sustained(chip.run("check")).freq.f
@@ -40,38 +37,56 @@ def test_trim_reaches_1mhz(tmp_path, r, c, k11):
     assert f == pytest.approx(res.f_hz, rel=1e-9)
 
 
+def _refused(chip, reason):
+    with pytest.raises(TrimError) as e:
+        trim(chip)
+    assert e.value.reason == reason, e.value
+    assert chip.codes == (nominal.FT_DEFAULT, nominal.GT_DEFAULT)
+    return e.value
+
+
 def test_chip_that_never_oscillates_refused(tmp_path):
     chip = SynthChip(tmp_path, mode="dead")
     chip.set_codes(40, 1)
-    with pytest.raises(TrimError, match="no oscillation at gt = 11") as e:
-        trim(chip)
-    assert chip.codes == (nominal.FT_DEFAULT, nominal.GT_DEFAULT)
-    assert len(e.value.result.readings) == 1
+    err = _refused(chip, "no_oscillation")
+    assert len(err.result.readings) == 1
 
 
 def test_decaying_chip_refused(tmp_path):
-    chip = SynthChip(tmp_path, mode="decays")
-    with pytest.raises(TrimError, match="decaying"):
-        trim(chip)
-    assert chip.codes == (nominal.FT_DEFAULT, nominal.GT_DEFAULT)
+    err = _refused(SynthChip(tmp_path, mode="decays"), "no_oscillation")
+    assert "decaying" in str(err)
 
 
-def test_no_gain_code_meets_margin_is_flagged(tmp_path):
-    # k = 1.46 at gt = 11: it oscillates, but no code keeps k >= 1.47; gt stays 11 (the
-    # default), the part is flagged, and the frequency is still trimmed
-    chip = SynthChip(tmp_path, mode="low_margin")
-    res = trim(chip)
-    assert res.gt == nominal.GT_DEFAULT
-    assert any(f.startswith("k_margin") for f in res.flags)
-    assert abs(res.f_hz / 1e6 - 1) <= F_TOL
+def test_unread_k_refused(tmp_path):
+    # a start-up far above small signal: k cannot be read, and gt = 11 is never kept on a guess
+    _refused(SynthChip(tmp_path, mode="kick_big"), "k_unread")
+
+
+def test_no_gain_code_meets_margin_refused(tmp_path):
+    # k = 1.46 at gt = 11 oscillates at 27 C, 1.2 V but not with margin over the box
+    _refused(SynthChip(tmp_path, mode="low_margin"), "k_margin")
+
+
+def test_too_much_gain_refused(tmp_path):
+    # even gt = 00 leaves k above the THD bound at the box's high end
+    _refused(SynthChip(tmp_path, k11=1.85, kick=0.01), "k_window")
+
+
+def test_out_of_reach_part_refused(tmp_path):
+    # RC 1.6x nominal: no code reaches 1 MHz
+    _refused(SynthChip(tmp_path, r_scale=1.6, t_stop=40e-6), "ft_range")
+
+
+def test_part_dead_at_the_chosen_code_refused(tmp_path):
+    # the reading at gt = 11 picks a lower code at which this part does not oscillate
+    err = _refused(SynthChip(tmp_path, mode="steep_steps", k11=1.58), "verify")
+    assert len(err.result.readings) == 2
 
 
 def test_stale_record_refused(tmp_path):
-    chip = SynthChip(tmp_path, mode="stale")
-    with pytest.raises(TrimError, match="stale record") as e:
-        trim(chip)
-    assert isinstance(e.value.__context__, StaleRecord)
-    assert chip.codes == (nominal.FT_DEFAULT, nominal.GT_DEFAULT)
+    err = _refused(SynthChip(tmp_path, mode="stale"), "record")
+    assert "stale record" in str(err)
+    assert isinstance(err.__context__, StaleRecord)
 
 
 def test_k_read_from_synthetic_ring(tmp_path):
@@ -88,7 +103,7 @@ def test_model_picks_centre_code_for_nominal_part():
     # a nominal part read at ft = 32: the model's own prediction lands on the centre code
     k11 = 1.575
     f32 = nominal.f_nominal(32, k11)
-    gt = choose_gt(k11)
+    gt, _ = choose_gt(k11)
     ft, ok = choose_ft(f32, k11, gt, f_target=nominal.f_nominal(nominal.FT_CENTRE,
                                                                    nominal.k_of_gt(k11, gt)))
     assert ok and ft == nominal.FT_CENTRE
@@ -96,18 +111,27 @@ def test_model_picks_centre_code_for_nominal_part():
         nominal.f_nominal(ft, nominal.k_of_gt(k11, gt)), rel=1e-12)
 
 
-def test_out_of_reach_part_flagged():
-    # RC 1.6x nominal: no code reaches 1 MHz
+def test_out_of_reach_code_choice():
     f32 = nominal.f_nominal(32, 1.575) / 1.6
     ft, ok = choose_ft(f32, 1.575, 3)
     assert not ok and ft == nominal.FT_MIN
 
 
 def test_gain_code_choice():
-    assert choose_gt(1.575) == 1  # 1.475 >= 1.47
-    assert choose_gt(1.55) == 2  # 1.452 < 1.47 <= 1.501
-    assert choose_gt(1.50) == 3
-    assert choose_gt(1.46) is None
+    # the lowest code whose k holds K_START at the box's low end, in both orders of k
+    for k11 in (1.66, 1.60, 1.55, 1.51):
+        gt, why = choose_gt(k11)
+        assert gt is not None, why
+        k = nominal.k_of_gt(k11, gt) / nominal.READ_BIAS
+        assert k * nominal.BOX_LOW >= nominal.K_START
+        assert k * nominal.BOX_HIGH <= nominal.K_THD
+        if gt > 0:
+            below = nominal.k_of_gt(k11, gt - 1) / nominal.READ_BIAS
+            assert below * nominal.BOX_LOW < nominal.K_START
+    assert choose_gt(1.66)[0] < choose_gt(1.51)[0]
+    assert choose_gt(1.46) == (None, pytest.approx(choose_gt(1.46)[1]))
+    assert choose_gt(1.46)[1].startswith("k_margin")
+    assert choose_gt(1.85)[1].startswith("k_window")
 
 
 def test_trim_array_budget_window():

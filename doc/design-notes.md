@@ -5,7 +5,7 @@ fix. Figures are from the schematic view (transistor netlists of spice/, kit mod
 unless an entry says otherwise. Runs named `tools/simrun CORNER DECK` are design runs with the
 same models and netlists that `signoff` uses.
 
-## First measurements (issue 2, section 2)
+## First measurements
 
 ### Loss-resistor composite against temperature, and its noise
 Run: `make res-tc CORNER=tt|slow|fast` (benches/res_tc.sp; the resistor corner is the sign-off
@@ -66,7 +66,7 @@ The ring settles at 619 mVpp at tt (sign-off ring bench) and THD after trim at t
 
 ## Design failures, their causes and fixes
 
-Each was met while building the first cut (issue 2); the run that showed it is named.
+Each was met while building the first cut; the run that showed it is named.
 
 1. **Tail-current copies off by ~30%.** Failed: the first bias mirrored the tail current into
    the loads and the CMFB tail through plain NMOS mirrors; the copies were 20..40% off the
@@ -145,14 +145,14 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    - rhigh matches poorly: the sigma of two equal resistors' difference is 0.72% for rhigh
      2.5u x 40u and 0.27% for 5u x 80u, against 0.22% for rsil 0.5u x 318u and 0.035% for
      rsil 2u x 1274u. Matched resistors are to be rsil-rich and wide.
-   - Attempt 1 (a helper's scratch copy, not merged): n and m from a degenerated sub-mirror of
+   - Attempt 1 (a scratch copy, not merged): n and m from a degenerated sub-mirror of
      unit devices, the PMOS mirror 88u/5.5u (W/L kept at 16: a W/L = 1 mirror needed 0.89 V of
      Vsg and put the replica in triode; a degenerated one collapsed at slow), Vx 0.175 V, and
      a hand-built replica with one common tail (removes the tail-difference offset): sigma
      0.78% at tt (1.491..1.544), but at ff, 85 C the common tail node fell to ~0.1 V, the
      replica carried 11..18 uA a side and k rose to 1.8..2.0. Rejected: the common tail.
      Longer replica tails (24u/6u) did not track the stages' 8u/2u (k -13% at tt).
-   - Attempt 2 (a helper's block, merged): the replica stays one pr_gm instance (it follows
+   - Attempt 2 (merged): the replica stays one pr_gm instance (it follows
      the stages' transconductor exactly); n and m come from a sub-mirror of separate 4u/8u unit
      devices, each with 167 kOhm of rhigh under its source (n = 2 units, m base = 5; the input
      diode's error cancels in m/n), gain bits as scaled units switched on their drains; the
@@ -165,7 +165,7 @@ Each was met while building the first cut (issue 2); the run that showed it is n
      1..20): replica tails 1.08%, replica pair and Rs 0.87%, PMOS mirror 0.44%, outside the
      servo 0.40%, sub-mirror 0.22%, Ra 0.08%.
    - Merged with the 8u/4u pair (item 14) the replica compresses more at Vx = 0.138 V and the
-     compression moves with temperature: with Ra at the helper's mix (rsil 39%) k was +1.63%
+     compression moves with temperature: with Ra at attempt 2's mix (rsil 39%) k was +1.63%
      at -40 C and -0.37% at 85 C (`make stage-fixed`). Ra's rsil share went to 35.5% (TC1
      about -400 ppm/K, against ~0 for R) and its length rescaled for k: now k = 1.5879,
      1.5754, 1.5842 at -40, 27, 85 C (+0.80%, +0.56%: curvature left), and 1.43368, 1.48077,
@@ -185,7 +185,7 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    has a second stable state. The deeper cause is headroom, not CMFB gain: the servo fixes the
    pair's gm, so at ff, 85 C the 4u/4u pair ran 14.2 uA a side in strong inversion (Vgs 0.48 V
    against vcmref 0.61 V), the tails sat at Vds 0.13 V in triode with gds ~44 uS (nine times tt),
-   and no realistic CMFB gain covers that. Fix (a helper's block, merged): the pair at 8u/4u
+   and no realistic CMFB gain covers that. Fix: the pair at 8u/4u
    reaches the same gm at gm/Id ~13 with less current (5.9 uA a side at tt, 11.6 at ff, 85 C,
    1.08 V); Vgs is 0.35..0.37 V at every corner, the tails stay saturated (Vds 0.26..0.36 V).
    `make stage-cm` slope at vcmref after: -0.22 tt, -0.20 slow, -0.25 fast, -0.27 fast at
