@@ -7,7 +7,7 @@ SHELL   := bash
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
-PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
+PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
 .PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
@@ -108,3 +108,8 @@ docs-plots: ring stage-dc
 
 clean:
 	rm -rf build/run build/brk build/signoff
+
+# LAYOUT RULES
+.PHONY: rules
+rules: venv
+	$(PY) tools/layout_rules build/layout/pr_core.gds --cell pr_core
