@@ -108,3 +108,20 @@ docs-plots: ring stage-dc
 
 clean:
 	rm -rf build/run build/brk build/signoff
+
+# LAYOUT
+# pr_core drawn in Magic from the kit's generators; the GDS gets the layers Magic leaves out of rhigh
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+layout: build/layout/pr_core.gds
+build/layout/pr_core.gds: layout/pr_core.tcl layout/gds_fixup.py
+	@mkdir -p build/layout
+	$(MAGIC) layout/pr_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@grep -q "^pr_core bbox" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
+	$(PYTHON_EXE) layout/gds_fixup.py build/layout/pr_core_raw.gds $@
+
+layout-png: build/layout/pr_core.gds layout/png.py
+	@mkdir -p doc/img
+	$(PYTHON_EXE) layout/png.py build/layout/pr_core.gds doc/img/pr_core.png

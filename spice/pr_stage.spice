@@ -25,9 +25,4 @@ XRn2 rn cm vss rhigh w=2.5u l=40.7u b=0
 XCp outp vss cap_cmim w=41.0u l=41.0u
 XCn outn vss cap_cmim w=41.0u l=41.0u
 Xcmfb vdd vss cm vcmref cmo vcmb pr_cmfb
-* estimated wire loads (estimates, to be replaced by extraction): output nets run ~150 um
-* across the core to the next stage and the trim array, midpoint ~30 um
-XWp outp vss cparasitic c=20f
-XWn outn vss cparasitic c=20f
-XWc cm vss cparasitic c=5f
 .ends pr_stage
