@@ -37,11 +37,15 @@ proc device_cell {key gencell args} {
     dict set cells $key [dict create name $name w [expr {$x1 - $x0}] h [expr {$y1 - $y0}] pins $pins]
 }
 
+# Fingers as in the schematic: the tails, loads and CMFB share are mirrors of devices in pr_bias
+# and must keep their finger width; the input pair has two 4u fingers a side (pr_gm, also the
+# servo's replica) so that it can be interdigitated.
 device_cell pair   sg13g2::sg13_lv_nmos w 4 l 4 nf 1 guard 0 topc 1 botc 0
-device_cell tail   sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
+device_cell tail   sg13g2::sg13_lv_nmos w 8 l 2 nf 1 guard 0 topc 1 botc 0
+device_cell cmtail sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell cmpair sg13g2::sg13_lv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell load   sg13g2::sg13_lv_pmos w 4 l 3 nf 1 guard 0 topc 0 botc 1
-device_cell share  sg13g2::sg13_lv_pmos w 3 l 3 nf 1 guard 0 topc 0 botc 1
+device_cell share  sg13g2::sg13_lv_pmos w 6 l 3 nf 1 guard 0 topc 0 botc 1
 device_cell rsil   sg13g2::rsil w 0.5 l $rsil_seg nx $rsil_nx snake 1 guard 0 bar 0
 device_cell rhigh  sg13g2::rhigh w 2.5 l $rhigh_len guard 0 bar 0
 device_cell mim    sg13g2::cap_cmim w $mim_side l $mim_side
@@ -126,8 +130,19 @@ set x_res0 [expr {($core_x0 + $core_x1) / 2.0 - ($n_cols - 1) / 2.0 * $col_pitch
 set y_rsil_top [expr {$y_rsil + [ch rsil]}]
 set y_chan_m [expr {$y_rsil_top + 1.5}]
 
-# channel L under the NMOS row, top track first
-set l_nets {cmo d1 o1p o1n o2p o2n o3p o3n o4p o4n vtail vcmb vcmref vss cs cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4}
+# channel L under the NMOS row, top track first; every output runs between two vss shields, so
+# each sees the same neighbours and none couples to another phase
+set outputs {o1p o1n o2p o2n o3p o3n o4p o4n}
+set shields {}
+set l_nets {cmo d1 shield0}
+set i 1
+foreach net $outputs {
+    lappend l_nets $net shield$i
+    lappend shields shield$i
+    incr i
+}
+set shields [linsert $shields 0 shield0]
+lappend l_nets vtail vcmb vcmref vss cs cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4
 set y_chan_l0 [expr {$y_chan_m + 8 * $pitch_track + 1.5}]
 set y_chan_l_top [expr {$y_chan_l0 + ([llength $l_nets] - 1) * $pitch_track}]
 set i 0
@@ -138,14 +153,14 @@ foreach net $l_nets {
 
 # NMOS row, ptap rail, nwell with ntap rail and PMOS row
 set y_nrow [expr {$y_chan_l_top + 2.0}]
-set y_ptap [expr {$y_nrow + [ch pair] + 1.2}]
+set y_ptap [expr {$y_nrow + max([ch pair], [ch tail]) + 1.2}]
 set y_nwell [expr {$y_ptap + 1.0 + 1.5}]
 set y_ntap [expr {$y_nwell + 1.0}]
 set y_prow [expr {$y_ntap + 1.0 + 1.2}]
-set y_nwell_top [expr {$y_prow + [ch load] + 0.6}]
+set y_nwell_top [expr {$y_prow + max([ch load], [ch share]) + 0.6}]
 
-# channel U over the PMOS row, bottom track first
-set u_nets {d1 cmo outn outp vload vdd}
+# channel U over the PMOS row, bottom track first; the stage's outputs between two quiet tracks
+set u_nets {d1 cmo vload outn outp vdd}
 set y_chan_u0 [expr {$y_nwell_top + 1.5}]
 set i 0
 foreach net $u_nets {
@@ -289,20 +304,19 @@ foreach {c side} {0 -1 21 1} {
 }
 
 # STAGES
-# PMOS row: loads ABBAAB, CMFB share ABBA, CMFB diodes ABBA, all pins up to channel U.
-# NMOS row: tails ABBA round the input pair ABBA, then the CMFB amplifier, all pins down to channel L.
+# PMOS row: loads ABBAAB, CMFB share, CMFB diodes, all pins up to channel U.
+# NMOS row: tails either side of the input pair ABBA, then the CMFB amplifier, all pins down to channel L.
 # Each entry: cell, drain, gate, source.
 set prow {
     {load outp vload vdd} {load outn vload vdd} {load outn vload vdd}
     {load outp vload vdd} {load outp vload vdd} {load outn vload vdd}
-    {share outp cmo vdd} {share outn cmo vdd} {share outn cmo vdd} {share outp cmo vdd}
-    {share d1 d1 vdd} {share cmo cmo vdd} {share cmo cmo vdd} {share d1 d1 vdd}
+    {share outp cmo vdd} {share outn cmo vdd} {share cmo cmo vdd} {share d1 d1 vdd}
 }
 set nrow {
-    {tail sp vtail vss} {tail sn vtail vss}
+    {tail sp vtail vss}
     {pair outn inp sp} {pair outp inn sn} {pair outp inn sn} {pair outn inp sp}
-    {tail sn vtail vss} {tail sp vtail vss}
-    {cmpair d1 cm cs} {tail cs vcmb vss} {cmpair cmo vcmref cs}
+    {tail sn vtail vss}
+    {cmpair d1 cm cs} {cmtail cs vcmb vss} {cmpair cmo vcmref cs}
 }
 
 proc row_width {row} {
@@ -380,7 +394,7 @@ for {set s 1} {$s <= 4} {incr s} {
 }
 
 # global tracks
-foreach net {o1p o1n o2p o2n o3p o3n o4p o4n vtail vcmb vcmref vss cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4} {
+foreach net [concat $outputs $shields {vtail vcmb vcmref vss cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4}] {
     hwire m3 $track_l($net) $core_x0 $core_x1
 }
 foreach net {vload vdd} {
@@ -403,7 +417,7 @@ vwire m2 $x_supply [expr {$y_ntap + 0.5}] $track_u(vdd)
 via 2 $x_supply $track_u(vdd)
 via 1 $x_supply [expr {$y_ptap + 0.5}]
 vwire m2 $x_supply [expr {$y_ptap + 0.5}] $track_l(vss)
-via 2 $x_supply $track_l(vss)
+foreach net [concat $shields vss] { via 2 $x_supply $track_l($net) }
 
 # MIM ROW
 # Outputs left to right: 1p 2p 3p 4p 4n 3n 2n 1n, so each stage's two capacitors share the row's centre.
