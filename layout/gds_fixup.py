@@ -1,4 +1,3 @@
-"""Add the layers Magic leaves out of its rhigh resistors: nSD (7/0) and EXTBlock (111/0)."""
 import sys
 
 import klayout.db as db
@@ -12,6 +11,7 @@ EXTBLOCK = (111, 0)
 EXTBLOCK_OVER_PSD = 0.02
 
 
+# Magic writes rhigh without nSD and EXTBlock: both go on the rhigh's implant outline
 def main(path_in, path_out):
     layout = db.Layout()
     layout.read(path_in)

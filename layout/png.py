@@ -1,4 +1,3 @@
-"""Render the drawn core to a small PNG with the kit's layer colours."""
 import os
 import sys
 

@@ -1,7 +1,3 @@
-# pr_core in Magic from the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pr_core.tcl
-# Writes build/layout/pr_core.mag and build/layout/pr_core_raw.gds (layout/gds_fixup.py finishes the GDS).
-
 # fixed MIM per output (spice/pr_stage.spice XCp/XCn): change both together
 set mim_side 41.0
 
