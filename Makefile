@@ -113,7 +113,22 @@ docs-plots: ring stage-dc
 clean:
 	rm -rf build/run build/brk build/signoff
 
-# LAYOUT RULES
-.PHONY: rules
-rules: venv
+# --- layout: pr_core drawn in Magic from the kit's generators -----------------------------------
+# The GDS gets the layers that Magic leaves out of rhigh (nSD, EXTBlock).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png rules
+layout: build/layout/pr_core.gds
+build/layout/pr_core.gds: layout/pr_core.tcl layout/gds_fixup.py | venv
+	@mkdir -p build/layout
+	$(MAGIC) layout/pr_core.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	@grep -q "^pr_core bbox" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
+	$(PY) layout/gds_fixup.py build/layout/pr_core_raw.gds $@
+
+layout-png: build/layout/pr_core.gds layout/png.py
+	@mkdir -p doc/img
+	$(PY) layout/png.py build/layout/pr_core.gds doc/img/pr_core.png
+
+# the project's own LU.b and wide-metal spacing check on the drawn core
+rules: build/layout/pr_core.gds
 	$(PY) tools/layout_rules build/layout/pr_core.gds --cell pr_core
