@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3
 
-.PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb \
+.PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
         mode-gt00 stack modes ring-codes trim-cap docs-plots clean
 
@@ -47,7 +47,7 @@ test: venv
 signoff: venv netlists
 	signoff run signoff/pennon_ring.toml
 
-# --- design runs (one bench, one corner; CORNER=tt|slow|fast) -----------------------------
+# --- design runs (one bench, one corner; CORNER=tt|slow|fast|ss_bcs|ff_wcs) ----------------
 CORNER ?= tt
 res-tc:
 	tools/simrun $(CORNER) benches/res_tc.sp build/run/res_tc_$(CORNER)
@@ -63,6 +63,12 @@ servo: netlists
 	tools/simrun $(CORNER) benches/servo.sp build/run/servo_$(CORNER)
 cmfb: netlists
 	tools/simrun $(CORNER) benches/cmfb.sp build/run/cmfb_$(CORNER)
+
+# k over the box (-40/27/85 C, 1.08/1.2/1.32 V) at one corner, and the terms that move it
+k-box: venv
+	$(PY) benches/k_box.py $(CORNER)
+k-terms: venv
+	$(PY) benches/k_box.py --terms $(CORNER)
 
 # --- mode changes (design-review R3): results go in doc/design_review.rst ----------------------------
 mode-en-ramp: venv

@@ -221,3 +221,96 @@ Each was met while building the first cut (issue 2); the run that showed it is n
    settled cycles, and the ring was still growing (its period is shorter while it grows); the
    ring had restarted. Fix: en low at 26 us, high at 26.5 us, run to 51.4 us: it restarts and is
    sustained at tt, slow and fast (3.80, 6.45, 1.98 us after the second edge).
+19. **k moved 2.7..6.4% over the supply and temperature box (design-review R11).** Bench: `make
+   k-box CORNER=...` (benches/k_box.sp through benches/k_box.py: k at gt = 11 and 00 and the
+   stage's differential output resistance, a 1 uA AC test current between the outputs with the
+   inputs held, at -40/27/85 C and 1.08/1.2/1.32 V). Schematic. As the servo stood after item 13:
+
+   | corner | k gt = 11 | span | k gt = 00 | span | zout span | k at -40 C 1.08 V / 27 C 1.2 V / 85 C 1.32 V (gt = 11) |
+   |---|---|---|---|---|---|---|
+   | tt | 1.5602..1.6026 | 2.72% | 1.4196..1.4792 | 4.20% | 1.82% | 1.5708 / 1.5754 / 1.5971 |
+   | slow | 1.5611..1.6386 | 4.97% | 1.4205..1.5310 | 7.78% | 3.54% | 1.5963 / 1.5783 / 1.5890 |
+   | fast | 1.5589..1.6157 | 3.64% | 1.4184..1.4563 | 2.67% | 1.47% | 1.5589 / 1.5846 / 1.6157 |
+   | ss_bcs | 1.5287..1.5956 | 4.37% | 1.3920..1.4412 | 3.54% | 1.55% | 1.5287 / 1.5606 / 1.5956 |
+   | ff_wcs | 1.5818..1.6822 | 6.35% | 1.4411..1.5802 | 9.65% | 3.24% | 1.6421 / 1.6076 / 1.6099 |
+
+   The terms, from `make k-terms CORNER=...` (benches/k_terms.sp: copies of the servo's sinks,
+   resistors and transconductor on voltage copies of its nodes split k into factors whose product
+   is k to 0.02%), span over the nine points at gt = 11:
+
+   | term | what it is | tt | slow | fast | ss_bcs | ff_wcs | moves with |
+   |---|---|---|---|---|---|---|---|
+   | mn | m/n as currents | 1.79% | 1.62% | 1.97% | 2.22% | 1.49% | supply |
+   | ratio | R/Ra | 4.74% | 4.64% | 4.87% | 4.87% | 4.64% | temperature (by design) |
+   | comp | the replica's compression at Vx | 4.90% | 7.64% | 2.52% | 1.95% | 9.64% | temperature |
+   | drain | Gm at the stage's output CM over Gm at the replica's drains | 0.48% | 0.70% | 0.46% | 0.59% | 0.49% | supply |
+   | out | k over Gm*R (the stage's output conductance) | 1.80% | 2.00% | 1.78% | 1.93% | 1.70% | temperature, supply |
+   | mirror | 2i over m*Iref | 0.27% | 0.35% | 0.16% | 0.10% | 0.41% | |
+
+   - mn: the m sinks' drains sit at xm, about vdd less the feed's Vsg, the n sinks' at rb, about
+     vcmref. The units' output resistance (~19 MOhm each) turns the 0.19 V between them into
+     +1.3..2.0% of m/n from 1.08 to 1.32 V. Iu itself moved 10% with supply (XMpn and the old
+     XMup, uncascoded), which also moved Vx and the compression.
+   - comp: Vx = n*Iref*Ra scales with the sheet resistance, while the pair's linear range (tail
+     current times Rs(1 + 1/x), x fixed by the servo) does not, and gm/Id falls as it warms. The
+     compression was 0.5..3.1% at bcs and 2.1..12.3% at wcs, and its drift with temperature (2.0%
+     at ss_bcs to 9.6% at ff_wcs) met one fixed TC of R/Ra (+4.7%), which cancels it at tt only.
+   - drain: the replica's drains sit at vdd less a PMOS Vsg (0.57..0.95 V over the box), the
+     stages' at their output CM (0.61..0.82 V). Its supply slope (-0.45%) is opposite to that of
+     out (+0.3%), so we keep it.
+   - out: the stage's load and pair output conductance take 1.1% (1.2 V) to 1.5% (1.08 V) off k
+     from -40 to 85 C at every corner. It lies in pr_stage and pr_gm, which are not changed here;
+     pr_bias holds it through the TC of R/Ra.
+
+20. **The servo's Vx follows the tail current (fix of item 19).** We feed the sub-mirror's input
+   from a copy of the feed (XMup, gate xs) instead of from vp, so n*Iu, Vx and m*Iu all scale
+   with the tail unit, and Vx with the pair's linear range. m/n is still a ratio of units, so k
+   stays (m/n)*R/Ra over the compression, and the compression is now nearly the same everywhere
+   (2.1 to 2.9%, span 0.3..0.8% at a corner). The sinks are cascoded at vcmref (both groups' drains at vcmref less one
+   Vgs), Ra takes nearly R's mix (rsil 41%, TC of R/Ra +0.9% over -40..85 C, against the out
+   term), n*Iu enters ra from its own copy of the feed (XMua) so XMr carries XMfc's current alone,
+   and the gain bits are re-sized for k proportional to m. On the way:
+   - Attempt 1 (ideal copy of the feed into vu, in a scratch copy): spans 4.7..5.1% at every
+     corner, all from R/Ra's TC, now uncancelled; the compression span fell to 0.55% at tt. With
+     only 50 nA of start current the operating point at ss_bcs, -40 C was the off state.
+   - Attempt 2 (transistor copies, cascodes 4u/2u and 15.3u/2u, Ra at 41% rsil): spans 0.25..0.8%,
+     but at ss_bcs, 85 C, 1.08 V k rose 2.7%: the cascodes' Vgs (0.38 V at ss, hot) left the n
+     units 0.11 V of Vds. Fix: cascodes 16u/1u and 61.3u/1u (low Vgs) and the m sink's en switch
+     XMms 2u -> 8u; the units keep 0.17 V.
+   - Attempt 3: servo phase margin 55..60 deg with Cc 60u (`make servo` at the five corners). The
+     copies bring the sub-mirror's input pole (vu) into the loop: the m sink acts on xs at once,
+     while the Vx path passes Ra, the replica and its mirror, so above the vu pole the loop loses
+     phase. Fix: Cc 80u x 80u (unity gain 0.31..0.52 MHz).
+   - Attempt 4: start-up 10.2 us at tt (`make ring`, 4.3 us before): with 0.1 uA into vu, the m
+     sink took ~7 us to slew xs and Cc. Fix: 2.1 uA from vp while rdy is low (XMsr, XMss); the
+     0.1 uA keep-alive (XMus) stays so the off state is no operating point. The bias settles ~2 us
+     after en at tt, 3 us at slow.
+   - vcmref first fell 12..23 mV (XMfc cut to 12.95u with the n current moved to XMua); XMfc 13.6u
+     puts it within 1 mV of before at tt.
+   - At Vx = 0.151 V (tt) k rose 1.0% from 1.2 to 1.08 V at ss_bcs, 85 C, where Vx reaches
+     0.26 V. Vx 0.134 V (XMup and XMua 19.9u) leaves +0.4% there, and costs 0.15% of sigma(k).
+   - The cascode bias vcn (XMbp, XMcb, XMib) fed nothing since item 13 and is removed (2.5 uA).
+
+   After (`make k-box`, schematic):
+
+   | corner | k gt = 11 | span | k gt = 00 | span | zout span | k at -40 C 1.08 V / 27 C 1.2 V / 85 C 1.32 V (gt = 11) |
+   |---|---|---|---|---|---|---|
+   | tt | 1.5742..1.5793 | 0.33% | 1.4331..1.4407 | 0.53% | 1.92% | 1.5763 / 1.5774 / 1.5793 |
+   | slow | 1.5717..1.5808 | 0.58% | 1.4337..1.4432 | 0.67% | 3.89% | 1.5742 / 1.5741 / 1.5762 |
+   | fast | 1.5777..1.5826 | 0.32% | 1.4344..1.4384 | 0.28% | 1.69% | 1.5787 / 1.5807 / 1.5826 |
+   | ss_bcs | 1.5795..1.5903 | 0.68% | 1.4389..1.4424 | 0.24% | 1.82% | 1.5798 / 1.5829 / 1.5859 |
+   | ff_wcs | 1.5691..1.5770 | 0.50% | 1.4312..1.4419 | 0.75% | 3.57% | 1.5769 / 1.5754 / 1.5763 |
+
+   Terms after (spans at gt = 11, tt): mn 0.64% (temperature; flat in supply), ratio 0.92%, comp
+   0.40%, drain 0.54%, out 1.92%, mirror 0.12%; they cancel to 0.33%. The largest point left is
+   ss at 85 C, 1.08 V (+0.4..0.5% on the 1.2 V figure): the replica's drains sit at vdd less the
+   mirror's Vsg, 0.53 V at ss_bcs, which leaves the ra-side device 0.25 V of Vds (0.20 V at slow),
+   and comp and drain both rise by 0.5..0.7% there.
+   `make stage-k` at tt: 1.43757, 1.48354, 1.53009, 1.57735 at gt = 00..11 (steps 3.20, 3.14,
+   3.09%). Servo (`make servo`): 67.9 deg at tt, 68.9 slow, 66.1 fast, 65.2 ss_bcs, 70.4 ff_wcs
+   (62.4 at ss_bcs, 85 C, 1.08 V); DC loop gain 18.4..22.6 dB (21..35 dB before). k over seeds
+   1..20 at tt (`tools/simrun tt benches/stage_k.sp ... seed=N`): mean 1.5776, sigma 1.16%,
+   1.547..1.615 (1.38% before; seeds 1..10: 1.22% against 1.65%). The ring (`make ring`, tt): 0.9975 MHz, t_start 4.63 us, 623 mVpp,
+   143.9 uW; at slow 0.7508 MHz, 8.02 us, 401 mVpp; at ss_bcs 1.3648 MHz, 4.21 us, 540 mVpp
+   (443 before: the start-up margin there is back); at fast 2.69 us. Disabled current from the
+   ring bench: 9.9 nA tt, 4.7 slow, 0.43 ss_bcs, 301 nA fast (9.5, 4.7, 0.42, 295 before).
