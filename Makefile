@@ -100,8 +100,8 @@ modes: mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mod
 crossings: venv netlists
 	tools/crossings 4
 
-# --- the ring at chosen codes (CODES="ftc=24 gtc=1"), for the nominal model's figures --------
-CODES ?= ftc=24 gtc=3
+# --- the ring at chosen codes (CODES="ftc=26 gtc=1"), for the nominal model's figures --------
+CODES ?= ftc=26 gtc=3
 ring-codes: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) $(CODES) tstop=50u idle=0 > /dev/null
 	$(PY) -c "from pennon.record import read_record; from pennon import measure as m; \
@@ -138,3 +138,9 @@ layout-png: build/layout/pr_core.gds layout/png.py
 # the project's own LU.b and wide-metal spacing check on the drawn core
 rules: build/layout/pr_core.gds
 	$(PY) tools/layout_rules build/layout/pr_core.gds --cell pr_core
+
+# the drawn core extracted (capacitance only), for design runs with view=extracted
+.PHONY: extract
+extract: build/extracted/pr_core.spice
+build/extracted/pr_core.spice: build/layout/pr_core.gds spice/pr_core.spice spice/pr_stage.spice spice/pr_gm.spice spice/pr_cmfb.spice
+	signoff extract signoff/pr_core.toml pr_core

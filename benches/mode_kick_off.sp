@@ -5,21 +5,19 @@ pennon-ring mode run: the kick held off (its hold never lets go), no oscillation
 * bias up (en at 1 us, default codes) for 25 us. Pins and loads as in benches/ring.sp.
 * Figure (from benches/mode_post.py kick_off): held_pp_mv, the largest differential pp over the
 * last 10 us.
-.include spice/pr_stage.spice
-.include spice/pr_core.spice
 * power-up from t = 0 (uic), as benches/ring.sp
 vsup vdd 0 pwl(0 0 100n {vdd})
 Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren end en 1k
-* default codes: ft = 24 (011000), gt = 11
+* default codes: ft = 26 (011010), gt = 11
 Vhi hi 0 pwl(0 0 100n {vdd})
 Rf5 0 ft5 1k
 Rf4 hi ft4 1k
 Rf3 hi ft3 1k
 Rf2 0 ft2 1k
-Rf1 0 ft1 1k
+Rf1 hi ft1 1k
 Rf0 0 ft0 1k
 Rg1 hi gt1 1k
 Rg0 hi gt0 1k

@@ -2,17 +2,15 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * Rows: main_typical, main_phases, phase_error, startup, power, amplitude (figures from
 * benches/ring_post.py, each only after the sustained-oscillation check, design-review R5).
 * Supply from {vdd}; iref 10 uA with 10 MOhm; en and codes through 1 kOhm with 5 ns edges;
-* 0.2 pF on every output. Default codes: ft = 24, gt = 11.
+* 0.2 pF on every output. Default codes: ft = 26, gt = 11.
 * The run is a power-up: vdd ramps from 0 over 100 ns at t = 0 and the transient starts from
 * every node at 0 V (uic), with no operating point: at ss, -40 C the disabled macro's nodes that
 * only leakage holds (trim bottom plates, the kick's shunt) leave ngspice's operating point
 * singular (doc/design-notes.md, item 12). The disabled current is taken from a second,
 * transient run with en held low, averaged over its last 1 us after 29 us (idle = 0 skips it:
 * the trim's chip runs).
-.include spice/pr_stage.spice
-.include spice/pr_core.spice
 .include spice/pennon_ring.spice
-.param ftc=24 gtc=3 ten=1u
+.param ftc=26 gtc=3 ten=1u
 * en: rises at ten over tren; the mode runs (Makefile: mode-*) set tren, and pwen/peren to
 * take en low after pwen and high again at ten + peren; tstop is the run's length
 .param tren=5n pwen=1 peren=2 tstop=26u idle=1

@@ -9,8 +9,6 @@ pennon-ring stability bench: loop gain and phase margin of the replica servo in 
 * (pr_core, 0.2 pF on every output), gt = 11.
 * Figures: pm_deg, ugf_hz, t0_db (loop gain at 10 Hz).
 .include build/brk/pr_bias_brk.spice
-.include spice/pr_stage.spice
-.include spice/pr_core.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg

@@ -5,8 +5,6 @@ pennon-ring design run: the stack at peak swing (design-review R2), default code
 * highest output), the least Vds of its pair devices, and the highest output.
 * Figures: tail_vds_min_v, load_vsd_min_v, pair_vds_min_v, out_max_v. Run at slow (ss, -40 C,
 * 1.08 V), the binding corner: `make stack CORNER=slow`.
-.include spice/pr_stage.spice
-.include spice/pr_core.spice
 .include spice/pennon_ring.spice
 vsup vdd 0 pwl(0 0 100n {vdd})
 Iref 0 iref 10u
@@ -14,12 +12,12 @@ Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren end en 1k
 Vhi hi 0 pwl(0 0 100n {vdd})
-* default codes: ft = 24 (011000), gt = 11
+* default codes: ft = 26 (011010), gt = 11
 Rf5 0 ft5 1k
 Rf4 hi ft4 1k
 Rf3 hi ft3 1k
 Rf2 0 ft2 1k
-Rf1 0 ft1 1k
+Rf1 hi ft1 1k
 Rf0 0 ft0 1k
 Rg1 hi gt1 1k
 Rg0 hi gt0 1k

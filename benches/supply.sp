@@ -3,11 +3,9 @@ pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it ma
 * pair against its carrier, Blackman-Harris window over the last 40 us, only after the
 * sustained-oscillation check, design-review R5). The tone feeds VDD through 1 Ohm.
 * Supply from {vdd}; iref 10 uA with 10 MOhm; en and codes through 1 kOhm with 5 ns edges;
-* 0.2 pF on every output. Default codes: ft = 24, gt = 11.
-.include spice/pr_stage.spice
-.include spice/pr_core.spice
+* 0.2 pF on every output. Default codes: ft = 26, gt = 11.
 .include spice/pennon_ring.spice
-.param ftc=24 gtc=3 ten=1u
+.param ftc=26 gtc=3 ten=1u
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}

@@ -1,5 +1,5 @@
 # fixed MIM per output (spice/pr_stage.spice XCp/XCn): change both together
-set mim_side 41.0
+set mim_side 38.9
 
 # loss resistor halves and Rs: rsil 637u + rhigh 20.35u each (spice/pr_stage.spice, spice/pr_gm.spice)
 set rsil_nx 14

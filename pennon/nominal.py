@@ -19,16 +19,17 @@ TRIM_VDD = 1.2  # V
 CU = 47.15e-15  # F
 # the array alone at code 0: off residual and its estimated wiring (trim_cap tt, residual_ff).
 C_ARRAY0 = 36.21e-15  # F
-# The whole node as the ring sees it, in units of Cu: from the ring at tt, gt = 11, codes 0 and
-# 24 (`make ring-codes`, schematic: f(0) = 1.35884 MHz, f(24) = 0.99700 MHz), with f taken as
-# 1/C: C(0)/C(24) = 0.73371, so C(0) = 66.13 Cu. This is the frequency's capacitance, in
-# which the loads' and pairs' output resistance (R_eff below R) and every parasitic count.
-FT_CENTRE = 24
-C0 = 66.13 * CU  # F, 3.118 pF (Cu/C0 = 1.512%)
-C_CENTRE = C0 + FT_CENTRE * CU  # F, 4.250 pF
-# R_eff: the ring's linear frequency at code 24 is 0.98405 MHz (below: from gt = 00), so
-# R_eff = 1/(2 pi f C(24)) = 38.1 kOhm against the 40.1 kOhm loss resistor
-R_LOSS = 38.06e3  # Ohm
+# The whole node as the ring sees it, in units of Cu: the ring at tt, gt = 11, drawn core
+# extracted (tools/simrun tt benches/ring.sp view=extracted ftc=0, 24, 63: f = 1.41435,
+# 1.02582, 0.70907 MHz), with f taken as 1/C: C(0)/C(24) = 0.7253 and C(63)/C(24) = 1.4467,
+# so C(0) = 63.35 Cu. This is the frequency's capacitance, in which the loads' and pairs'
+# output resistance (R_eff below R) and every parasitic count.
+FT_CENTRE = 26  # 1 MHz at tt, gt = 11
+C0 = 63.35 * CU  # F, 2.987 pF (Cu/C0 = 1.579%)
+C_CENTRE = C0 + FT_CENTRE * CU  # F, 4.213 pF
+# R_eff: the ring's linear frequency at code 24, 1.02582 MHz over 1 + shift(1.5774), so
+# R_eff = 1/(2 pi f C(24)) = 38.2 kOhm against the 40.1 kOhm loss resistor
+R_LOSS = 38.17e3  # Ohm
 
 # -- codes -----------------------------------------------------------------------------------
 FT_MIN, FT_MAX = 0, 63
@@ -38,8 +39,8 @@ GT_DEFAULT = 3  # gt = 11, the highest k (section 2)
 FT_MEASURE = 32  # the code of the trim's first run (section 5)
 
 # k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic:
-# k = 1.43368, 1.48077, 1.52791, 1.57539 for gt = 00, 01, 10, 11)
-K_RATIO = {0: 1.43368 / 1.57539, 1: 1.48077 / 1.57539, 2: 1.52791 / 1.57539, 3: 1.0}
+# k = 1.43757, 1.48354, 1.53009, 1.57735 for gt = 00, 01, 10, 11)
+K_RATIO = {0: 1.43757 / 1.57735, 1: 1.48354 / 1.57735, 2: 1.53009 / 1.57735, 3: 1.0}
 
 # GAIN WINDOW OVER THE BOX
 # The code is chosen at 27 C, 1.2 V but must hold over -40..85 C, 1.08..1.32 V: k at the box's
@@ -47,10 +48,11 @@ K_RATIO = {0: 1.43368 / 1.57539, 1: 1.48077 / 1.57539, 2: 1.52791 / 1.57539, 3: 
 # Window: architecture section 3 (k after trim 1.45..1.58 over the whole box).
 K_START = 1.45
 K_THD = 1.58
-# k over the box against k at 27 C, 1.2 V, worst of the five corners: benches/stage_k.sp at fast,
-# gt = 11 (schematic): 1.5589 at -40 C, 1.08 V and 1.6157 at 85 C, 1.32 V against 1.5846
-BOX_LOW = 1.5589 / 1.5846
-BOX_HIGH = 1.6157 / 1.5846
+# k over the box against k at 27 C, 1.2 V, worst of the five corners and both ends of the gain
+# code: `make k-box` (schematic): 1.5691 at ff_wcs, 85 C, 1.08 V against 1.5754 (gt = 11), and
+# 1.5903 at ss_bcs, 85 C, 1.08 V against 1.5829 (gt = 11)
+BOX_LOW = 1.5691 / 1.5754
+BOX_HIGH = 1.5903 / 1.5829
 # k read from the start-up growth against k from the stage AC bench, tt, gt = 11 (design notes,
 # item 17: 1.5885 read, 1.5737 AC)
 READ_BIAS = 1.5885 / 1.5737

@@ -2,7 +2,7 @@
 * The core (four lossy integrators, one crossover), the bias with the replica servo that sets k,
 * one capacitor trim array per output, and the start-up kick on stage 1. No logic: enable,
 * trim codes and the reference are pins. phNNN lags ph000 by NNN degrees.
-* Default codes (the trim register's reset, outside the macro): ft = 24 (tt design centre),
+* Default codes (the trim register's reset, outside the macro): ft = 26 (tt design centre),
 * gt = 11 (highest k).
 .subckt pennon_ring vdd vss iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0
 + ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315

@@ -22,7 +22,7 @@ XRn2 rn cm vss rhigh w=2.5u l=40.7u b=0
 * fixed capacitance per output: the rest of C = 3.98 pF at the centre code comes from the trim
 * array, the next stage's gates, drains, resistor ends, wiring and the 0.2 pF output load;
 * 40.8u (was 42.2u): the next stage's 8u/4u pair gates took ~0.17 pF of it (f at tt 0.998 MHz)
-XCp outp vss cap_cmim w=41.0u l=41.0u
-XCn outn vss cap_cmim w=41.0u l=41.0u
+XCp outp vss cap_cmim w=38.9u l=38.9u
+XCn outn vss cap_cmim w=38.9u l=38.9u
 Xcmfb vdd vss cm vcmref cmo vcmb pr_cmfb
 .ends pr_stage

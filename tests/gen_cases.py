@@ -213,14 +213,14 @@ def main():
     rows = [[float(tt[i])] + [float(cols[p][i]) for p in PHASES] + [-125e-6]
             for i in range(len(tt))]
     write_text("rec_good.txt", [n.upper() if n.startswith("v(") else n for n in names], rows)
-    write_meta("rec_good.meta", "codes ft=24 gt=11 temp=27 vdd=1.2 run=case1")
+    write_meta("rec_good.meta", "codes ft=26 gt=11 temp=27 vdd=1.2 run=case1")
     write_meta("stale_codes.meta", "codes ft=32 gt=11 temp=27 vdd=1.2 run=case1")
-    write_meta("stale_run.meta", "codes ft=24 gt=11 temp=27 vdd=1.2 run=case0")
-    write_meta("stale_temp.meta", "codes ft=24 gt=11 temp=85 vdd=1.2 run=case1")
+    write_meta("stale_run.meta", "codes ft=26 gt=11 temp=27 vdd=1.2 run=case0")
+    write_meta("stale_temp.meta", "codes ft=26 gt=11 temp=85 vdd=1.2 run=case1")
     write_meta("bad.meta", "codes ft= gt=11 temp= vdd=1.2 run=case1")
     short = rows[:int(5e-6 / 20e-9)]
     write_text("rec_short.txt", names, short)
-    write_meta("rec_short.meta", "codes ft=24 gt=11 temp=27 vdd=1.2 run=case1")
+    write_meta("rec_short.meta", "codes ft=26 gt=11 temp=27 vdd=1.2 run=case1")
     head = rows[:60]
     bad = [list(r) for r in head]
     bad[30][3] = "nan"
@@ -240,7 +240,7 @@ def main():
         "rec_nan.txt": "a NaN at row 31", "rec_gap.txt": "rows 26-29 missing (a gap)",
         "rec_backwards.txt": "time runs backwards at row 41",
         "rec_missing_col.txt": "no v(ph090) column", "rec_truncated.txt": "last row cut short",
-        "*.meta": "sidecars: rec_good/rec_short match ft=24 gt=11 27 C 1.2 V run=case1; "
+        "*.meta": "sidecars: rec_good/rec_short match ft=26 gt=11 27 C 1.2 V run=case1; "
                   "stale_codes, stale_run, stale_temp differ in one field; bad.meta is unreadable",
     }
     (CASES / "index.json").write_text(json.dumps(index, indent=1, sort_keys=True) + "\n")

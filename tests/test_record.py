@@ -18,7 +18,7 @@ def test_reads_columns_by_name_any_case():
     assert np.array_equal(rec["ph000"], rec["V(PH000)"])
     assert np.array_equal(rec["v(ph000)"], rec["Ph000"])
     assert rec.dt == pytest.approx(20e-9, rel=1e-9)
-    assert rec.meta == Meta(24, 3, 27.0, 1.2, "case1")
+    assert rec.meta == Meta(26, 3, 27.0, 1.2, "case1")
 
 
 def test_branch_current_name_is_i_of_source(tmp_path):
@@ -69,24 +69,24 @@ def test_unreadable_sidecar_refused():
 
 def test_matching_sidecar_accepted():
     rec = read_record(CASES / "rec_good.txt")
-    assert check_meta(rec, ft=24, gt=3, temp=27, vdd=1.2, run="case1").run == "case1"
+    assert check_meta(rec, ft=26, gt=3, temp=27, vdd=1.2, run="case1").run == "case1"
 
 
 @pytest.mark.parametrize("meta, message", [
-    ("stale_codes.meta", "ft=32 \\(asked 24\\)"),
+    ("stale_codes.meta", "ft=32 \\(asked 26\\)"),
     ("stale_run.meta", "run=case0 \\(asked case1\\)"),
     ("stale_temp.meta", "temp=85 \\(asked 27\\)"),
 ])
 def test_stale_record_refused(meta, message):
     rec = read_record(CASES / "rec_good.txt", sidecar=CASES / meta)
     with pytest.raises(StaleRecord, match=message):
-        check_meta(rec, ft=24, gt=3, temp=27, vdd=1.2, run="case1")
+        check_meta(rec, ft=26, gt=3, temp=27, vdd=1.2, run="case1")
 
 
 def test_record_without_meta_cannot_pass_the_check():
     rec = read_record(CASES / "rec_good.txt", sidecar=False)
     with pytest.raises(StaleRecord, match="no sidecar"):
-        check_meta(rec, ft=24, gt=3, temp=27, vdd=1.2)
+        check_meta(rec, ft=26, gt=3, temp=27, vdd=1.2)
 
 
 @pytest.mark.parametrize("text, gt", [("11", 3), ("10", 2), ("01", 1), ("00", 0), ("3", 3),

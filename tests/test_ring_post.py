@@ -31,7 +31,7 @@ def run_post(tmp_path, case, meta):
 
 
 def test_prints_every_ring_figure(tmp_path):
-    p, figs, truth = run_post(tmp_path, "startup", Meta(24, 3, 27.0, 1.2, "r1"))
+    p, figs, truth = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1"))
     assert p.returncode == 0, p.stdout + p.stderr
     assert list(figs) == FIGURES
     assert figs["f_mhz"] == pytest.approx(1.0, rel=1e-5)
@@ -41,14 +41,14 @@ def test_prints_every_ring_figure(tmp_path):
 
 
 def test_decaying_ring_prints_no_ring_figure(tmp_path):
-    p, figs, _ = run_post(tmp_path, "decay_large", Meta(24, 3, 27.0, 1.2, "r1"))
+    p, figs, _ = run_post(tmp_path, "decay_large", Meta(26, 3, 27.0, 1.2, "r1"))
     assert p.returncode != 0
     assert "not sustained" in p.stdout
     assert not set(figs) & set(FIGURES)
 
 
 def test_stale_sidecar_refused(tmp_path):
-    p, figs, _ = run_post(tmp_path, "startup", Meta(24, 3, 85.0, 1.2, "r1"))
+    p, figs, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1"))
     assert p.returncode != 0
     assert "stale record" in p.stdout
     assert figs == {}
