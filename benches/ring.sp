@@ -13,7 +13,7 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 .param ftc=26 gtc=3 ten=1u
 * en: rises at ten over tren; the mode runs (Makefile: mode-*) set tren, and pwen/peren to
 * take en low after pwen and high again at ten + peren; tstop is the run's length
-.param tren=5n pwen=1 peren=2 tstop=26u idle=1
+.param tren=5n pwen=1 peren=2 tstop=34u idle=1
 * tvdd: the supply's ramp from 0 at t = 0. pull, prail: a bench fixture for the mode runs that
 * start from either output rail: with pull = 1 every output is pulled through 1 kOhm to prail
 * (0 or 1 for vdd) until 0.9 us, while en is still low; with pull = 0 (the ring bench) it is off

@@ -31,6 +31,8 @@ def main() -> int:
     chip = SpiceChip(Path(env["SIGNOFF_DIR"]) / "chip", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, trim at {nominal.TRIM_TEMP:g} C "
           f"{nominal.TRIM_VDD:g} V, row at {temp:g} C {vdd:g} V")
+    # 26 us a trim run: the reading at ft = 32 and the verify runs start near k11 or at 1 MHz
+    chip.t_stop = 26e-6
     try:
         res = trim(chip, prefix="trim")
     except TrimError as e:

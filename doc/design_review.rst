@@ -1,43 +1,156 @@
-# pennon-ring: review table
+pennon-ring design review
+=========================
 
-For each finding of the plan's design review (R1 to R9) and each case of the second review of the
-plan, the test or run that shows it handled, or plainly that none does yet. View: every figure
-here is from the schematic view (transistor netlists of spice/, kit models, ngspice 45); no layout
-exists yet. "sign-off" means `signoff run signoff/pennon_ring.toml` (CI runs it whole); the figures
-quoted from it are from the run of 2026-12-25 06:23 UTC on the design as committed. `make X`
-targets run one bench at one corner (CORNER=tt unless a corner is named).
+The plan was reviewed before any circuit by reviewers who had only the requirements and the plan
+(R1 to R9, and the cases C1 and C2 on the trim and the tester); the first landing was reviewed on
+its netlists, benches and sign-off records, with runs at the crossings that no corner then covered
+(R10 to R14). Each finding below has its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. No requirement was eased for any of them.
 
-## Design review of the plan
+"Sign-off" is ``signoff run signoff/pennon_ring.toml`` (CI runs it whole); its rows on the ring,
+trim and supply benches simulate the drawn core as extracted (capacitance only), with bias, trim
+arrays and kick as schematic. ``make X`` targets run one bench at one corner. Every figure names
+its view: schematic or extracted.
 
-| finding | handled by | shown by | status |
-|---|---|---|---|
-| R1 k window not held by degeneration | replica servo in pr_bias, k = (m/n) R/Ra, n and m from a unit sub-mirror; light degeneration; gain code on m | `make stage-fixed` (tt, -40/27/85 C): k 1.5879/1.5754/1.5842 with the servo against 1.7587/1.5754/1.4390 at a fixed tail current (5.73 uA, the servo's choice at 27 C); `make stage-k CORNER=slow/fast`; servo_stability row (sign-off: 65.0 deg slow, 70.5 tt, 73.9 fast); k under mismatch: sigma 1.38% over seeds 1..20 at tt (design-notes item 13); THD rows met at every corner (worst 2.12%) | handled; the 1% sigma aim for k is not reached (1.38%) |
-| R2 degeneration formula; stack at slow | split-tail Rs (Rs/2 a side); vcmref from a Vgs replica; 8u/4u pair (design-notes item 14) | `make stack CORNER=slow` (benches/stack.sp, gt = 11, 15..25 us): least tail Vds 0.344 V, least load Vsd 0.234 V, least pair Vds 0.222 V, highest output 0.846 V (budget: tail >= 0.10 V, load >= 0.15 V) | handled |
-| R3 kick before the ring has gain | rdy level in pr_bias; pr_kick holds stage 1 while rdy is low and 1.0 (ff) to 3.3 us (ss) after | startup row (sign-off: 4.29 us tt, 7.12 slow, 2.36 fast); mode runs at tt, slow, fast, all started and sustained: `make mode-en-ramp` (t_start from the ramp's start 10.8 / 14.4 / 9.8 us), `make mode-reenable` (en low at 26 us, high 0.5 us later: 3.80 / 6.45 / 1.98 us after the second edge), `make mode-vdd-ramp` (en high from t = 0, vdd over 10 us: 8.95 / 13.2 / 12.6 us from t = 0), `make mode-rail-high` (outputs pulled to vdd until 0.9 us: 4.28 / 7.12 / 2.37 us), `make mode-rail-low` (tt: 4.29 us); `make mode-kick-off` (kick held: 0.000 mVpp over the last 10 us at tt, slow and fast; rdy at 1.77 / 2.03 / 1.57 us) | handled |
-| R4 gain code read from amplitude | k from the start-up growth rate below 150 mVpp, nominal parameters only (pennon/trim.py, pennon/nominal.py) | trim bench at every corner (sign-off: k read 1.5874 tt, 1.5877 slow, 1.5997 fast; gt = 01 chosen at each; project row trim_reads_k met: no flag); tests/test_measure.py (k from a synthetic growing sine; through a hold and release; a kick above small signal refused); tests/test_trim.py (no code meets the margin: flagged) | handled |
-| R5 a decaying ring passes | one sustained check guards every ring figure; t_start is the last time below 200 mVpp; one ngspice process a chip run; T, V, codes, run id checked in a sidecar | tests/test_measure.py (decaying sine not sustained), tests/test_trim.py (stale record refused), tests/test_ring_post.py; `make mode-gt00 CORNER=slow`: at gt = 00 the ring is below 200 mVpp at 25 us and no figure is printed (at tt and fast, gt = 00 does oscillate: its figures are printed) | handled; a part that never oscillates is shown only on the synthetic chip (tests), not on a circuit |
-| R6 model cannot match at default codes | the shift with k measured on the ring (pennon/nominal.py) for the trim | none: the model bench and its row are issue 3's | open: signoff/pending (pennon_ring:spec:model_agreement, pennon_ring_model) |
-| R7 CMFB take-off trap | loads mirrored from the servoed tail (vload); CMFB drives a parallel PMOS share, sign stated in pr_cmfb; the ring's CM loop kept below 1 (8u/4u pair) | cmfb_stability row (sign-off: 90.1 to 90.8 deg); `make stage-cm` at tt/slow/fast: slope -0.22/-0.20/-0.25, -0.26 at fast 1.08 V; `make stage-dc`: output CM moves -3.2 mV from 0 to 0.4 V in | output CM at the ft/gt extremes not printed yet (issue 3) |
-| R8 drift budget missed resistor corners | composite sized for TC1 = 0 at typ | `make res-tc CORNER=tt/slow/fast`: -0.3, -121, +182 ppm/K; drift row at every corner (sign-off: worst 1.31%) | handled |
-| R9 CI time undercounted | trim in at most three runs plus one at the row's T, V; drift and THD from the same runs | CI wall time recorded in the README | handled |
+Severity: *high*, the part fails a locked row at some corner; *medium*, a row passes only by
+luck or a check cannot tell; *low*, a budget or a document is wrong.
 
-## Second review of the plan (cases entered here, as this project's review table)
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 34
 
-1. **The start-up kick too large for the trim to read k.** Held for the plan (100 mV on o1
-   would start the mode near 540 mVpp). Built: pr_kick holds o1 near +11 mV with a push-pull
-   current of ~2 uA into the shunted stage 1, so the ring is let go at ~70 mVpp at tt; the
-   growth fit reads only below 150 mVpp and refuses a record that does not grow as one
-   exponential there (tests/test_measure.py: test_growth_refuses_a_kick_above_small_signal, a
-   540 mVpp kick; test_k_read_through_the_kick_hold_and_release). k read against the stage AC
-   bench (`make stage-k`) at tt: 1.5899 against 1.5754 at gt = 11 (+0.9%), 1.5403/1.5279,
-   1.4917/1.4808; the trim chooses gt = 01 at tt, slow and fast. The case stays as a row of the
-   project's configuration: trim_reads_k (the trim raises no flag, every process corner),
-   met. Status: fixed.
-2. **A tester on the unbuffered outputs shifts the trimmed frequency.** Held for the plan: the
-   ph pins are the integrator nodes, and 1 pF more on two of them moves f by about 5.6%.
-   Handled in the chip interface (pennon/chip.py, module text) and the datasheet
-   (doc/datasheet.md, "Outputs and their load" and "Production trim"): the tester reads the
-   outputs only through the front end's permanently connected buffers, with the same 0.2 pF per
-   phase in test and in service; no pad or probe may touch a ph node. Every simulated trim run
-   and every row run connects the same 0.2 pF. Status: fixed (in the interface and the
-   datasheet; no circuit change).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - k held by degeneration at a fixed tail current: the pair's gm falls 1.3 to 1.5 times from
+       -40 to 85 C, so k spans 9 to 14% and THD reaches 4 to 5.6% at every process corner, or
+       the ring stops at fast.
+     - high
+     - Replica servo in pr_bias sets k = (m/n) R/Ra; light degeneration; gain code on m. Its
+       loop is a stability row.
+     - ``make stage-fixed`` (tt, schematic): k 1.5879/1.5754/1.5842 at -40/27/85 C with the
+       servo against 1.7587/1.5754/1.4390 at a fixed tail. ``make k-box`` at the five corners
+       (schematic): span of k over -40..85 C and 1.08..1.32 V 0.32 to 0.68% (gt = 11). Row
+       servo_stability at five corners; thd and drift rows.
+   * - R2
+     - Degeneration formula off by two (k about 2.3); at ss, -40 C, 1.08 V the tails and loads
+       leave saturation at peak swing.
+     - high
+     - Split-tail Rs (Rs/2 a side); vcmref from a Vgs replica; 8u/4u pair; a stack budget at
+       slow.
+     - ``make stack CORNER=slow`` (schematic, gt = 11): least tail Vds 0.344 V, least load Vsd
+       0.234 V, against 0.10 and 0.15 V.
+   * - R3
+     - A kick on en's edge decays before the bias settles, and ngspice is noiseless, so the ring
+       starts from residue or not at all; nothing kicks on a vdd ramp with en high.
+     - high
+     - Bias-ready level rdy; pr_kick holds stage 1 while rdy is low and releases it 1.0 to 3.3 us
+       later.
+     - startup row at five corners. ``make modes`` (en ramped, vdd ramped, re-enable after
+       0.5 us, either output rail, kick held off) at tt, slow and fast, schematic (design notes
+       and the datasheet): all start; with the kick held the ring stays at 0.000 mVpp.
+   * - R4
+     - Gain code read from amplitude, which carries R and C spread (k placed only to 10 to
+       28%).
+     - high
+     - k read from the start-up growth rate below 150 mVpp; the trim uses tester readings and
+       nominal parameters only.
+     - Project rows trim_reads_k (five corners) and trim_reads_k_mismatch (ten fixed-seed
+       samples at fast). tests/test_measure.py (k from a synthetic growing sine, through a hold
+       and release); tests/test_trim.py.
+   * - R5
+     - A ring just under sec(pi/4) decays slowly and passes frequency, phase and THD rows; a
+       failed measure keeps an old value.
+     - high
+     - One sustained-oscillation check before every ring figure; start-up as the last time
+       below 200 mVpp; one ngspice process a chip run; codes, T, V and run id checked in a
+       sidecar.
+     - tests/test_measure.py (decaying sine refused), tests/test_trim.py (stale record
+       refused), tests/test_ring_post.py; ``make mode-gt00 CORNER=slow`` prints no figure for
+       a ring below 200 mVpp.
+   * - R6
+     - A model from small-signal parameters misses the frequency shift with k (2 to 4% at
+       gt = 11, cold) and fails model_agreement.
+     - high
+     - The model integrates the ring with the stage's DC transfer curve from a block bench at
+       the same corner.
+     - None yet: the model and its bench are not built (signoff/pending,
+       pennon_ring:spec:model_agreement and pennon_ring_model).
+   * - R7
+     - CMFB taken from the wrong diode flips its sign; loads not tracking the tail spend the
+       CMFB's authority on the gain code.
+     - high
+     - Loads mirrored from the servoed tail; the CMFB drives a parallel share, two-sided; sign
+       stated in pr_cmfb.
+     - cmfb_stability row at five corners. ``make stage-cm``: slope of a stage's output CM
+       against its input CM -0.17 to -0.28 at vcmref, at the corners and crossings
+       (``make crossings``, schematic).
+   * - R8
+     - rsil and rhigh cancel TC1 only at typical sheet resistance: -121 ppm/K at wcs, +182 at
+       bcs, about 1.3% of frequency over the range, not in the drift budget.
+     - medium
+     - Drift budget carries the term; the composite is sized for zero TC1 at typ.
+     - ``make res-tc`` at three corners (schematic); drift row at five corners, extracted.
+   * - R9
+     - CI time undercounted: 180 to 300 ring runs, 23 to 38 minutes before extraction.
+     - medium
+     - Trim in at most three runs plus one at the row's T and V; drift and THD share runs.
+     - The CI log's wall time, in the README.
+   * - R10
+     - Fast corner, trim at 27 C, 1.2 V on mismatch seeds: k unread (0.298 us of growth against
+       0.3 us), because the high-k parts start nearest the fit's top.
+     - high
+     - Kick unbalance halved (about 1 uA a side).
+     - Row trim_reads_k_mismatch (ten samples at fast). ``signoff sim ... trim --corner fast
+       --samples 10`` (schematic, design notes item 22): every sample read, fit starting at 27
+       to 67 mVpp, 0.75 to 1.6 us long.
+   * - R11
+     - ss_bcs, -40 C, 1.08 V, trimmed to gt = 01: still growing at 26 us; k moved 2.7 to 6.4%
+       over the box, checked only at 27 C, 1.2 V.
+     - high
+     - The terms measured (``make k-terms``): m/n moved with supply, the replica's compression
+       and R/Ra with temperature. The sub-mirror is fed from a copy of the feed, the sinks are
+       cascoded, Ra takes R's mix (design notes items 19, 20). The trim chooses the gain code
+       for both ends of the box.
+     - ``make k-box`` at five corners (schematic): span 0.32 to 0.68% at gt = 11, 0.24 to 0.75%
+       at gt = 00. Corners ss_bcs and ff_wcs in the lock (drift and thd rows, extracted).
+       tests/test_trim.py (gain code choice over the box).
+   * - R12
+     - Every trim fallback kept gt = 11, which misses THD (3.08% at slow, -40 C, 1.32 V).
+     - high
+     - No path keeps a guess: a part that cannot be trimmed is refused with its reason and left
+       at the default codes.
+     - tests/test_trim.py, one synthetic-chip test for each refusal (no oscillation, k unread,
+       no margin, too much gain, out of reach, dead at the chosen code, stale record).
+   * - R13
+     - The worst corner for quadrature error is fast (3-sigma 0.608 deg), not slow.
+     - medium
+     - The lock judges phase_error at slow and fast.
+     - phase_error row, 30 samples at slow and at fast.
+   * - R14
+     - The trim had two codes of reach left at slow (ft = 2) and ff_wcs, before the drawn
+       wiring.
+     - high
+     - Fixed MIM re-centred for the extracted wiring (41.0 to 38.9 um).
+     - Trim bench at five corners on the extracted core: codes 5 (slow, ff_wcs) to 58 (fast,
+       ss_bcs) (design notes item 24). The step at codes 0 to 2 is above the plan's 1.5%
+       (signoff/pending).
+   * - C1
+     - A kick large enough to start the mode near 540 mVpp leaves no small-signal growth to read
+       k from.
+     - high
+     - The kick releases the ring near 30 to 70 mVpp; k is read only below 150 mVpp and a start
+       that is not one exponential is refused.
+     - tests/test_measure.py (a 540 mVpp kick refused); rows trim_reads_k and
+       trim_reads_k_mismatch.
+   * - C2
+     - A tester probe on the unbuffered outputs (1 pF on two phases) moves f by about 5.6% during
+       trim, which the trim builds into the part.
+     - medium
+     - The tester reads the phases only through the front end's permanently connected buffers,
+       0.2 pF per phase in test and service.
+     - The chip interface (pennon/chip.py) and the datasheet; every simulated trim and row run
+       connects the same 0.2 pF. No circuit test.

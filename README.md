@@ -94,11 +94,12 @@ held off).
 | path | what |
 |---|---|
 | `spice/` | one block a file: pr_gm, pr_cmfb, pr_stage, pr_core, pr_bias, pr_trim, pr_kick, pennon_ring |
-| `benches/` | ngspice decks (ring, supply, cmfb, servo, block benches) and their post scripts; `trim.py`, the trim command bench |
+| `layout/` | `pr_core.tcl`, the drawn core in Magic Tcl from the kit's device generators; the GDS fix-up and the PNG command |
+| `benches/` | ngspice decks (ring, supply, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py`, the trim command bench |
 | `pennon/` | measurement (record, measure), the nominal model the trim uses, the trim procedure, the chip interface (simulated and synthetic), plots |
-| `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py` |
-| `signoff/` | the sign-off configuration, the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
-| `tools/` | `simrun` (one design run with the sign-off's models), `breakloop` (loop-gain copies), `results_md` (writes the results table above) |
+| `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py`; `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations (`pennon_ring.toml`, kind models, the whole macro; `pr_core.toml`, kind analog, the drawn core), the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
+| `tools/` | `simrun` (one design run with the sign-off's models), `crossings` (each block's shortest bench at the crossings of the box), `layout_rules` (LU.b and the wide-metal spacing rules measured on a GDS), `breakloop` (loop-gain copies), `results_md` (writes the results table above) |
 | `doc/` | design notes, review table, datasheet, plots |
 
 ## CI

@@ -314,3 +314,86 @@ Each was met while building the first cut; the run that showed it is named.
    143.9 uW; at slow 0.7508 MHz, 8.02 us, 401 mVpp; at ss_bcs 1.3648 MHz, 4.21 us, 540 mVpp
    (443 before: the start-up margin there is back); at fast 2.69 us. Disabled current from the
    ring bench: 9.9 nA tt, 4.7 slow, 0.43 ss_bcs, 301 nA fast (9.5, 4.7, 0.42, 295 before).
+
+21. **The gain code was chosen for 27 C, 1.2 V only, and every trim fallback kept gt = 11
+   (design-review R11, R12).** Failed (review of the first landing): at ss_bcs, -40 C, 1.08 V the
+   part trimmed to gt = 01 was still growing at 26 us, and THD at slow, -40 C, 1.32 V was 3.08% at
+   gt = 11, the code that `k_unread`, `gt_fallback` and an untrimmed part were left at. Fix
+   (pennon/trim.py, pennon/nominal.py): the code is the lowest whose k, read at 27 C, 1.2 V and
+   taken to the box's low end (BOX_LOW, the worst ratio of `make k-box` over the five corners and
+   both ends of the code), keeps K_START = 1.45, and whose k at the box's high end (BOX_HIGH)
+   stays under K_THD = 1.58 (architecture section 3's window). The read k is taken back to the
+   stage AC bench's k first (READ_BIAS, +0.94% at tt). A part that cannot be trimmed is refused
+   with one of seven reasons (no_oscillation, k_unread, k_margin, k_window, ft_range, verify,
+   record) and left at the default codes; nothing is flagged and kept. Each path has a test on
+   the synthetic chip (tests/test_trim.py, two new synthetic modes: a kick far above small
+   signal, and gain steps four times the designed ones). With the bias of item 20 the box moves
+   k by at most -0.40% and +0.47%, so the window at 27 C, 1.2 V is 1.4558..1.5726 (AC k), 7.7%
+   wide against a 3.2% code step.
+22. **k unread on high-k parts at fast (design-review R10).** Cause: the kick's released pattern
+   grows as about k^3, so the parts with the most gain started nearest the growth fit's top
+   (150 mVpp) and left under 0.3 us of clean growth. Fix: the kick's unbalance current halved
+   (pr_kick, XRup and XRun 176u and 242u of rhigh, twins alike, about 1 uA a side). Run: `signoff
+   sim signoff/pennon_ring.toml trim --corner fast --at temp=27 --at vdd=1.2 --samples 10`
+   (schematic, the bias of item 13): every sample read and trimmed, k11 1.5646..1.6412, the fit
+   starting at 27..67 mVpp and 0.75..1.60 us long, ft 55..56, gt 00..10, f 0.9965..1.0022 MHz.
+   Start-up at default codes grew from 7.12 to 8.15 us at slow (`tools/simrun slow
+   benches/ring.sp`, schematic), well inside 20 us. Kept as the row trim_reads_k_mismatch (ten
+   fixed-seed samples at fast).
+23. **The drawn core (layout/pr_core.tcl).** Met while drawing, each with its fix:
+   - Magic hung at full load: an M4 spacing test compared 0.7999.. against 0.8 and looped. The
+     threshold is 0.79.
+   - LVS read the snaked rsil with both ends on one node: the kit's snake generator leaves its
+     last end 0.05 um short of the body. A poly patch closes it (a smaller one failed Gat.a and
+     Gat.e).
+   - The rsil length that Magic reads is not linear in the segment length (45.25 um gave
+     635.84 um, 45.335 um gave 638.22 um); 45.29 um segments read 636.4 um against 637 um.
+   - Saving to a path renamed the cell to "build/layout/pr_core": the script changes folder
+     before `save`.
+   - KLayout DRC: V1.b (our via1 on top of the generator's own on the rhigh terminals, removed),
+     M2.d (M2 pads added on the dummy rsil ends), TV1.d (TopMetal1 lead extended).
+   - The extracted core sat at another operating point (output CM 0.81 V against 0.71 V at tt):
+     tails, CMFB share and diodes had been split into narrow fingers while their references in
+     pr_bias are single wide fingers. They are drawn with the schematic's fingers; only the pair
+     is split (pr_gm XM1, XM2 at ng = 2, the same W and L; k at tt 1.5754 -> 1.5748, `make
+     stage-k`).
+   - The core's row bench read zero: `alter` through a string variable in an ngspice control
+     block did nothing. The eight AC runs are written out.
+   - Wiring: estimated before drawing at 70..100 fF per output; extracted 135..144 fF (vss
+     shields between the output tracks; a plan with the outputs in two full-width channels came
+     to 150..200 fF). The p outputs carry 15..20 fF more than the n outputs through coupling to
+     nets that move with them; we have not found which. Row output_cap_match (signoff/pr_core.toml):
+     largest deviation of the eight outputs from their mean 0.50..0.80% over the five corners
+     (0.80% at ss_bcs), against 1%.
+24. **The fixed MIM re-centred for the drawn wiring (design-review R14).** Before: the sign-off
+   trimmed slow to ft = 2 and ff_wcs to 3 (schematic), fast and ss_bcs to 56, and the extracted
+   wiring adds about 4 codes' worth of capacitance, which would have pushed slow below code 0.
+   The MIM went from 41.0 to 38.9 um (spice/pr_stage.spice and layout/pr_core.tcl's mim_side).
+   Trim at 27 C, 1.2 V on the extracted core (`signoff sim signoff/pennon_ring.toml trim
+   --corner C --at temp=27 --at vdd=1.2 --samples 0`, extracted): ft = 25 at tt, 5 at slow and
+   ff_wcs, 58 at fast and ss_bcs, gt = 01 at each; four codes or more left at both ends. The
+   node at code 0 is now 63.35 Cu (ring at tt, codes 0, 24, 63, extracted), so the step at codes
+   0, 1 and 2 is 1.55, 1.53 and 1.51%, above the plan's 1.5%, and C(63) is 1.414 of the tt centre
+   against 1.43. Both are listed in signoff/pending; a smaller unit with a larger C0 could hold
+   the step too but would leave no code spare at the fast end. The default code moved to 26
+   (1 MHz at tt, gt = 11).
+25. **Records too short for a slow start.** The row run of the trim bench now records 40 us: at
+   the box's low end the trimmed k may be near K_START, where the ring grows by e in about 5 us.
+   `make ring-codes` records 50 us, so ft = 63 at slow (about 0.52 MHz) still gives ten settled
+   cycles.
+26. **Crossings of process and passives against the box (`make crossings`, schematic).** Each
+   block's shortest bench once at ss/wcs at 85 C, 1.32 V; ff/bcs at -40 C, 1.08 V; ss_bcs at 85 C,
+   1.32 V; ff_wcs at -40 C, 1.08 V (tools/crossings; the bias of item 20, MIM 38.9 um). Every block
+   works at each; nothing is mended.
+
+   | crossing | k gt = 11 / 00 | CMFB pm | servo pm | stage CM slope | trim tau max | ring f, start, amplitude, power |
+   |---|---|---|---|---|---|---|
+   | slow, 85 C, 1.32 V | 1.5774 / 1.4374 | 90.4 deg | 73.5 deg | -0.22 | 0.27 ns | 0.808 MHz, 6.35 us, 736 mVpp, 163 uW |
+   | fast, -40 C, 1.08 V | 1.5798 / 1.4390 | 89.8 deg | 67.3 deg | -0.22 | 0.22 ns | 1.421 MHz, 4.27 us, 526 mVpp, 131 uW |
+   | ss_bcs, 85 C, 1.32 V | 1.5876 / 1.4423 | 90.1 deg | 75.0 deg | -0.28 | 0.22 ns | 1.431 MHz, 3.49 us, 874 mVpp, 286 uW |
+   | ff_wcs, -40 C, 1.08 V | 1.5772 / 1.4417 | 90.3 deg | 60.9 deg | -0.17 | 0.26 ns | 0.783 MHz, 8.11 us, 400 mVpp, 79 uW |
+
+   The servo's margin at ff_wcs, -40 C, 1.08 V (60.9 deg) is the lowest we have seen anywhere and
+   sits just above the 60 deg of the stability row; its loop gain there is 36.4 dB with unity gain
+   at 1.27 MHz. The trim array's step stays 1.49% and its switches' time constant under 0.27 ns
+   at every crossing (benches/trim_cap.sp on the array alone).
