@@ -35,8 +35,8 @@ SERVO_NET       := vtail
 SERVO_INSTANCES := Xrep
 
 # --- the main job ------------------------------------------------------------------------
-ring: venv netlists
-	tools/simrun tt benches/ring.sp build/run/ring_tt > /dev/null
+ring: venv netlists extract
+	tools/simrun tt benches/ring.sp build/run/ring_tt view=extracted > /dev/null
 	SIGNOFF_DIR=build/run/ring_tt SIGNOFF_VDD=1.2 $(PY) benches/ring_post.py
 	$(PY) -m pennon.plot ring build/run/ring_tt/ring.txt build/ring_tt.png
 	@echo "plot: build/ring_tt.png"
@@ -44,8 +44,9 @@ ring: venv netlists
 test: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists layout
 	signoff run signoff/pennon_ring.toml
+	signoff run signoff/pr_core.toml
 
 # --- design runs (one bench, one corner; CORNER=tt|slow|fast|ss_bcs|ff_wcs) ----------------
 CORNER ?= tt

@@ -397,3 +397,20 @@ Each was met while building the first cut; the run that showed it is named.
    sits just above the 60 deg of the stability row; its loop gain there is 36.4 dB with unity gain
    at 1.27 MHz. The trim array's step stays 1.49% and its switches' time constant under 0.27 ns
    at every crossing (benches/trim_cap.sp on the array alone).
+27. **Mode changes after the bias and kick changes (`make modes` at tt, slow, fast, schematic
+   with no wiring, so f is 3 to 4% above the extracted core's).** Every run starts and is
+   sustained: en ramped over 10 us, t_start from the ramp's start 11.8 / 16.3 / 10.6 us (tt /
+   slow / fast); vdd ramped over 10 us with en high, 10.5 / 15.2 / 13.2 us from t = 0; re-enable
+   0.5 us after a disable, 4.41 / 7.78 / 2.65 us after the second edge; outputs pulled to vdd until
+   0.9 us, 5.30 / 9.02 / 3.29 us; to vss, 5.31 / 9.02 / 3.29 us; with the kick held, 0.000 mVpp at
+   each (rdy at 2.11 / 2.56 / 1.78 us, en at 1 us). At gt = 00 the ring is sustained at tt
+   (283 mVpp) and fast (398 mVpp); at slow it is 182 mVpp at the end of the record and no figure
+   is printed.
+28. **The drawn core adds a fixed quadrature error.** Found in the sign-off run (extracted core):
+   every nominal ring run shows quad_err_deg 0.53 to 0.65 deg and phase_step_err_deg 0.35 to
+   0.44 deg, against 0.01 and 0.14 deg on the schematic, so the phase_error row (3 sigma of 30
+   samples) went from 0.608 to 1.169 deg at fast and 0.368 to 0.890 deg at slow.
+   Cause, as far as measured: the p outputs carry 15..20 fF more than the n outputs (0.5..0.7% of
+   the node, benches/core_cap.sp) and the output wiring grows by 9 fF from o1p to o4n. Not fixed:
+   the row is met with 0.83 deg to spare at fast. The fix is in layout/pr_core.tcl (the coupling
+   that loads the p outputs, and equal vertical lengths to every output).
