@@ -414,3 +414,8 @@ Each was met while building the first cut; the run that showed it is named.
    the node, benches/core_cap.sp) and the output wiring grows by 9 fF from o1p to o4n. Not fixed:
    the row is met with 0.83 deg to spare at fast. The fix is in layout/pr_core.tcl (the coupling
    that loads the p outputs, and equal vertical lengths to every output).
+29. **Extreme codes at slow on the extracted core (50 us records, `tools/simrun slow benches/ring.sp
+   view=extracted ftc=F gtc=G tstop=50u`).** ft = 63, gt = 11: 0.5325 MHz, 410 mVpp; ft = 0, gt = 11:
+   1.0765 MHz, 415 mVpp. At gt = 00 the ring runs below the 200 mVpp of the sustained check (177
+   and 195 mVpp at ft = 63 and 0), so no figure is printed: k is 1.44 there, and the trim never
+   chooses gt = 00 at slow (it chose 01 at every corner).
