@@ -95,6 +95,15 @@ proc via {n x y} {
     rect $hi [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect [lindex $via_names [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
+
+# two terminals joined on Metal3 along a channel at y, through Metal2 risers
+proc channel_link {xa ya xb yb y} {
+    vwire m2 $xa $ya $y
+    vwire m2 $xb $yb $y
+    via 2 $xa $y
+    via 2 $xb $y
+    hwire m3 $y [expr {$xa - 0.2}] [expr {$xb + 0.2}]
+}
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
 }
@@ -231,11 +240,7 @@ for {set m 0} {$m < 8} {incr m} {
     lassign [term $unit_j R1] xb yb
     stack $xa $ya 1 2
     stack $xb $yb 1 2
-    vwire m2 $xa $ya $y_n1
-    vwire m2 $xb $yb $y_n1
-    via 2 $xa $y_n1
-    via 2 $xb $y_n1
-    hwire m3 $y_n1 [expr {$xa - 0.2}] [expr {$xb + 0.2}]
+    channel_link $xa $ya $xb $yb $y_n1
 
     # rp: rsil(j) R2 down over the snake to rhigh(j) top
     lassign [term $unit_j R2] xa ya
@@ -249,11 +254,7 @@ for {set m 0} {$m < 8} {incr m} {
     set y_n2 [expr {$y_chan_b + $m * $pitch_track}]
     lassign [term $unit_i bottom] xa ya
     lassign [term $unit_j bottom] xb yb
-    vwire m2 $xa $ya $y_n2
-    vwire m2 $xb $yb $y_n2
-    via 2 $xa $y_n2
-    via 2 $xb $y_n2
-    hwire m3 $y_n2 [expr {$xa - 0.2}] [expr {$xb + 0.2}]
+    channel_link $xa $ya $xb $yb $y_n2
 
     # midpoint: rhigh(i) top on M4 up to channel L
     lassign [term $unit_i top] x y
