@@ -219,6 +219,17 @@ proc term {c label} {
     return [dict get $rh($c) R2]
 }
 
+# a unit's rsil R2 on Metal2 down over the snake, along y_jog, to its rhigh top
+proc rsil_to_rhigh {unit} {
+    global y_jog
+    lassign [term $unit R2] xa ya
+    lassign [term $unit top] xb yb
+    stack $xa $ya 1 2
+    vwire m2 $xa $ya $y_jog
+    hwire m2 $y_jog $xb $xa
+    vwire m2 $xb $y_jog $yb
+}
+
 # stage nets of each unit
 for {set m 0} {$m < 8} {incr m} {
     set name [lindex $loss_res $m]
@@ -243,12 +254,7 @@ for {set m 0} {$m < 8} {incr m} {
     channel_link $xa $ya $xb $yb $y_n1
 
     # rp: rsil(j) R2 down over the snake to rhigh(j) top
-    lassign [term $unit_j R2] xa ya
-    lassign [term $unit_j top] xb yb
-    stack $xa $ya 1 2
-    vwire m2 $xa $ya $y_jog
-    hwire m2 $y_jog $xb $xa
-    vwire m2 $xb $y_jog $yb
+    rsil_to_rhigh $unit_j
 
     # n2: rhigh(j) bottom to rhigh(i) bottom on channel B
     set y_n2 [expr {$y_chan_b + $m * $pitch_track}]
@@ -271,12 +277,7 @@ for {set s 1} {$s <= 4} {incr s} {
     vwire m4 $x $y $track_l(sp$s)
     via 3 $x $track_l(sp$s)
 
-    lassign [term $unit R2] xa ya
-    lassign [term $unit top] xb yb
-    stack $xa $ya 1 2
-    vwire m2 $xa $ya $y_jog
-    hwire m2 $y_jog $xb $xa
-    vwire m2 $xb $y_jog $yb
+    rsil_to_rhigh $unit
 
     lassign [term $unit bottom] x y
     stack $x $y 2 4
