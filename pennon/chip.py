@@ -34,7 +34,7 @@ class Chip(ABC):
 
     #: enable edge in the record (s); the ring bench uses the same 1 us
     t_en: float = 1e-6
-    #: a bound below the kick's release in the record (s): rdy comes 0.6 to 1.0 us after en
+    #: a bound below the kick's release in the record (s): rdy comes 0.8 to 1.6 us after en
     #: and the hold lasts 1.0 to 3.3 us after rdy (doc/datasheet.md, start-up), so the release
     #: is never before en + 0.3 us; the growth fit never starts before it and finds the
     #: growing stretch itself (measure.growth_rate)
