@@ -123,7 +123,8 @@ def choose_gt(k11: float) -> tuple:
             return None, (f"k_window: at gt = {gt} k is {k:.3f}, {k * nominal.BOX_HIGH:.3f} at "
                           f"the box's high end, above {nominal.K_THD}")
         return gt, ""
-    return None, (f"k_margin: k at gt = 11 is {k11:.3f}, {k11 * nominal.BOX_LOW:.3f} at the "
+    k = k11 / nominal.READ_BIAS
+    return None, (f"k_margin: k at gt = 11 is {k:.3f}, {k * nominal.BOX_LOW:.3f} at the "
                   f"box's low end, below {nominal.K_START}")
 
 
