@@ -73,7 +73,7 @@ proc place {key x y {flip ""}} {
     return $pins
 }
 
-# PAINT HELPERS
+# PAINT PROCS
 
 proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }

@@ -136,7 +136,7 @@ def k_from_reading(sigma: float, f: float) -> float:
     return k
 
 
-class _Session:
+class _Runs:
     def __init__(self, chip: Chip, temp: float, vdd: float, prefix: str):
         self.chip, self.temp, self.vdd, self.prefix = chip, temp, vdd, prefix
         self.readings = []
@@ -173,7 +173,7 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
     if prefix is None:
         prefix = f"t{os.getpid()}x{next(_SERIAL)}"
     chip.set_conditions(temp, vdd)
-    ses = _Session(chip, temp, vdd, prefix)
+    ses = _Runs(chip, temp, vdd, prefix)
     res = TrimResult(nominal.FT_DEFAULT, nominal.GT_DEFAULT, math.nan, math.nan,
                      readings=ses.readings, f_target=f_target)
     try:
