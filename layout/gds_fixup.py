@@ -7,11 +7,11 @@ SALBLOCK = (28, 0)
 NSD = (7, 0)
 EXTBLOCK = (111, 0)
 
-# EXTBlock reaches 0.02 um past the implants, as in the kit's own rhigh cell
-EXTBLOCK_OVER_PSD = 0.02
+EXTBLOCK_OVER_PSD = 0.02  # um, as in the kit's own rhigh cell
 
 
-# Magic writes rhigh without nSD and EXTBlock: both go on the rhigh's implant outline
+# Magic writes rhigh (pSD under SalBlock) without nSD and EXTBlock, so both are added on its
+# pSD outline.
 def main(path_in, path_out):
     layout = db.Layout()
     layout.read(path_in)

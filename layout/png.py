@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 LYP = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# drawn layers only: wells, diffusion, poly, resistor marks, metals, MIM
+# drawn layers only (wells, diffusion, poly, resistor marks, metals, MIM)
 SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (28, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
          (126, 0), (36, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)}
 

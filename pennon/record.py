@@ -1,21 +1,4 @@
-"""Records: the uniformly sampled waveforms that the ring decks write, and what produced them.
-
-A ring deck writes, after `linearize` at 2 ns, `wrdata` with `set wr_singlescale` and
-`set wr_vecnames`: a header line of names, then rows of numbers, e.g.
-
-    time v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup)
-
-Next to it (ring.txt -> ring.meta) the deck echoes one line saying what produced it:
-
-    codes ft=NN gt=NN temp=T vdd=V run=ID
-
-Lines starting with '#' before the header, and in the sidecar, are comments. ft is decimal
-0..63; gt is the 2-bit code, written as two binary digits (gt=11 is code 3) or as
-one decimal digit 0..3. A record is refused (RecordError) when a column is missing, a value is
-not finite, the time base does not increase or has a gap, or it is too short for what is asked;
-a record whose sidecar does not match the request (another run, other codes, T or V) is refused
-as stale (StaleRecord, design-review R5).
-"""
+"""Ring records as the decks write them, and the sidecars that say what produced them."""
 from __future__ import annotations
 
 import math
@@ -27,9 +10,9 @@ import numpy as np
 PHASES = ("ph000", "ph045", "ph090", "ph135", "ph180", "ph225", "ph270", "ph315")
 RING_COLUMNS = PHASES + ("i(vsup)",)
 
-# A step longer than this many median steps is a gap in the time base.
-GAP_FACTOR = 1.5
-# Sidecar tolerances: the deck echoes what it was given, so these only absorb its formatting.
+GAP_FACTOR = 1.5  # a step longer than this many median steps is a gap
+
+# The deck echoes what it was given, so these tolerances only absorb its number formatting.
 TEMP_TOL = 0.05  # C
 VDD_TOL = 0.5e-3  # V
 
@@ -57,14 +40,14 @@ class Meta:
         return format_meta(self.ft, self.gt, self.temp, self.vdd, self.run)
 
 
-def _norm(name: str) -> str:
-    """Canonical column name: lower case; v(x) and x are one name, vsup#branch is i(vsup)."""
-    n = name.strip().lower()
-    if n.endswith("#branch"):
-        return f"i({n[:-len('#branch')]})"
-    if n.startswith("v(") and n.endswith(")"):
-        return n[2:-1]
-    return n
+def _canonical(name: str) -> str:
+    """Lower case, with v(x) read as x and vsup#branch as i(vsup)."""
+    name = name.strip().lower()
+    if name.endswith("#branch"):
+        return f"i({name[:-len('#branch')]})"
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
 
 
 class Record:
@@ -82,22 +65,28 @@ class Record:
         self.names = names
         self.path = path
         self.meta = meta
-        self._col = {}
-        for i, n in enumerate(names):
-            key = _norm(n)
-            if key in self._col:
-                raise RecordError(f"record{where}: column {n!r} appears twice")
-            self._col[key] = i
-        if "time" not in self._col:
+
+        # COLUMNS
+        self._column = {}
+        for i, name in enumerate(names):
+            key = _canonical(name)
+            if key in self._column:
+                raise RecordError(f"record{where}: column {name!r} appears twice")
+            self._column[key] = i
+        if "time" not in self._column:
             raise RecordError(f"record{where}: no time column (header {names})")
         self.require(require)
+
+        # VALUES
         bad = ~np.isfinite(data)
         if bad.any():
             row, col = np.argwhere(bad)[0]
             raise RecordError(f"record{where}: {int(bad.sum())} values are NaN or inf, first in "
                               f"column {names[col]!r} at row {row + 1}")
         self.data = data
-        t = data[:, self._col["time"]]
+
+        # TIME BASE
+        t = data[:, self._column["time"]]
         dt = np.diff(t)
         if (dt <= 0).any():
             i = int(np.argmax(dt <= 0))
@@ -111,12 +100,12 @@ class Record:
         self.t = t
         self.dt = step
 
-    # -- access ------------------------------------------------------------------------------
+    # ACCESS
     def has(self, name: str) -> bool:
-        return _norm(name) in self._col
+        return _canonical(name) in self._column
 
     def require(self, names) -> None:
-        missing = [n for n in names if not self.has(n)]
+        missing = [name for name in names if not self.has(name)]
         if missing:
             where = f" ({self.path})" if self.path else ""
             raise RecordError(f"record{where}: missing column(s) {', '.join(missing)}; "
@@ -124,7 +113,7 @@ class Record:
 
     def __getitem__(self, name: str) -> np.ndarray:
         self.require([name])
-        return self.data[:, self._col[_norm(name)]]
+        return self.data[:, self._column[_canonical(name)]]
 
     @property
     def t_start(self) -> float:
@@ -139,132 +128,142 @@ class Record:
         return float(self.t[-1] - self.t[0])
 
     def require_span(self, t0: float, what: str) -> None:
-        """Refuse the record if it does not reach back to t0 (what: the measurement asking)."""
+        """Refuse the record if it does not reach back to t0; what names the measurement."""
         if t0 < self.t[0] - 0.5 * self.dt:
             raise RecordError(f"record too short for {what}: needs data from t = {t0:.6g} s, "
                               f"it starts at {self.t[0]:.6g} s ({self.duration * 1e6:.3g} us long)")
 
 
-# -- sidecar ---------------------------------------------------------------------------------
+# SIDECAR
 def sidecar_path(path) -> Path:
     """The sidecar of a record file: ring.txt -> ring.meta."""
     return Path(path).with_suffix(".meta")
 
 
 def format_meta(ft: int, gt: int, temp: float, vdd: float, run: str) -> str:
-    return f"codes ft={int(ft)} gt={int(gt) >> 1 & 1}{int(gt) & 1} temp={temp:g} vdd={vdd:g} run={run}"
+    """The sidecar line, with gt as two binary digits."""
+    code = int(gt)
+    return f"codes ft={int(ft)} gt={code >> 1 & 1}{code & 1} temp={temp:g} vdd={vdd:g} run={run}"
 
 
 def _gt_value(text: str) -> int:
-    """gt as two binary digits (11 = code 3) or one decimal number 0..3."""
+    """gt as two binary digits (11 is code 3) or one decimal number 0..3."""
     if len(text) == 2 and set(text) <= {"0", "1"}:
         return int(text, 2)
-    v = float(text)
-    if v != int(v):
+    value = float(text)
+    if value != int(value):
         raise ValueError(f"gt={text}")
-    return int(v)
+    return int(value)
 
 
 def parse_meta(text: str, source: str = "sidecar") -> Meta:
-    """Read a sidecar line `codes ft=NN gt=NN temp=T vdd=V run=ID`."""
-    lines = [ln for ln in text.splitlines() if ln.strip() and not ln.lstrip().startswith("#")]
+    """Read a sidecar line `codes ft=NN gt=NN temp=T vdd=V run=ID`; '#' lines are comments."""
+    lines = [line for line in text.splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
     if len(lines) != 1:
         raise RecordError(f"{source}: expected one line 'codes ft=.. gt=.. temp=.. vdd=.. run=..', "
                           f"found {len(lines)}")
     words = lines[0].split()
     if not words or words[0].lower() != "codes":
         raise RecordError(f"{source}: the line does not start with 'codes': {lines[0]!r}")
-    kv = {}
-    for w in words[1:]:
-        if "=" not in w:
-            raise RecordError(f"{source}: {w!r} is not key=value")
-        k, v = w.split("=", 1)
-        kv[k.lower()] = v
+    fields = {}
+    for word in words[1:]:
+        if "=" not in word:
+            raise RecordError(f"{source}: {word!r} is not key=value")
+        key, value = word.split("=", 1)
+        fields[key.lower()] = value
     for key in ("ft", "gt", "temp", "vdd", "run"):
-        if not kv.get(key):
+        if not fields.get(key):
             raise RecordError(f"{source}: field {key} is missing or empty in {lines[0]!r}")
     try:
-        ft = int(float(kv["ft"]))
-        gt = _gt_value(kv["gt"])
-        temp = float(kv["temp"])
-        vdd = float(kv["vdd"])
+        ft = int(float(fields["ft"]))
+        gt = _gt_value(fields["gt"])
+        temp = float(fields["temp"])
+        vdd = float(fields["vdd"])
     except ValueError as e:
         raise RecordError(f"{source}: unreadable value in {lines[0]!r} ({e})") from None
-    if not (0 <= ft <= 63 and float(kv["ft"]) == ft):
-        raise RecordError(f"{source}: ft={kv['ft']} is not a code 0..63")
+    if not (0 <= ft <= 63 and float(fields["ft"]) == ft):
+        raise RecordError(f"{source}: ft={fields['ft']} is not a code 0..63")
     if not 0 <= gt <= 3:
-        raise RecordError(f"{source}: gt={kv['gt']} is not a code 0..3 (or two binary digits)")
+        raise RecordError(f"{source}: gt={fields['gt']} is not a code 0..3 (or two binary digits)")
     if not (math.isfinite(temp) and math.isfinite(vdd)):
         raise RecordError(f"{source}: temp or vdd not finite in {lines[0]!r}")
-    return Meta(ft, gt, temp, vdd, kv["run"], kv)
+    return Meta(ft, gt, temp, vdd, fields["run"], fields)
 
 
 def read_meta(path) -> Meta:
-    p = Path(path)
-    if not p.is_file():
-        raise RecordError(f"no sidecar {p}: a record must say what produced it")
-    return parse_meta(p.read_text(), str(p))
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no sidecar {path}: a record must say what produced it")
+    return parse_meta(path.read_text(), str(path))
 
 
 def check_meta(record: Record, ft: int, gt: int, temp: float, vdd: float,
                run: str | None = None) -> Meta:
-    """Refuse a record that was not made by this request (StaleRecord); returns its Meta."""
-    m = record.meta
+    """Refuse a record that this request did not make (StaleRecord); returns its Meta."""
+    meta = record.meta
     where = record.path or "record"
-    if m is None:
+    if meta is None:
         raise StaleRecord(f"{where}: no sidecar, so nothing shows which run made it")
     wrong = []
-    if m.ft != ft:
-        wrong.append(f"ft={m.ft} (asked {ft})")
-    if m.gt != gt:
-        wrong.append(f"gt={m.gt} (asked {gt})")
-    if abs(m.temp - temp) > TEMP_TOL:
-        wrong.append(f"temp={m.temp:g} (asked {temp:g})")
-    if abs(m.vdd - vdd) > VDD_TOL:
-        wrong.append(f"vdd={m.vdd:g} (asked {vdd:g})")
-    if run is not None and m.run != run:
-        wrong.append(f"run={m.run} (asked {run})")
+    if meta.ft != ft:
+        wrong.append(f"ft={meta.ft} (asked {ft})")
+    if meta.gt != gt:
+        wrong.append(f"gt={meta.gt} (asked {gt})")
+    if abs(meta.temp - temp) > TEMP_TOL:
+        wrong.append(f"temp={meta.temp:g} (asked {temp:g})")
+    if abs(meta.vdd - vdd) > VDD_TOL:
+        wrong.append(f"vdd={meta.vdd:g} (asked {vdd:g})")
+    if run is not None and meta.run != run:
+        wrong.append(f"run={meta.run} (asked {run})")
     if wrong:
         raise StaleRecord(f"{where}: stale record, its sidecar says " + ", ".join(wrong))
-    return m
+    return meta
 
 
-# -- files -----------------------------------------------------------------------------------
+# FILES
 def read_record(path, require=RING_COLUMNS, sidecar=True) -> Record:
-    """Load a wrdata record by name; sidecar True reads path's .meta (required), a path reads
-    that file, False reads none (then the record cannot pass check_meta)."""
-    p = Path(path)
-    if not p.is_file():
-        raise RecordError(f"no record {p}")
-    lines = p.read_text().splitlines()
-    while lines and lines[0].lstrip().startswith("#"):  # leading comments (not from wrdata)
+    """Load a wrdata record (a header of names, then rows) and its sidecar.
+
+    sidecar True reads the record's own .meta, which must exist; a path reads that file; False
+    reads none, and the record then cannot pass check_meta.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"no record {path}")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].lstrip().startswith("#"):
         lines = lines[1:]
     if not lines:
-        raise RecordError(f"record {p} is empty")
+        raise RecordError(f"record {path} is empty")
     names = lines[0].split()
     if not names or _looks_numeric(names[0]):
-        raise RecordError(f"record {p}: first line is not a header of names (set wr_vecnames)")
+        raise RecordError(f"record {path}: first line is not a header of names (set wr_vecnames)")
+
+    # ROWS
     rows = []
-    for i, ln in enumerate(lines[1:], start=2):
-        if not ln.strip():
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
             continue
-        w = ln.split()
-        if len(w) != len(names):
-            raise RecordError(f"record {p}: row at line {i} has {len(w)} values, the header "
-                              f"{len(names)} (truncated or damaged)")
+        words = line.split()
+        if len(words) != len(names):
+            raise RecordError(f"record {path}: row at line {number} has {len(words)} values, "
+                              f"the header {len(names)} (truncated or damaged)")
         try:
-            rows.append([float(x) for x in w])
+            rows.append([float(word) for word in words])
         except ValueError:
-            raise RecordError(f"record {p}: unreadable number at line {i}: {ln.strip()[:60]!r}") \
-                from None
+            raise RecordError(f"record {path}: unreadable number at line {number}: "
+                              f"{line.strip()[:60]!r}") from None
+
+    # SIDECAR
     meta = None
     if sidecar is True:
-        meta = read_meta(sidecar_path(p))
+        meta = read_meta(sidecar_path(path))
     elif sidecar:
         meta = read_meta(sidecar)
     if not rows:
-        raise RecordError(f"record {p}: header only, no rows")
-    return Record(names, np.array(rows), meta=meta, path=p, require=require)
+        raise RecordError(f"record {path}: header only, no rows")
+    return Record(names, np.array(rows), meta=meta, path=path, require=require)
 
 
 def _looks_numeric(word: str) -> bool:
@@ -277,11 +276,11 @@ def _looks_numeric(word: str) -> bool:
 
 def write_record(path, names, columns, meta: Meta | None = None, fmt: str = "%.9e") -> Path:
     """Write a record as ngspice wrdata does (header of names, rows), and its sidecar."""
-    p = Path(path)
-    data = np.column_stack([np.asarray(c, dtype=float) for c in columns])
-    with p.open("w") as fh:
-        fh.write(" ".join(f"{n:<14s}" for n in names).rstrip() + "\n")
-        np.savetxt(fh, data, fmt=fmt, delimiter=" ")
+    path = Path(path)
+    data = np.column_stack([np.asarray(column, dtype=float) for column in columns])
+    with path.open("w") as out:
+        out.write(" ".join(f"{name:<14s}" for name in names).rstrip() + "\n")
+        np.savetxt(out, data, fmt=fmt, delimiter=" ")
     if meta is not None:
-        sidecar_path(p).write_text(meta.line() + "\n")
-    return p
+        sidecar_path(path).write_text(meta.line() + "\n")
+    return path

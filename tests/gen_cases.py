@@ -1,26 +1,4 @@
-"""Writes the test waveforms in tests/cases/ (run: python3 tests/gen_cases.py).
-
-Every file it writes says that it was generated, and by this script. Deterministic: no random
-numbers. Two kinds of file:
-- records in the decks' own format (wrdata text with a header of names, and a .meta sidecar;
-  a first line '# generated ...', which the reader skips as a comment), small, for the reader: a good one, damaged ones (NaN, a gap, a truncated row, a missing
-  column, time running backwards), a short one, and sidecars that are stale or unreadable;
-- waveform cases as .npz (float32 columns, a 5 ns time base kept as t0 and dt) for the
-  measurements, with what each must give in index.json.
-
-Waveform cases (single-ended phases vcm + a*cos(w*t - lag) plus harmonics; the differential
-envelope pp E(t) is 4a):
-  sine_good      1.0037 MHz, lags with known errors, known harmonics, steady; known supply
-  sine_swapped   the phase sign swapped: phNNN leads ph000 by NNN degrees
-  sine_doubled   every output at twice the frequency (2.0074 MHz)
-  one_doubled    ph090 at twice the frequency, the others good
-  decay_large    a ring just under k = sec(pi/4): 480 mVpp at the end but decaying
-  growing        still growing at the end, above 200 mVpp over the last 10 cycles
-  dead           no oscillation at all
-  startup        en at 1 us, the kick released at 2.5 us, exact exponential growth at
-                 sigma = (k/sqrt(2) - 1)*w0 for k = 1.52 from 40 mVpp to 450 mVpp, then steady;
-                 known disabled current, supply power and start-up time
-"""
+"""Writes the waveform cases and small records in tests/cases/, with what each must give."""
 from __future__ import annotations
 
 import io
@@ -55,24 +33,24 @@ def phases_signal(t, f, env_pp, lags, harm=None, f_of=None):
 
 
 def supply(t, i_on=125e-6, i_dis=37e-9, t_en=None, f=1e6, ripple=3e-6):
-    """i(vsup) (negative: current drawn): i_on with a 2f ripple, i_dis before en."""
-    i = i_on + ripple * np.cos(2 * 2 * math.pi * f * t)
+    """i(vsup), negative as drawn, of i_on with a 2f ripple and i_dis before en."""
+    current = i_on + ripple * np.cos(2 * 2 * math.pi * f * t)
     if t_en is not None:
         on = np.clip((t - t_en) / 0.3e-6, 0.0, None)
-        i = np.where(t >= t_en, i_dis + i_on * (1 - np.exp(-on)) + ripple * np.cos(4 * math.pi * f * t),
-                     i_dis)
-    return -i
+        enabled = i_dis + i_on * (1 - np.exp(-on)) + ripple * np.cos(4 * math.pi * f * t)
+        current = np.where(t >= t_en, enabled, i_dis)
+    return -current
 
 
 def write_npz(path, **arrays):
     """np.savez_compressed with a fixed date in the zip, so that reruns give the same bytes."""
-    with zipfile.ZipFile(path, "w", compression=zipfile.ZIP_DEFLATED) as zf:
-        for key, arr in arrays.items():
+    with zipfile.ZipFile(path, "w", compression=zipfile.ZIP_DEFLATED) as archive:
+        for key, array in arrays.items():
             info = zipfile.ZipInfo(f"{key}.npy", date_time=(1980, 1, 1, 0, 0, 0))
             info.compress_type = zipfile.ZIP_DEFLATED
-            buf = io.BytesIO()
-            np.lib.format.write_array(buf, np.asanyarray(arr), allow_pickle=False)
-            zf.writestr(info, buf.getvalue())
+            buffer = io.BytesIO()
+            np.lib.format.write_array(buffer, np.asanyarray(array), allow_pickle=False)
+            archive.writestr(info, buffer.getvalue())
 
 
 def save_npz(name, t, cols, isup, truth, note):
@@ -86,11 +64,11 @@ def save_npz(name, t, cols, isup, truth, note):
 
 
 def write_text(name, names, rows, fmt="%.6e"):
-    with (CASES / name).open("w") as fh:
-        fh.write(f"# {BANNER}\n")
-        fh.write(" ".join(names) + "\n")
-        for r in rows:
-            fh.write(" ".join(fmt % v if isinstance(v, float) else str(v) for v in r) + "\n")
+    with (CASES / name).open("w") as out:
+        out.write(f"# {BANNER}\n")
+        out.write(" ".join(names) + "\n")
+        for row in rows:
+            out.write(" ".join(fmt % v if isinstance(v, float) else str(v) for v in row) + "\n")
 
 
 def write_meta(name, line):
@@ -117,9 +95,9 @@ def main():
         if old.suffix in (".npz", ".txt", ".meta", ".json"):
             old.unlink()
     index = {"generated_by": BANNER, "cases": {}}
-    c = index["cases"]
+    cases = index["cases"]
 
-    # -- waveform cases ------------------------------------------------------------------
+    # WAVEFORM CASES
     f = 1.0037e6
     t = np.arange(0, 14e-6, DT)
     lags = dict(NOMINAL_LAG)
@@ -129,43 +107,43 @@ def main():
     harm["ph000"] = {2: 0.010, 3: 0.005}
     cols = phases_signal(t, f, 0.48, lags, harm)
     thd = {p: 100 * math.sqrt(sum(r * r for r in harm[p].values())) for p in PHASES}
-    c["sine_good"] = save_npz(
+    cases["sine_good"] = save_npz(
         "sine_good", t, cols, supply(t, f=f),
         {"f_hz": f, "lags": lags, "phase_step_err_deg": 0.6, "quad_err_deg": 0.6, "thd_pct": thd,
          "amp_pp": 0.48, "power_uw": 1.2 * 125 + 1.2 * 10, "vdd": 1.2},
         "steady eight-phase sine, ph090 late by 0.6 deg, ph225 early by 0.3 deg")
 
-    lags_sw = {p: (-NOMINAL_LAG[p]) % 360 for p in PHASES}
-    cols = phases_signal(t, f, 0.48, lags_sw)
-    c["sine_swapped"] = save_npz("sine_swapped", t, cols, supply(t, f=f),
-                                 {"f_hz": f, "lags": lags_sw},
-                                 "phase sign swapped: each phNNN leads ph000 by NNN degrees")
+    lags_swapped = {p: (-NOMINAL_LAG[p]) % 360 for p in PHASES}
+    cols = phases_signal(t, f, 0.48, lags_swapped)
+    cases["sine_swapped"] = save_npz("sine_swapped", t, cols, supply(t, f=f),
+                                     {"f_hz": f, "lags": lags_swapped},
+                                     "phase sign swapped: each phNNN leads ph000 by NNN degrees")
 
     cols = phases_signal(t, 2 * f, 0.48, NOMINAL_LAG)
-    c["sine_doubled"] = save_npz("sine_doubled", t, cols, supply(t, f=2 * f),
-                                 {"f_hz": 2 * f}, "every output at twice the frequency")
+    cases["sine_doubled"] = save_npz("sine_doubled", t, cols, supply(t, f=2 * f),
+                                     {"f_hz": 2 * f}, "every output at twice the frequency")
 
     cols = phases_signal(t, f, 0.48, NOMINAL_LAG, f_of={"ph090": 2 * f})
-    c["one_doubled"] = save_npz("one_doubled", t, cols, supply(t, f=f), {"f_hz": f},
-                                "ph090 at twice the frequency, the others good")
+    cases["one_doubled"] = save_npz("one_doubled", t, cols, supply(t, f=f), {"f_hz": f},
+                                    "ph090 at twice the frequency, the others good")
 
     t22 = np.arange(0, 22e-6, DT)
-    sigma_d = -2.5e4  # 1/s: k = sqrt(2)*(1 + sigma/w0) = 1.4086 at 1 MHz
-    env = 0.48 * np.exp(sigma_d * (t22 - t22[-1]))
+    sigma_decay = -2.5e4  # 1/s, k = sqrt(2)*(1 + sigma/w0) = 1.4086 at 1 MHz
+    env = 0.48 * np.exp(sigma_decay * (t22 - t22[-1]))
     cols = phases_signal(t22, 1e6, env, NOMINAL_LAG)
-    c["decay_large"] = save_npz("decay_large", t22, cols, supply(t22),
-                                {"f_hz": 1e6, "sigma": sigma_d, "end_pp": 0.48},
-                                "decaying at -2.5e4 1/s, 480 mVpp at the end")
+    cases["decay_large"] = save_npz("decay_large", t22, cols, supply(t22),
+                                    {"f_hz": 1e6, "sigma": sigma_decay, "end_pp": 0.48},
+                                    "decaying at -2.5e4 1/s, 480 mVpp at the end")
 
-    sigma_g = 2.0e4
-    env = 0.30 * np.exp(sigma_g * (t22 - t22[-1]))
+    sigma_growth = 2.0e4  # 1/s
+    env = 0.30 * np.exp(sigma_growth * (t22 - t22[-1]))
     cols = phases_signal(t22, 1e6, env, NOMINAL_LAG)
-    c["growing"] = save_npz("growing", t22, cols, supply(t22),
-                            {"f_hz": 1e6, "sigma": sigma_g, "end_pp": 0.30},
-                            "growing at 2e4 1/s, 300 mVpp at the end")
+    cases["growing"] = save_npz("growing", t22, cols, supply(t22),
+                                {"f_hz": 1e6, "sigma": sigma_growth, "end_pp": 0.30},
+                                "growing at 2e4 1/s, 300 mVpp at the end")
 
     cols = phases_signal(t22, 1e6, np.zeros_like(t22), NOMINAL_LAG)
-    c["dead"] = save_npz("dead", t22, cols, supply(t22), {}, "no oscillation")
+    cases["dead"] = save_npz("dead", t22, cols, supply(t22), {}, "no oscillation")
 
     t25 = np.arange(0, 25e-6, DT)
     f_s, k_s, t_en, t_rel, e0, e_ss = 1.0e6, 1.52, 1e-6, 2.5e-6, 0.040, 0.450
@@ -174,39 +152,41 @@ def main():
     env = np.where(t25 < t_rel, 0.0, np.minimum(e0 * np.exp(sigma_s * (t25 - t_rel)), e_ss))
     cols = phases_signal(t25, f_s, env, NOMINAL_LAG)
     t200 = t_rel + math.log(0.200 / e0) / sigma_s
-    c["startup"] = save_npz(
+    cases["startup"] = save_npz(
         "startup", t25, cols, supply(t25, i_on=130e-6, i_dis=37e-9, t_en=t_en, f=f_s),
         {"f_hz": f_s, "k": k_s, "sigma": sigma_s, "t_en": t_en, "t_release": t_rel,
          "t_start_s": t200 - t_en, "idis_na": 37.0, "power_uw": 1.2 * 130 + 1.2 * 10,
          "amp_pp": e_ss, "vdd": 1.2},
         "en at 1 us, kick released at 2.5 us, exponential growth for k = 1.52 to 450 mVpp")
 
-    # the kick as built (architecture section 3, review case C1): o1 held, the envelope
-    # settles to ~70 mVpp under the hold, dips as the hold lets go at 2.3 us, then grows at k
+    # KICK AS BUILT
+    # The envelope settles near 70 mVpp under the hold, dips as the hold lets go at 2.3 us and
+    # then grows at k.
     tau_h, e_hold, t_hold, t_rel2, e_rel = 0.15e-6, 0.070, 1.3e-6, 2.3e-6, 0.062
     hold = e_hold * (1 - np.exp(-np.clip(t25 - t_hold, 0, None) / tau_h))
     dip = e_hold + (e_rel - e_hold) * np.clip((t25 - (t_rel2 - 0.1e-6)) / 0.1e-6, 0, 1)
     grow = np.minimum(e_rel * np.exp(sigma_s * (t25 - t_rel2)), e_ss)
     env = np.where(t25 < t_rel2 - 0.1e-6, hold, np.where(t25 < t_rel2, dip, grow))
     cols = phases_signal(t25, f_s, env, NOMINAL_LAG)
-    c["startup_hold"] = save_npz(
+    cases["startup_hold"] = save_npz(
         "startup_hold", t25, cols, supply(t25, i_on=130e-6, i_dis=37e-9, t_en=t_en, f=f_s),
         {"f_hz": f_s, "k": k_s, "sigma": sigma_s, "t_en": t_en, "t_release_min": 1.3e-6},
         "hold plateau at 70 mVpp, release dip to 62 mVpp at 2.3 us, growth for k = 1.52")
 
-    # a kick far too big (review case C1): the hold carries the ring to a 540 mVpp
-    # plateau, above the small-signal top; no growth at k exists to be read
+    # KICK TOO BIG
+    # The hold carries the ring to a 540 mVpp plateau, above the growth fit's top, so there is
+    # no growth at k to read.
     env = np.where(t25 < t_hold, 0.0,
                    np.where(t25 < 3.0e-6, 0.540 * (1 - np.exp(-(t25 - t_hold) / 0.3e-6)),
                             e_ss + (0.540 * (1 - math.exp(-1.7e-6 / 0.3e-6)) - e_ss)
                             * np.exp(-np.clip(t25 - 3.0e-6, 0, None) / 1e-6)))
     cols = phases_signal(t25, f_s, env, NOMINAL_LAG)
-    c["kick_big"] = save_npz(
+    cases["kick_big"] = save_npz(
         "kick_big", t25, cols, supply(t25, i_on=130e-6, i_dis=37e-9, t_en=t_en, f=f_s),
         {"f_hz": f_s, "t_release_min": 1.3e-6},
         "kick ramps the envelope to 540 mVpp under the hold, then it settles to 450 mVpp")
 
-    # -- records in the decks' format ------------------------------------------------------
+    # RECORDS IN THE DECKS' FORMAT
     names = ["time"] + [f"v({p})" for p in PHASES] + ["i(vsup)"]
     tt = np.arange(0, 12e-6, 20e-9)
     cols = phases_signal(tt, 1e6, 0.48, NOMINAL_LAG)
@@ -232,8 +212,8 @@ def main():
     write_text("rec_missing_col.txt", [n for n in names if n != "v(ph090)"],
                [r[:3] + r[4:] for r in head])
     write_text("rec_truncated.txt", names, head)
-    with (CASES / "rec_truncated.txt").open("a") as fh:
-        fh.write(" ".join("%.6e" % v for v in head[0][:4]) + "\n")  # a row cut short
+    with (CASES / "rec_truncated.txt").open("a") as out:
+        out.write(" ".join("%.6e" % v for v in head[0][:4]) + "\n")  # a row cut short
     index["text_records"] = {
         "rec_good.txt": "12 us of a good ring at 1 MHz, 20 ns steps, upper-case V() names",
         "rec_short.txt": "the same, 5 us: too few cycles for the frequency",

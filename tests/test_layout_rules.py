@@ -97,7 +97,7 @@ def test_lu_b_area_inside_nwell_ignored(tmp_path):
 
 
 def test_lu_b_every_part_of_an_area_counts(tmp_path):
-    # a strip from 8 um to 23 um: its near end is in reach, its far end is not
+    # a strip 8 um to 23 um from the tie, so only its near end is in reach
     code, lines, heads = check(tmp_path, TIE + [("activ", (10, 0.5, 25, 1.5))])
     assert code == 1
     assert lu_b_worst(heads["LU.b"]) == pytest.approx(23.0, abs=0.01)
@@ -132,11 +132,12 @@ def test_metal1_wide_line(tmp_path, space, passes):
     if passes:
         assert "closest 0.250 um" in heads["M1.e"] and not found
     else:
-        assert len(found) == 1 and "space 0.200 um" in found[0] and "metal1 at (101.100, 1.000)" in found[0]
+        assert len(found) == 1 and "space 0.200 um" in found[0]
+        assert "metal1 at (101.100, 1.000)" in found[0]
 
 
 def test_metal1_two_wide_lines_facing(tmp_path):
-    # the kit's deck passes this pair: its shielded check lets a wide line's own edge hide it
+    # the kit's shielded check passes this pair, because a wide line's own edge hides it
     code, lines, heads = check(tmp_path, BASE + pair("metal1", 1.0, 2.0, 0.20, 1.0))
     assert code == 1
     found = violations(lines, "M1.e")
@@ -182,7 +183,7 @@ def test_metal2_over_10um(tmp_path, space, passes):
 
 
 def test_metal2_over_10um_needs_the_run(tmp_path):
-    # 12 um wide but only 9 um of run: the 0.24 um rule alone
+    # 12 um wide but only 9 um of run, so only the 0.24 um rule applies
     code, lines, heads = check(tmp_path, BASE + pair("metal2", 12.0, 9.0, 0.3, 0.3))
     assert code == 0, "\n".join(lines)
 

@@ -1,8 +1,4 @@
-"""Ring measurements on known synthetic waveforms (tests/cases/*.npz, tests/gen_cases.py).
-
-Tolerances, each stated where it is used, are set by what the cases carry: float32 samples at
-5 ns and exact sines, so frequency to 10 ppm, phase to 0.02 deg, THD to 0.01 % (absolute).
-"""
+"""Ring measurements on synthetic waveforms of known answer."""
 import math
 
 import pytest
@@ -11,25 +7,25 @@ from gen_cases import load_case
 from pennon import measure as m
 from pennon.record import PHASES, RecordError
 
-F_TOL_REL = 1e-5  # frequency
+# float32 samples at 5 ns of exact sines
+F_TOL_REL = 1e-5
 PHASE_TOL = 0.02  # deg
-THD_TOL = 0.01  # % absolute
+THD_TOL = 0.01  # %, absolute
 
 
 def ring_rows_pass(rec):
-    """The checks that pass a good ring: sustained, 1 MHz within 1%, 45-degree steps within 2
-    degrees, quadrature within 2 degrees (main_phases, phase_error, freq_trimmed limits)."""
-    s = m.check_sustained(rec)
-    ph = m.phases(rec, s.freq.f)
-    return (0.99e6 <= s.freq.f <= 1.01e6 and ph.phase_step_err_deg <= 2
+    """Sustained, within 1% of 1 MHz, and steps and quadrature within 2 degrees."""
+    sustained = m.check_sustained(rec)
+    ph = m.phases(rec, sustained.freq.f)
+    return (0.99e6 <= sustained.freq.f <= 1.01e6 and ph.phase_step_err_deg <= 2
             and ph.quad_err_deg <= 2)
 
 
 def test_known_sine_frequency():
     rec, truth = load_case("sine_good")
-    fr = m.frequency(rec)
-    assert fr.f == pytest.approx(truth["f_hz"], rel=F_TOL_REL)
-    assert fr.n_cycles == 10
+    freq = m.frequency(rec)
+    assert freq.f == pytest.approx(truth["f_hz"], rel=F_TOL_REL)
+    assert freq.n_cycles == 10
 
 
 def test_frequency_over_fewer_than_ten_cycles_not_allowed():
@@ -68,7 +64,7 @@ def test_good_ring_passes_the_checks():
 def test_swapped_phase_sign_caught():
     rec, truth = load_case("sine_swapped")
     ph = m.phases(rec, m.frequency(rec).f)
-    # each step is -45 deg, read as 315: 270 deg from a 45-degree step
+    # each step is -45 deg, read as 315, so 270 deg from a 45-degree step
     assert ph.phase_step_err_deg == pytest.approx(270.0, abs=PHASE_TOL)
     assert not ring_rows_pass(rec)
 
@@ -104,14 +100,13 @@ def test_dead_ring_not_sustained():
 
 def test_growing_ring_is_sustained():
     rec, truth = load_case("growing")
-    s = m.check_sustained(rec)
-    assert min(s.ratio.values()) > 1.0
-    assert s.amp_min_pp >= 0.2
+    sustained = m.check_sustained(rec)
+    assert min(sustained.ratio.values()) > 1.0
+    assert sustained.amp_min_pp >= 0.2
 
 
 def test_k_recovered_from_growing_sine():
-    # exact exponential growth at sigma = (k/sqrt(2) - 1)*w0, k = 1.52: sigma within 0.5%,
-    # k within 0.002
+    # exact growth for k = 1.52, so sigma within 0.5% and k within 0.002
     rec, truth = load_case("startup")
     f = m.check_sustained(rec).freq.f
     g = m.growth_rate(rec, truth["t_release"], f)
@@ -121,8 +116,7 @@ def test_k_recovered_from_growing_sine():
 
 
 def test_k_read_through_the_kick_hold_and_release():
-    # the kick as built: plateau under the hold, a dip at release, then growth; the fit is
-    # told only the earliest release (en + 0.3 us) and must find the growth itself
+    # the fit is told only the earliest release and must find the growth itself
     rec, truth = load_case("startup_hold")
     f = m.check_sustained(rec).freq.f
     g = m.growth_rate(rec, truth["t_release_min"], f)
@@ -131,23 +125,21 @@ def test_k_read_through_the_kick_hold_and_release():
 
 
 def test_growth_refuses_a_kick_above_small_signal():
-    # review case C1: a kick that carries the ring over the fit's top under the hold
-    # leaves no growth at k; the fit must refuse rather than read a wrong k
+    # a hold that carries the ring over the fit's top leaves no growth at k to read
     rec, truth = load_case("kick_big")
     with pytest.raises(m.MeasureError):
         m.growth_rate(rec, truth["t_release_min"], truth["f_hz"])
 
 
 def test_growth_needs_a_small_signal_start():
-    # read from a time when the envelope is already over the fit's 150 mVpp top: refused
+    # the envelope is already over the fit's 150 mVpp top at the release given
     rec, truth = load_case("startup")
     with pytest.raises(m.MeasureError, match="already"):
         m.growth_rate(rec, t_release=6.5e-6, f=1e6)
 
 
 def test_startup_figures():
-    # t_start within 0.3 us (the envelope is a one-period window), supply within 0.5 uW and
-    # 0.5 nA, amplitude within 2 mVpp
+    # t_start within 0.3 us, because the envelope is taken over one period
     rec, truth = load_case("startup")
     fig = m.ring_figures(rec, t_en=truth["t_en"], vdd=truth["vdd"])
     assert fig.f_mhz == pytest.approx(truth["f_hz"] / 1e6, rel=F_TOL_REL)

@@ -1,7 +1,4 @@
-"""The record reader refuses what it cannot use, and the sidecar refuses a stale record.
-
-Cases: tests/cases/rec_*.txt and *.meta, written by tests/gen_cases.py.
-"""
+"""The record reader refuses what it cannot use, and the sidecar refuses a stale record."""
 import shutil
 
 import numpy as np
@@ -47,8 +44,7 @@ def test_missing_column_asked_by_name():
 
 
 def test_too_few_cycles_refused():
-    # 5 us of a 1 MHz ring: fewer than the 10 whole cycles the frequency needs, and shorter
-    # than the 10 us the sustained check needs
+    # 5 us of a 1 MHz ring, short of 10 whole cycles and of the sustained check's 10 us
     rec = read_record(CASES / "rec_short.txt")
     with pytest.raises(RecordError, match="too short"):
         frequency(rec)

@@ -20,35 +20,35 @@ def run_post(tmp_path, case, meta):
     write_record(tmp_path / "ring.txt", names, [rec[n] for n in names], meta)
     env = {"PATH": os.environ.get("PATH", ""), "HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")], cwd=ROOT,
-                       env=env, capture_output=True, text=True, timeout=60)
-    figs = {}
-    for line in p.stdout.splitlines():
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in done.stdout.splitlines():
         if " = " in line and not line.startswith("ring_post"):
-            k, v = line.split(" = ")
-            figs[k] = float(v)
-    return p, figs, truth
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return done, figures, truth
 
 
 def test_prints_every_ring_figure(tmp_path):
-    p, figs, truth = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1"))
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert list(figs) == FIGURES
-    assert figs["f_mhz"] == pytest.approx(1.0, rel=1e-5)
-    assert figs["t_start_us"] == pytest.approx(truth["t_start_s"] * 1e6, abs=0.3)
-    assert figs["power_uw"] == pytest.approx(truth["power_uw"], abs=0.5)
-    assert figs["amp_min_mvpp"] == pytest.approx(450, abs=2)
+    done, figures, truth = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert list(figures) == FIGURES
+    assert figures["f_mhz"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["t_start_us"] == pytest.approx(truth["t_start_s"] * 1e6, abs=0.3)
+    assert figures["power_uw"] == pytest.approx(truth["power_uw"], abs=0.5)
+    assert figures["amp_min_mvpp"] == pytest.approx(450, abs=2)
 
 
 def test_decaying_ring_prints_no_ring_figure(tmp_path):
-    p, figs, _ = run_post(tmp_path, "decay_large", Meta(26, 3, 27.0, 1.2, "r1"))
-    assert p.returncode != 0
-    assert "not sustained" in p.stdout
-    assert not set(figs) & set(FIGURES)
+    done, figures, _ = run_post(tmp_path, "decay_large", Meta(26, 3, 27.0, 1.2, "r1"))
+    assert done.returncode != 0
+    assert "not sustained" in done.stdout
+    assert not set(figures) & set(FIGURES)
 
 
 def test_stale_sidecar_refused(tmp_path):
-    p, figs, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1"))
-    assert p.returncode != 0
-    assert "stale record" in p.stdout
-    assert figs == {}
+    done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1"))
+    assert done.returncode != 0
+    assert "stale record" in done.stdout
+    assert figures == {}
