@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
-.PHONY: all netlists venv ring test signoff res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
+.PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
         mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean
 
@@ -96,6 +96,15 @@ mode-kick-off: venv
 	tools/simrun $(CORNER) benches/mode_kick_off.sp build/run/mode_kick_off_$(CORNER)
 	$(PY) benches/mode_post.py kick_off build/run/mode_kick_off_$(CORNER)
 modes: mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp mode-gt00
+
+# --- the model: parameters from block runs at one corner, against the transistor ring -------
+model: venv netlists layout
+	signoff sim signoff/pennon_ring.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# the nominal parameters that the production trim uses (generated: pennon/nominal_params.json)
+model-nominal: venv netlists layout
+	signoff sim signoff/pennon_ring.toml model --corner tt --out build/signoff/model_tt
+	cp build/signoff/model_tt/spec/model/tt/model_params.json pennon/nominal_params.json
 
 # --- crossings of process and passives against the box, outside CI (results: design notes) ------
 crossings: venv netlists

@@ -399,11 +399,6 @@ def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: fl
                   float(env_window[-1]), float(np.sqrt(np.mean(resid ** 2))))
 
 
-def k_from_growth(sigma: float, w0: float) -> float:
-    """Loop gain a stage from the small-signal growth rate, sigma = (k/sqrt(2) - 1)*w0."""
-    return SQRT2 * (1.0 + sigma / w0)
-
-
 # SUPPLY
 def supply_power_uw(rec: Record, vdd: float, f: float, n_cycles: int = MIN_CYCLES, t_end=None,
                     iref: float = IREF) -> float:

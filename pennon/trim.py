@@ -1,8 +1,4 @@
-"""The production trim at 27 C, 1.2 V: at most three runs, tester readings and nominal parameters only.
-
-A part that cannot be trimmed is refused (TrimError, with its reason) and left at the default
-codes; no path leaves a part trimmed on a guess.
-"""
+"""Production trim at 27 C, 1.2 V: at most three runs, tester readings and the nominal model only."""
 from __future__ import annotations
 
 import itertools
@@ -10,9 +6,9 @@ import math
 import os
 from dataclasses import dataclass, field
 
-from . import nominal
+from . import model, nominal
 from .chip import Chip
-from .measure import Growth, MeasureError, check_sustained, growth_rate, k_from_growth
+from .measure import Growth, MeasureError, check_sustained, growth_rate
 from .record import RecordError, check_meta
 
 MAX_RUNS = 3
@@ -130,9 +126,9 @@ def choose_gt(k11: float) -> tuple:
 
 def k_from_reading(sigma: float, f: float) -> float:
     """k11 from sigma and the steady frequency: w0 = 2*pi*f/(1 + shift(k)), solved by iteration."""
-    k = k_from_growth(sigma, 2 * math.pi * f)
+    k = model.k_from_growth(sigma, 2 * math.pi * f)
     for _ in range(4):
-        k = k_from_growth(sigma, 2 * math.pi * f / (1.0 + nominal.shift(k)))
+        k = model.k_from_growth(sigma, 2 * math.pi * f / (1.0 + nominal.shift(k)))
     return k
 
 

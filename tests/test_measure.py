@@ -5,6 +5,7 @@ import pytest
 
 from gen_cases import load_case
 from pennon import measure as m
+from pennon import model
 from pennon.record import PHASES, RecordError
 
 # float32 samples at 5 ns of exact sines
@@ -111,7 +112,7 @@ def test_k_recovered_from_growing_sine():
     f = m.check_sustained(rec).freq.f
     g = m.growth_rate(rec, truth["t_release"], f)
     assert g.sigma == pytest.approx(truth["sigma"], rel=5e-3)
-    assert m.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(truth["k"], abs=2e-3)
+    assert model.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(truth["k"], abs=2e-3)
     assert 0.020 <= g.env0 and g.env1 <= 0.150
 
 
@@ -120,7 +121,7 @@ def test_k_read_through_the_kick_hold_and_release():
     rec, truth = load_case("startup_hold")
     f = m.check_sustained(rec).freq.f
     g = m.growth_rate(rec, truth["t_release_min"], f)
-    assert m.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(truth["k"], abs=5e-3)
+    assert model.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(truth["k"], abs=5e-3)
     assert g.t0 >= 2.3e-6 and g.env1 <= 0.150
 
 

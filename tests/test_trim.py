@@ -4,6 +4,7 @@ import math
 import pytest
 
 from pennon import measure as m
+from pennon import model
 from pennon import nominal
 from pennon.record import StaleRecord
 from pennon.synth import SynthChip
@@ -96,7 +97,7 @@ def test_k_read_from_synthetic_ring(tmp_path):
         rec = chip.run("k")
         f = m.check_sustained(rec).freq.f
         g = m.growth_rate(rec, chip.t_release, f)
-        assert m.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(k11, rel=K_TOL)
+        assert model.k_from_growth(g.sigma, 2 * math.pi * f) == pytest.approx(k11, rel=K_TOL)
 
 
 def test_model_picks_centre_code_for_nominal_part():
