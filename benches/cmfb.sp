@@ -1,11 +1,8 @@
 pennon-ring cmfb bench: loop gain and phase margin of one stage's common-mode feedback
-* Row: cmfb_stability. One pr_stage in ring loading: its inputs from the stage before (a
-* pr_stage fed at vcmref), its outputs into the next stage's inputs, a trim array at the default
-* code and 0.2 pF on each output; the real pr_bias. The CM loop is cut at the share devices'
-* gates (build/brk/pr_stage_brk.spice, made by tools/breakloop from spice/pr_stage.spice):
-* 1 GH closes it at DC, 1 F injects the test signal, T = -v(cmo)/v(cmo_brk).
 .include spice/pr_stage.spice
 .include build/brk/pr_stage_brk.spice
+
+* SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 Iref 0 iref 10u
 Rref iref 0 10Meg
@@ -13,10 +10,13 @@ Ven en 0 {vdd}
 Vg1 gt1 0 {vdd}
 Vg0 gt0 0 {vdd}
 Xbias vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
-* stage before: fed at the reference common mode, so the DUT's inputs sit where the ring puts them
+
+* STAGES IN RING LOADING
+* The stage before is fed at vcmref, so the DUT's inputs sit where the ring puts them.
 Xprev vdd 0 vcmref vcmref ip in vtail vload vcmb vcmref pr_stage
 Xdut vdd 0 ip in op on vtail vload vcmb vcmref cmb pr_stage_brk
 Xnext vdd 0 op on np nn vtail vload vcmb vcmref pr_stage
+* trim arrays at code 24, 0.2 pF on every output
 Xtp op 0 0 vdd vdd 0 0 0 pr_trim
 Xtn on 0 0 vdd vdd 0 0 0 pr_trim
 Cp op 0 0.2p
@@ -25,14 +25,21 @@ Xtnp np 0 0 vdd vdd 0 0 0 pr_trim
 Xtnn nn 0 0 vdd vdd 0 0 0 pr_trim
 Cnp np 0 0.2p
 Cnn nn 0 0.2p
+
+* LOOP BREAK
+* The CM loop is cut at the share devices' gates. 1 GH closes it at DC and 1 F injects the test
+* signal.
 Lbrk xdut.cmo cmb 1G
 Cinj cmb inj 1
 Vinj inj 0 dc 0 ac 1
+
 .control
 set noaskquit
 op
 let vcm_out = (v(op)+v(on))/2
 print vcm_out v(vcmref) v(xdut.cmo)
+
+* LOOP GAIN
 ac dec 40 1k 1G
 let t = -v(xdut.cmo)/v(cmb)
 let tdb = db(t)

@@ -1,10 +1,8 @@
 pennon-ring core bench: capacitance of each output of the drawn core
-* pr_core (extracted) biased by pr_bias at gt = 11 and held at the ring's balanced operating
-* point; an AC current into one output at a time. At 20 MHz a stage's gain is below 0.1 and R
-* is 20 times the capacitor's reactance, so C = Im(1/v)/(2 pi f) is the node's own capacitance.
-* Figures: c_<output>_ff, c_mean_ff, cap_dev_pct (largest deviation from the mean of the eight).
 .include spice/pr_gm.spice
 .include spice/pr_bias.spice
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -12,6 +10,8 @@ Ven en 0 {vdd}
 Vg1 gt1 0 {vdd}
 Vg0 gt0 0 {vdd}
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+
+* CORE AND PROBES
 Xc vdd 0 o1p o1n o2p o2n o3p o3n o4p o4n vtail vload vcmb vcmref pr_core
 Io1p 0 o1p dc 0 ac 0
 Io1n 0 o1n dc 0 ac 0
@@ -21,11 +21,16 @@ Io3p 0 o3p dc 0 ac 0
 Io3n 0 o3n dc 0 ac 0
 Io4p 0 o4p dc 0 ac 0
 Io4n 0 o4n dc 0 ac 0
+
 .control
 set noaskquit
 op
 let vcm = (v(o1p) + v(o1n) + v(o2p) + v(o2n) + v(o3p) + v(o3n) + v(o4p) + v(o4n)) / 8
 echo "vout_cm = $&vcm"
+
+* NODE CAPACITANCE
+* At 20 MHz a stage's gain is below 0.1 and R is 20 times the node's reactance, so Im(1/v) over
+* 2 pi f is the output's own capacitance.
 alter @io1p[acmag] = 1
 ac lin 1 20meg 20meg
 let cnode = 1e15 * imag(1 / v(o1p)) / (2 * pi * 20e6)
@@ -74,6 +79,8 @@ let cnode = 1e15 * imag(1 / v(o4n)) / (2 * pi * 20e6)
 set co4n = "$&cnode"
 echo "c_o4n_ff = $&cnode"
 alter @io4n[acmag] = 0
+
+* SPREAD
 compose caps values $co1p $co1n $co2p $co2n $co3p $co3n $co4p $co4n
 let cmean = mean(caps)
 let cdev = 100 * vecmax(abs(caps - cmean)) / cmean

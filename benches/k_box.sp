@@ -1,12 +1,7 @@
 pennon-ring block bench: k and output resistance of one stage at one point of the box
-* The stage of benches/stage_k.sp (ring loading, servo closed), at gt = 11 and gt = 00. k from .ac
-* at 1 kHz with the differential input; zout from a 1 uA differential test current between the
-* outputs with the inputs held on vcmref. T and V come from tools/simrun (temp=, vdd=);
-* benches/k_box.py runs the nine points of the box and prints the table.
-* Figures: k_gt11, zout_gt11, k_gt00, zout_gt00; the replica's drain level (rep_dr), the stage's
-* output common mode (out_cm), vcmref and vtail at gt = 11, written to figures.txt in the run
-* folder (ngspice notes on stderr can split lines of the log).
 .param g1=1 g0=1
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -18,7 +13,7 @@ Vg0 g0p 0 {g0*vdd}
 Rg0 g0p gt0 1k
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 
-* DUT and its ring loading
+* DUT IN RING LOADING
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
@@ -31,10 +26,12 @@ XCtn outn 0 cap_cmim w=26.6u l=26.6u
 Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
 
-* differential test current, off for k
+* OUTPUT TEST CURRENT
+* off while k is measured
 Itst outn outp dc 0 ac 0
 
 .control
+* Figures go to figures.txt because ngspice notes on stderr can split lines of the log.
 echo "" > figures.txt
 set noaskquit
 foreach code 11 00
@@ -46,16 +43,22 @@ foreach code 11 00
     alterparam g0=0
   end
   reset
+
+  * k from the differential input
   alter vsw ac = 1
   alter itst ac = 0
   ac lin 1 1k 1k
   let kk = mag(v(outp) - v(outn))
   echo "k_gt$code = $&kk" >> figures.txt
+
+  * zout with the inputs held on vcmref
   alter vsw ac = 0
   alter itst ac = 1u
   ac lin 1 1k 1k
   let zz = mag(v(outp) - v(outn))/1u
   echo "zout_gt$code = $&zz" >> figures.txt
+
+  * operating point at gt = 11
   if $code = 11
     op
     let rdr = v(xb.dr)

@@ -1,14 +1,6 @@
 pennon-ring block bench: the terms of k at one point of the box
-* The setup of benches/k_box.sp at gt = 11, with probes that copy the servo's operating point and
-* split k = Gm*R into factors whose product is k:
-*   mn      m/n as currents: copies of the m sinks (five units and both bits at xmc) over two n units
-*   mirror  2i/(m*Iu): the replica's current difference against the m sink (the PMOS mirror)
-*   ratio   R/Ra: copies of the loss resistor and of Ra, each fed 1 uA
-*   comp    Gm/Gm(Vx): the replica's small-signal over its large-signal Gm at Vx (compression)
-*   drain   Gm with the drains at the stage's output CM over Gm with the drains at the replica's
-*   out     k over Gm*R: the stage's output conductance and loading
-* The probes are pr_gm copies on vtail with inputs and drains on voltage copies of the nodes (the
-* replica's at ra, rb and dr; the stage's at vcmref and out_cm). They load only gates.
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -16,7 +8,7 @@ Ven enp 0 {vdd}
 Ren enp en 1k
 Xb vdd 0 iref en vdd vdd vtail vload vcmb vcmref rdy pr_bias
 
-* DUT and its ring loading
+* DUT IN RING LOADING
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
@@ -30,6 +22,8 @@ Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
 
 * COPIES OF THE NODES
+* The probes below sit on voltage copies of the servo's and the stage's nodes, so they load only
+* gates and leave the operating point alone.
 Era ra 0 xb.ra 0 1
 Erb rb 0 xb.rb 0 1
 Edr dr 0 xb.dr 0 1
@@ -38,6 +32,7 @@ Exm xmc 0 xb.xmc 0 1
 Enc rbc 0 xb.rbc 0 1
 Bcm cmx 0 v = (v(outp) + v(outn))/2
 
+* PROBE TRANSCONDUCTORS
 * replica at its Vx, drains at dr
 Vdla drla dr 0
 Vdlb drlb dr 0
@@ -54,7 +49,8 @@ Vdca drca cmx 0
 Vdcb drcb cmx 0
 Xpc 0 qa qb drca drcb vtail pr_gm
 
-* sinks: n (two units at rbc), m (five units and both bits at xmc)
+* SINK COPIES
+* n as two units at rbc, m as five units and both bits at xmc
 Vsn rbs rbc 0
 XMn rbs vu sn 0 sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XRn sn 0 0 rhigh w=2.5u l=195u b=0
@@ -68,7 +64,8 @@ Vs0 xm0 xmc 0
 XMb0 xm0 vu sb0 0 sg13_lv_nmos w=1.666u l=8u ng=1 ad=0.5664p as=0.5664p pd=4.012u ps=4.012u
 XRb0 sb0 0 0 rhigh w=1u l=375.5u b=0
 
-* resistors: the loss resistor and Ra, 1 uA each
+* RESISTOR COPIES
+* the loss resistor and Ra, 1 uA each
 Ir 0 nr 1u
 XRr1 nr nrm 0 rsil w=0.5u l=1274u b=0
 XRr2 nrm 0 0 rhigh w=2.5u l=40.7u b=0
@@ -81,6 +78,9 @@ XRa4 na3 0 0 rhigh w=5u l=72.23u b=0
 .control
 echo "" > figures.txt
 set noaskquit
+
+* LARGE SIGNAL
+* mn is m/n as currents, mirror is 2i/(m*Iu) and ratio is R/Ra.
 op
 let vx = v(ra) - v(rb)
 let gml = abs(i(vdlb) - i(vdla))/vx
@@ -100,6 +100,9 @@ echo "ratio = $&ratio" >> figures.txt
 echo "rep_dr = $&rep_dr" >> figures.txt
 echo "out_cm = $&out_cm" >> figures.txt
 echo "gml = $&gml" >> figures.txt
+
+* SMALL SIGNAL
+* comp is Gm over Gm(Vx), drain is Gm at the stage's output CM over Gm at dr, and out is k over Gm*R.
 ac lin 1 1k 1k
 let kk = mag(v(outp) - v(outn))
 let gmd = mag(i(vddb) - i(vdda))

@@ -1,17 +1,12 @@
 pennon-ring mode run: the kick held off (its hold never lets go), no oscillation may appear
-* Design-review R3. The macro is built here from its blocks exactly as spice/pennon_ring.spice
-* builds it, except that the active pr_kick's rdy pin is held low by the bench: the kick's shunt
-* stays across stage 1, so the ring's loop gain stays below 1 and it must stay still, with the
-* bias up (en at 1 us, default codes) for 25 us. Pins and loads as in benches/ring.sp.
-* Figure (from benches/mode_post.py kick_off): held_pp_mv, the largest differential pp over the
-* last 10 us.
-* power-up from t = 0 (uic), as benches/ring.sp
+
+* SUPPLY, REFERENCE AND PINS
 vsup vdd 0 pwl(0 0 100n {vdd})
 Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren end en 1k
-* default codes: ft = 26 (011010), gt = 11
+* default codes, ft = 26 and gt = 11
 Vhi hi 0 pwl(0 0 100n {vdd})
 Rf5 0 ft5 1k
 Rf4 hi ft4 1k
@@ -21,8 +16,12 @@ Rf1 hi ft1 1k
 Rf0 0 ft0 1k
 Rg1 hi gt1 1k
 Rg0 hi gt0 1k
-* held: the kick's rdy through 1 kOhm to ground
+* kick's rdy held low
 Rhold 0 rdyk 1k
+
+* MACRO
+* The macro is built from its blocks as in spice/pennon_ring.spice, with the active kick's rdy on
+* the bench's node rdyk.
 Xcore vdd 0 ph000 ph180 ph045 ph225 ph090 ph270 ph135 ph315 vtail vload vcmb vcmref pr_core
 Xbias vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 Xt000 ph000 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
@@ -37,6 +36,8 @@ Xkick vdd 0 rdyk ph000 ph180 pr_kick
 Xkd2 vdd 0 vdd ph045 ph225 pr_kick
 Xkd3 vdd 0 vdd ph090 ph270 pr_kick
 Xkd4 vdd 0 vdd ph135 ph315 pr_kick
+
+* OUTPUT LOADS
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
 C090 ph090 0 0.2p
@@ -46,8 +47,10 @@ C225 ph225 0 0.2p
 C270 ph270 0 0.2p
 C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup) v(rdy)
+
 .control
 set noaskquit
+* power-up from 0 V with no operating point, as in the ring bench
 tran 2n 26u 0 5n uic
 meas tran rdy_up_us when v(rdy)=0.6 rise=1
 linearize

@@ -1,20 +1,25 @@
 pennon-ring block bench: loss-resistor composite (rsil + rhigh) against temperature, and its noise
-* Answers two questions of the tool notes before sizing: do rsil and rhigh keep their TC1 in the
-* kit's model, and do both make thermal noise in .noise. The composite is the one in pr_stage
-* (rsil 0.5u x 1274u + rhigh 2.5u x 40.7u = 40 kOhm at tt). Each resistor is fed 1 uA; its voltage
-* is its resistance in MOhm. The resistor corner (typ, wcs, bcs) is the sign-off corner's.
+
+* RESISTORS
+* Each resistor is fed 1 uA, so its voltage is its resistance in MOhm.
+* rsil alone
 Is 0 a dc 1u ac 1
 Rsa a 0 1e12
 XRs a 0 0 rsil w=0.5u l=1274u b=0
+* rhigh alone
 Ih 0 b dc 1u ac 1
 Rsb b 0 1e12
 XRh b 0 0 rhigh w=2.5u l=40.7u b=0
+* the loss resistor's composite, as in pr_stage
 Ic 0 c 1u
 Rsc c 0 1e12
 XRc1 c m 0 rsil w=0.5u l=1274u b=0
 XRc2 m 0 0 rhigh w=2.5u l=40.7u b=0
+
 .control
 set noaskquit
+
+* TEMPERATURE SWEEP
 dc temp -40 85 1
 let rs = v(a)*1e6
 let rh = v(b)*1e6
@@ -37,8 +42,9 @@ let comp_span_pct = (rcomp_max - rcomp_min)/rcomp_27*100
 let comp_m40_pct = (rcomp_m40/rcomp_27 - 1)*100
 let comp_85_pct = (rcomp_85/rcomp_27 - 1)*100
 print tc1_rsil_ppm tc1_rhigh_ppm tc1_comp_ppm comp_span_pct comp_m40_pct comp_85_pct
-* thermal noise at 27 C: integrated output noise (1 kHz..100 kHz) of each resistor fed by a
-* noiseless current source, against 4kTR over the same band (1 means full thermal noise)
+
+* THERMAL NOISE AT 27 C
+* output noise over 1 kHz to 100 kHz against 4kTR in the same band, 1 for full thermal noise
 option temp=27
 noise v(a) Is lin 100 1k 100k
 let noise_rsil = onoise_total/sqrt(4*1.380649e-23*300.15*dc1.rsil_27*99e3)

@@ -1,27 +1,21 @@
 pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
-* Rows: main_typical, main_phases, phase_error, startup, power, amplitude (figures from
-* benches/ring_post.py, each only after the sustained-oscillation check, design-review R5).
-* Supply from {vdd}; iref 10 uA with 10 MOhm; en and codes through 1 kOhm with 5 ns edges;
-* 0.2 pF on every output. Default codes: ft = 26, gt = 11.
-* The run is a power-up: vdd ramps from 0 over 100 ns at t = 0 and the transient starts from
-* every node at 0 V (uic), with no operating point: at ss, -40 C the disabled macro's nodes that
-* only leakage holds (trim bottom plates, the kick's shunt) leave ngspice's operating point
-* singular (doc/design-notes.md, item 12). The disabled current is taken from a second,
-* transient run with en held low, averaged over its last 1 us after 29 us (idle = 0 skips it:
-* the trim's chip runs).
 .include spice/pennon_ring.spice
+
+* RUN PARAMETERS
+* default codes
 .param ftc=26 gtc=3 ten=1u
-* en: rises at ten over tren; the mode runs (Makefile: mode-*) set tren, and pwen/peren to
-* take en low after pwen and high again at ten + peren; tstop is the run's length
+* en timing, for the mode runs that take en low pwen after its rise and high again at ten + peren
 .param tren=5n pwen=1 peren=2 tstop=34u idle=1
-* tvdd: the supply's ramp from 0 at t = 0. pull, prail: a bench fixture for the mode runs that
-* start from either output rail: with pull = 1 every output is pulled through 1 kOhm to prail
-* (0 or 1 for vdd) until 0.9 us, while en is still low; with pull = 0 (the ring bench) it is off
+* With pull = 1 every output is pulled through 1 kOhm to prail (0, or 1 for vdd) until 0.9 us, so
+* the mode runs can start from either rail.
 .param tvdd=100n pull=0 prail=0
+* code bits
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle}
+
+* SUPPLY AND RAIL PULLS
 vsup vdd 0 pwl(0 0 {tvdd} {vdd})
 Bp000 ph000 0 i = {pull} * (v(ph000) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
 Bp045 ph045 0 i = {pull} * (v(ph045) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
@@ -31,6 +25,8 @@ Bp180 ph180 0 i = {pull} * (v(ph180) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1
 Bp225 ph225 0 i = {pull} * (v(ph225) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
 Bp270 ph270 0 i = {pull} * (v(ph270) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
 Bp315 ph315 0 i = {pull} * (v(ph315) - {prail} * v(vdd)) / 1k * (time < 0.9u ? 1 : 0)
+
+* REFERENCE AND PINS
 Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
@@ -51,6 +47,8 @@ Rf1 f1d ft1 1k
 Rf0 f0d ft0 1k
 Rg1 g1d gt1 1k
 Rg0 g0d gt0 1k
+
+* MACRO AND OUTPUT LOADS
 Xdut vdd 0 iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
@@ -61,8 +59,11 @@ C225 ph225 0 0.2p
 C270 ph270 0 0.2p
 C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) v(vdd) i(vsup)
+
 .control
 set noaskquit
+* The run is a power-up from 0 V with no operating point. At ss, -40 C the nodes that only leakage
+* holds (trim bottom plates, the kick's shunt) leave ngspice's operating point singular.
 tran 2n $&tstopv 0 5n uic
 linearize
 set wr_singlescale
@@ -71,6 +72,9 @@ option numdgt=9
 wrdata ring.txt v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup)
 let tv = @rref[temp]
 echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv run=ring" > ring.meta
+
+* DISABLED CURRENT
+* a second transient with en held low, averaged over its last 1 us (idle = 0 skips it for the trim)
 if idlev > 0.5
   alter @ven[pulse] = [ 0 0 1 5n 5n 1 2 ]
   tran 20n 30u 0 uic

@@ -1,14 +1,9 @@
 pennon-ring stability bench: loop gain and phase margin of the replica servo in pr_bias
-* The servo loop is broken at the replica's tail gates (net vtail, instance Xrep) in a copy of
-* pr_bias made by tools/breakloop (pr_bias_brk: Xrep's vtail pin moved to the new port vtail_brk);
-* the loop is xs -> XMft -> vtail (diode, core tails) -> replica tails -> replica Gm -> xs.
-* A large L closes the loop at DC (so the operating point is the real one); a large C feeds
-* the ac stimulus into vtail_brk; loop gain T = -v(vtail)/v(vtail_brk) (negative feedback:
-* T > 0 at DC). A dummy pr_gm (inputs on vcmref, drains on vdd) puts the replica's two tail
-* gates back on vtail, so its pole is the real one. The bias loads its nets with the real core
-* (pr_core, 0.2 pF on every output), gt = 11.
-* Figures: pm_deg, ugf_hz, t0_db (loop gain at 10 Hz).
+* pr_bias_brk is pr_bias with the replica's tail gates (Xrep's vtail pin) on a port of their own,
+* driven here from vtb.
 .include build/brk/pr_bias_brk.spice
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -19,10 +14,17 @@ Rg1 g1p gt1 1k
 Vg0 g0p 0 {vdd}
 Rg0 g0p gt0 1k
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy vtb pr_bias_brk
+
+* LOOP BREAK
+* The large L closes the loop at DC, so the operating point is the real one, and the large C feeds
+* the test signal into vtb.
 Lbrk vtail vtb 1e9
 Cbrk xac vtb 1
 Vac xac 0 dc 0 ac 1
+* A dummy pr_gm puts the replica's two tail gates back on vtail, so the vtail pole is the real one.
 Xdum 0 vcmref vcmref vdd vdd vtail pr_gm
+
+* CORE LOAD
 Xc vdd 0 o1p o1n o2p o2n o3p o3n o4p o4n vtail vload vcmb vcmref pr_core
 C1 o1p 0 0.2p
 C2 o1n 0 0.2p
@@ -32,9 +34,11 @@ C5 o3p 0 0.2p
 C6 o3n 0 0.2p
 C7 o4p 0 0.2p
 C8 o4n 0 0.2p
+
 .control
 set noaskquit
 ac dec 20 1 1g
+* negative feedback, so T > 0 at DC
 let t = -v(vtail)/v(vtb)
 let tmag = db(t)
 let tph = 180/pi*cph(t)

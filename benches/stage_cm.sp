@@ -1,11 +1,6 @@
 pennon-ring design run: one stage's common-mode transfer, output CM against input CM, servo closed
-* The ring's common mode goes round four stages with no inversion (the crossover swaps p and n
-* only), so its CM loop gain is the product of four stages' d(CMout)/d(CMin): a stage slope
-* steeper than -1 lets the ring's common mode latch with stages 1, 3 low and 2, 4 high. The DUT
-* (pr_stage) is biased by pr_bias (gt = 11) and loaded as in the ring; both inputs move together
-* from 0.30 V to vdd - 0.1 V (bench sources at its pins).
-* Figures: cm_slope_ref (slope at vcmref), cm_slope_worst (steepest slope over the sweep),
-* cm_out_lo_v and cm_out_hi_v (output CM at the sweep's ends), vcmref_v.
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -16,6 +11,8 @@ Rg1 g1p gt1 1k
 Vg0 g0p 0 {vdd}
 Rg0 g0p gt0 1k
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+
+* DUT IN RING LOADING
 Vcm icm 0 dc 0.7
 Xdut vdd 0 icm icm outp outn vtail vload vcmb vcmref pr_stage
 Xnx vdd 0 outp outn nxp nxn vtail vload vcmb vcmref pr_stage
@@ -23,6 +20,7 @@ Clp outp 0 0.2p
 Cln outn 0 0.2p
 XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
+
 .control
 set noaskquit
 op
@@ -31,6 +29,10 @@ set vrv = "$&vr"
 echo "vcmref_v = $&vr"
 let vtop = v(vdd) - 0.1
 set vtv = "$&vtop"
+
+* CM SWEEP
+* The crossover swaps p and n only, so the ring's CM loop gain is the fourth power of this slope. A
+* slope steeper than -1 lets the ring's common mode latch.
 dc vcm 0.3 $vtv 0.005
 let cmo = (v(outp) + v(outn))/2
 let s = deriv(cmo)

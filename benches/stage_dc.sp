@@ -1,11 +1,6 @@
 pennon-ring design run: the differential DC transfer curve of one stage, servo closed, gt = 11
-* The stage's large-signal curve sets the ring's amplitude and THD (architecture section 1): the
-* ring settles where the describing-function gain of the curve falls to sec(pi/4) = 1.414.
-* The DUT (pr_stage) is biased by pr_bias, loaded as in the ring (the next stage, 0.2 pF and a
-* MIM standing in for the trim array), inputs on vcmref +- vin/2 (bench sources at its pins).
-* Figures: k0 (slope at zero), vout_max_v (differential output at vin = 0.6 V), knee_1pct_v,
-* knee_10pct_v (input where vout/vin has fallen 1% and 10% below k0), slope_half_v (input where
-* the incremental gain is half of k0), cm_shift_mv (output common mode at vin = 0.4 V less at 0).
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 10meg
@@ -16,6 +11,9 @@ Rg1 g1p gt1 1k
 Vg0 g0p 0 {vdd}
 Rg0 g0p gt0 1k
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+
+* DUT IN RING LOADING
+* inputs on vcmref +- vsw/2, a MIM standing in for the trim array
 Vsw vsw 0 dc 0
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
@@ -25,6 +23,7 @@ Clp outp 0 0.2p
 Cln outn 0 0.2p
 XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
+
 .control
 set noaskquit
 dc vsw -0.6 0.6 0.002
@@ -35,11 +34,15 @@ let cm = (v(outp) + v(outn))/2
 meas dc k0 find g at=0
 let ratio = vo/(vi + 1e-9)
 meas dc vout_max_v find vo at=0.6
+
+* KNEES
 let rel = ratio/k0
 meas dc knee_1pct_v when rel=0.99 cross=last
 meas dc knee_10pct_v when rel=0.90 cross=last
 let ghalf = g/k0
 meas dc slope_half_v when ghalf=0.5 cross=last
+
+* CM SHIFT
 meas dc cm0 find cm at=0
 meas dc cm4 find cm at=0.4
 let cm_shift_mv = (cm4 - cm0)*1000

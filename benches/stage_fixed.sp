@@ -1,14 +1,7 @@
 pennon-ring design run: k of one stage over temperature, servo closed against a fixed tail current
-* The comparison of architecture R1 (the design's central contradiction): the same stage, loaded
-* as in the ring, biased (a) by pr_bias with its replica servo and (b) with its tails at a fixed
-* current, the one the servo chooses at 27 C. Both copies sit in this deck. In (b) a diode-
-* connected tail unit takes ifix and a bench buffer (E, ideal: bench only) forces its gate onto
-* the vtail pin of a second pr_bias, so loads and CMFB tail, mirrored from vtail, follow the fixed
-* tail as they follow the servo in (a). ifix is found at 27 C (the current whose diode voltage
-* equals the servo's vtail), then held while the temperature moves.
-* k = |vout/vin| at 1 kHz, printed as k_servo_T and k_fixed_T for T = -40 (m40), 27, 85 C (tt models).
 Vdd vdd 0 {vdd}
-* --- (a) servo closed
+
+* SERVO CLOSED
 Iref vdd iref 10u
 Rref vdd iref 10meg
 Ven enp 0 {vdd}
@@ -29,7 +22,10 @@ XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
 Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
-* --- (b) fixed tail current
+
+* FIXED TAIL CURRENT
+* A diode-connected tail unit takes ifx, and an ideal buffer forces its gate onto the vtail pin of a
+* second pr_bias, so the loads and the CMFB tail follow the fixed tail as they follow the servo.
 Irefb vdd irefb 10u
 Rrefb vdd irefb 10meg
 Renb enp enb 1k
@@ -49,17 +45,22 @@ XCtpb outpb 0 cap_cmim w=26.6u l=26.6u
 XCtnb outnb 0 cap_cmim w=26.6u l=26.6u
 Cnpb nxpb 0 1.26p
 Cnnb nxnb 0 1.26p
+
 .control
 set noaskquit
 option temp=27
 op
 let vt27 = v(vtail)
 set vtv = "$&vt27"
+
+* ifx found at 27 C, where its diode voltage equals the servo's vtail
 dc ifx 2u 20u 0.01u
 meas dc ifix when v(vf)=$vtv
 set ifv = "$&ifix"
 echo "ifix = $ifv"
 alter ifx dc = $ifv
+
+* k AT -40, 27 AND 85 C
 foreach t -40 27 85
   option temp=$t
   set lab = $t

@@ -1,17 +1,10 @@
 pennon-ring block bench: k of one stage in ring loading, servo closed, every gain code
-* k = Gm*R of one pr_stage (DUT) biased by pr_bias with its servo closed, its outputs loaded as in
-* the ring: the next pr_stage's inputs, 0.2 pF (the phase output load) and 1.06 pF of MIM standing
-* in for the trim array at its centre code. The DUT's inputs sit on vcmref with a differential
-* stimulus (ideal sources at the DUT's pins). k from .ac at 1 kHz (well below 1/(2 pi R C) ~1 MHz)
-* and from the DC transfer curve (slope at zero and the large-signal ratio at +-0.2 V in).
-* Figures: k_gtNN (ac) for gt = 11, 10, 01, 00; kdc_gt11, kdc_comp_gt11 (vout/vin at 0.2 V in
-* over the small-signal k: the pair's compression); vcmref, tail current; at the corner's T.
 .param g1=1 g0=1
+
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-* 10 uA reference with its 10 MOhm source impedance
 Iref vdd iref 10u
 Rref vdd iref 10meg
-* static pins through 1 kOhm
 Ven enp 0 {vdd}
 Ren enp en 1k
 Vg1 g1p 0 {g1*vdd}
@@ -19,13 +12,14 @@ Rg1 g1p gt1 1k
 Vg0 g0p 0 {g0*vdd}
 Rg0 g0p gt0 1k
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
-* DUT inputs on vcmref, +-vsw/2 each (ideal sources at the DUT's pins; vsw is the differential
-* input, swept for the DC curve, ac 1 for k)
+
+* DUT
+* inputs on vcmref +- vsw/2
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
 Xdut vdd 0 inp inn outp outn vtail vload vcmb vcmref pr_stage
-* ring loading: next stage, output load, trim stand-in
+* ring loading, with a MIM standing in for the trim array
 Xnx vdd 0 outp outn nxp nxn vtail vload vcmb vcmref pr_stage
 Clp outp 0 0.2p
 Cln outn 0 0.2p
@@ -33,9 +27,11 @@ XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
 Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
+
 .control
 set noaskquit
-* gt = 11 first (default), then 10, 01, 00
+
+* k AT EVERY GAIN CODE
 foreach code 11 10 01 00
   if $code = 11
     alterparam g1=1
@@ -63,7 +59,9 @@ foreach code 11 10 01 00
   echo "phase_1khz_gt$code = $&p1"
   destroy all
 end
-* DC transfer curve at gt = 11: slope at 0 and compression at 0.2 V differential in
+
+* DC TRANSFER AT gt = 11
+* kdc_comp_gt11 is vout/vin at 0.2 V in over the small-signal k
 alterparam g1=1
 alterparam g0=1
 reset
@@ -76,6 +74,8 @@ meas dc vo_p find vo at=0.1
 meas dc vo_m find vo at=-0.1
 let kdc_comp_gt11 = (vo_p - vo_m)/0.2/kdc_gt11
 echo "kdc_comp_gt11 = $&kdc_comp_gt11"
+
+* OPERATING POINT
 op
 let vcm = v(vcmref)
 echo "vcmref = $&vcm"

@@ -1,19 +1,21 @@
 pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it makes on the ring
-* Row: sideband (benches/supply_post.py: larger sideband at f0 +- 200 kHz of each differential
-* pair against its carrier, Blackman-Harris window over the last 40 us, only after the
-* sustained-oscillation check, design-review R5). The tone feeds VDD through 1 Ohm.
-* Supply from {vdd}; iref 10 uA with 10 MOhm; en and codes through 1 kOhm with 5 ns edges;
-* 0.2 pF on every output. Default codes: ft = 26, gt = 11.
 .include spice/pennon_ring.spice
+
+* RUN PARAMETERS
+* default codes
 .param ftc=26 gtc=3 ten=1u
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc}
-* power-up from t = 0 (uic, as benches/ring.sp), the tone in series with the ramp
+
+* SUPPLY WITH TONE
+* the tone in series with the power-up ramp, into vdd through 1 Ohm
 vsup vsrc vtn pwl(0 0 100n {vdd})
 vtone vtn 0 sin(0 20m 200k)
 Rsup vsrc vdd 1
+
+* REFERENCE AND PINS
 Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} 5n 5n 1 2)
@@ -34,6 +36,8 @@ Rf1 f1d ft1 1k
 Rf0 f0d ft0 1k
 Rg1 g1d gt1 1k
 Rg0 g0d gt0 1k
+
+* MACRO AND OUTPUT LOADS
 Xdut vdd 0 iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
@@ -44,8 +48,10 @@ C225 ph225 0 0.2p
 C270 ph270 0 0.2p
 C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) v(vdd) i(vsup)
+
 .control
 set noaskquit
+* power-up from 0 V with no operating point, as in the ring bench
 tran 2n 56u 0 5n uic
 linearize
 set wr_singlescale

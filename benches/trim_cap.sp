@@ -1,14 +1,6 @@
 * trim_cap: capacitance of one pr_trim array at `top` per code, .ac at 1 MHz (pennon-ring)
-* C = Im(I)/(2*pi*f*V) into `top`, held at the ring's output common mode (0.70 V) by the AC probe
-* (an ideal source at the pin: it is the measurement). Bits driven by DC sources at vdd or 0
-* through 1 kOhm. All 64 codes are swept (alterparam), so the worst step is over every code.
-* Prints C at codes 0, 1, 24, 31, 32, 62, 63 (fF), the unit step Cu = (C(63)-C(0))/63, the
-* array's off residual C(0), the worst code-step deviation from Cu, and, with the rest of the
-* node cfix scaled with the array (all of it MIM), cfix = C(24)*(3.98/1.096 - 1), so that at tt
-* it is 3.98 pF - C(24) (architecture section 3: the tt centre; 1.096 pF is C(24) at tt from this
-* bench), the worst frequency step Cu/(C(n)+Cu) and C(0), C(63) against the centre. Each bit's switch time constant Ron*Cbit comes from the
-* admittance the bit adds at 200 MHz (where Ron is visible above the off bits' leakage),
-* 1/(Y(2^k) - Y(0)) = Ron + 1/(jwC).
+
+* CODE BITS
 .param code=24
 .param b0 = {code - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
@@ -16,6 +8,9 @@
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 .param b5 = {floor(code/32) - 2*floor(code/64)}
+
+* PROBE AND PINS
+* top held at the ring's output common mode
 Vtop top 0 dc 0.70 ac 1
 Vg5 g5 0 {vdd*b5}
 Rg5 g5 ft5 1k
@@ -29,7 +24,10 @@ Vg1 g1 0 {vdd*b1}
 Rg1 g1 ft1 1k
 Vg0 g0 0 {vdd*b0}
 Rg0 g0 ft0 1k
+
+* ARRAY
 Xt top 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
+
 .control
 set rp = $curplot
 * results start at zero, so a run that fails leaves C = 0 (never a plausible old value)
@@ -37,6 +35,8 @@ let yr = vector(64)*0
 let yi = vector(64)*0
 let hr = vector(64)*0
 let hi = vector(64)*0
+
+* EVERY CODE AT 1 MHz AND 200 MHz
 let n = 0
 while n < 64
   alterparam code = $&n
@@ -54,9 +54,13 @@ while n < 64
   let hi[n] = imag({$hp}.y)
   let n = n + 1
 end
+
+* STEPS
 let w = 2*pi*1e6
 let cc = yi/w
 let cu = (cc[63] - cc[0])/63
+* The rest of the node is taken as a fixed multiple of C(24), because all of it is MIM and scales
+* with the array. The factor puts a 1.096 pF C(24) on a 3.98 pF node.
 let cfix = cc[24]*(3.98/1.096 - 1)
 let dstep = 0
 let fstep = 0
@@ -73,6 +77,9 @@ while n < 63
   end
   let n = n + 1
 end
+
+* SWITCH TIME CONSTANTS
+* At 200 MHz Ron shows above the off bits' leakage, and 1/(Y(2^k) - Y(0)) = Ron + 1/(jwC).
 let tmax = 0
 let k = 0
 let b = 1
@@ -90,6 +97,8 @@ while k < 6
   let k = k + 1
   let b = 2*b
 end
+
+* FIGURES
 let f0 = cc[0]*1e15
 let f1 = cc[1]*1e15
 let f24 = cc[24]*1e15

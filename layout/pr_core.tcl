@@ -1,7 +1,7 @@
-# fixed MIM per output (spice/pr_stage.spice XCp/XCn): change both together
+# fixed MIM side, as XCp and XCn in spice/pr_stage.spice (change both together)
 set mim_side 38.9
 
-# loss resistor halves and Rs: rsil 637u + rhigh 20.35u each (spice/pr_stage.spice, spice/pr_gm.spice)
+# loss resistor halves and Rs, rsil 637u and rhigh 20.35u each
 set rsil_nx 14
 set rhigh_len 20.35
 
@@ -15,7 +15,7 @@ snap internal
 
 # DEVICE CELLS
 
-# each generated cell once; its size and pin offsets from its lower-left corner
+# each generated cell once, with its size and pin offsets from its lower-left corner
 proc device_cell {key gencell args} {
     global cells
     set name [magic::gencell_makecell $gencell {*}$args]
@@ -33,9 +33,8 @@ proc device_cell {key gencell args} {
     dict set cells $key [dict create name $name w [expr {$x1 - $x0}] h [expr {$y1 - $y0}] pins $pins]
 }
 
-# Fingers as in the schematic: the tails, loads and CMFB share are mirrors of devices in pr_bias
-# and must keep their finger width; the input pair has two 4u fingers a side (pr_gm, also the
-# servo's replica) so that it can be interdigitated.
+# Fingers follow the schematic. The tails, loads and CMFB share mirror devices in pr_bias, so they
+# keep their finger width, and the input pair has two 4u fingers a side to be interdigitated.
 device_cell pair   sg13g2::sg13_lv_nmos w 4 l 4 nf 1 guard 0 topc 1 botc 0
 device_cell tail   sg13g2::sg13_lv_nmos w 8 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell cmtail sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
@@ -54,7 +53,7 @@ snap internal
 proc cw {key} { global cells; return [dict get $cells $key w] }
 proc ch {key} { global cells; return [dict get $cells $key h] }
 
-# place a cell by its lower-left corner; flip "v" turns it upside down; returns absolute pin positions
+# place a cell by its lower-left corner (flip v turns it upside down), return its pin positions
 proc place {key x y {flip ""}} {
     global cells
     set c [dict get $cells $key]
@@ -135,8 +134,9 @@ set x_res0 [expr {($core_x0 + $core_x1) / 2.0 - ($n_cols - 1) / 2.0 * $col_pitch
 set y_rsil_top [expr {$y_rsil + [ch rsil]}]
 set y_chan_m [expr {$y_rsil_top + 1.5}]
 
-# channel L under the NMOS row, top track first; every output runs between two vss shields, so
-# each sees the same neighbours and none couples to another phase
+# channel L under the NMOS row, top track first
+# Every output runs between two vss shields, so each sees the same neighbours and none couples to
+# another phase.
 set outputs {o1p o1n o2p o2n o3p o3n o4p o4n}
 set shields {}
 set l_nets {cmo d1 shield0}
@@ -164,7 +164,7 @@ set y_ntap [expr {$y_nwell + 1.0}]
 set y_prow [expr {$y_ntap + 1.0 + 1.2}]
 set y_nwell_top [expr {$y_prow + max([ch load], [ch share]) + 0.6}]
 
-# channel U over the PMOS row, bottom track first; the stage's outputs between two quiet tracks
+# channel U over the PMOS row, bottom track first, outputs between two quiet tracks
 set u_nets {d1 cmo vload outn outp vdd}
 set y_chan_u0 [expr {$y_nwell_top + 1.5}]
 set i 0
@@ -174,7 +174,7 @@ foreach net $u_nets {
 }
 set y_chan_u_top $track_u(vdd)
 
-# MIM row: lead pads under the bottom plates
+# MIM row, lead pads under the bottom plates
 set mim_gap 3.0
 set mim_pitch [expr {[cw mim] + $mim_gap}]
 set y_mim_pad [expr {$y_chan_u_top + 2.0}]
@@ -185,6 +185,8 @@ set x_mim0 [expr {($core_x0 + $core_x1) / 2.0 - (8 * [cw mim] + 7 * $mim_gap) / 
 # Verticals that come down into channel L (stage links, MIM leads) must keep clear of the ones that
 # come up from the resistor array to the output tracks.
 set m4_taken {}
+# The spacing test is against 0.79 because two verticals placed 0.8 apart can come out 0.7999..
+# apart in floating point, and a test against 0.8 would then move them for ever.
 proc m4_claim {x} {
     global m4_taken
     set moved 1
@@ -199,15 +201,15 @@ proc m4_claim {x} {
 }
 
 # RESISTOR ARRAY
-# Twenty units in a row between two dummies, each unit an rsil snake over an rhigh. Loss resistor m
-# takes units m and 19-m (common centroid), the four Rs the middle units.
+# Twenty units in a row between two dummy columns, each unit an rsil snake over an rhigh. Loss
+# resistor m takes columns m + 1 and 20 - m (common centroid), and the four Rs the middle columns.
 set loss_res {s1p s2p s3p s4p s4n s3n s2n s1n}
 for {set c 0} {$c < $n_cols} {incr c} {
     set x_col($c) [expr {$x_res0 + $c * $col_pitch}]
     set rs($c) [place rsil [expr {$x_col($c) - [cw rsil] / 2.0}] $y_rsil v]
     set rh($c) [place rhigh [expr {$x_col($c) - [cw rhigh] / 2.0}] $y_rhigh]
 
-    # the generator leaves the snake's last end 0.05 um short of its body: close it
+    # The generator leaves the snake's last end 0.05 um short of its body, so a poly patch closes it.
     lassign [dict get $rs($c) R2] px py
     rect poly [expr {$px - 0.25}] [expr {$py - 0.20}] [expr {$px + 0.25}] [expr {$py + 0.15}]
 }
@@ -285,7 +287,7 @@ for {set s 1} {$s <= 4} {incr s} {
     via 3 $x $track_l(sn$s)
 }
 
-# dummies: every end on a ptap strip outside the array
+# dummies, every end on a ptap strip outside the array
 foreach {c side} {0 -1 21 1} {
     set x_strip [expr {$x_col($c) + $side * ([cw rsil] / 2.0 + 1.2)}]
     rect psd [expr {$x_strip - 0.5}] [expr {$y_rhigh - 0.5}] [expr {$x_strip + 0.5}] [expr {$y_rsil_top + 0.5}]
@@ -463,6 +465,7 @@ puts "pr_core bbox [box values]"
 drc catchup
 drc check
 puts "magic drc count: [drc list count total]"
+# Magic renames the cell when it saves to a path, so it saves from inside the folder.
 cd $out_dir
 gds write pr_core_raw.gds
 save pr_core

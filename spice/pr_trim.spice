@@ -1,17 +1,19 @@
-* pr_trim: 6-bit binary cap_cmim array on one ring output, C(code) = C0 + code*Cu
-* Units are separate instances so the binary weights keep their ratio and each unit draws its own
-* mismatch. An off bit's bottom plate floats on its switch, and that residual counts in C0.
+* pr_trim
 .subckt pr_trim top vss ft5 ft4 ft3 ft2 ft1 ft0
+
 * BIT SWITCHES
-* W scales with the bit so Ron*Cbit is equal: 0.15u/0.13u per unit, Ron*Cu ~0.25 ns at slow
+* W scales with the bit for equal Ron*Cbit, 0.33 ns at most at slow
 XM5 b5 ft5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
 XM4 b4 ft4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XM3 b3 ft3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XM2 b2 ft2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM1 b1 ft1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XM0 b0 ft0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * UNITS
-* 5.58u x 5.58u, Cu 47.15 fF less the off residual: step <= 1.5% at every code
+* 5.58u x 5.58u: Cu 47 fF at tt
+* Every unit is a separate instance, so the binary weights keep their ratio and each unit draws
+* its own mismatch. An off bit's bottom plate floats on its switch, and that residual counts in C0.
 * bit 5: 32 units
 XC5_01 top b5 cap_cmim w=5.58u l=5.58u
 XC5_02 top b5 cap_cmim w=5.58u l=5.58u
@@ -81,8 +83,9 @@ XC1_01 top b1 cap_cmim w=5.58u l=5.58u
 XC1_02 top b1 cap_cmim w=5.58u l=5.58u
 * bit 0: 1 unit
 XC0_01 top b0 cap_cmim w=5.58u l=5.58u
+
 * ESTIMATED WIRE LOADS
-* bottom plates ~0.3 fF a unit, top-plate bus across the 8x8 array ~8 fF
+* bottom plates ~0.3 fF a unit, top-plate bus ~8 fF
 XWb5 b5 vss cparasitic c=9.6f
 XWb4 b4 vss cparasitic c=4.8f
 XWb3 b3 vss cparasitic c=2.4f
