@@ -86,8 +86,9 @@ Xrep vss ra rb xs dr vtail pr_gm
 XMd dr dr vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 XMo xs dr vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u ps=83.64u
 * compensation
-* 80u x 80u: the dominant pole at xs, below the mirror's zero and the vu pole that XMup and XMua
-* bring into the loop. Cc returns to vdr so the feed's Vsg holds under supply ripple.
+* 80u x 80u: the dominant pole at xs, unity gain 0.3 to 0.5 MHz, below the mirror's zero and the
+* vu pole that XMup and XMua bring into the loop. Cc returns to vdr so the feed's Vsg holds under
+* supply ripple.
 XCc xs vdr cap_cmim w=80u l=80u
 
 * VTAIL
