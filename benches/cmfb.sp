@@ -16,13 +16,13 @@ Xbias vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 Xprev vdd 0 vcmref vcmref ip in vtail vload vcmb vcmref pr_stage
 Xdut vdd 0 ip in op on vtail vload vcmb vcmref cmb pr_stage_brk
 Xnext vdd 0 op on np nn vtail vload vcmb vcmref pr_stage
-* trim arrays at code 24, 0.2 pF on every output
-Xtp op 0 0 vdd vdd 0 0 0 pr_trim
-Xtn on 0 0 vdd vdd 0 0 0 pr_trim
+* trim arrays at the default code 26, 0.2 pF on every output
+Xtp op 0 0 vdd vdd 0 vdd 0 pr_trim
+Xtn on 0 0 vdd vdd 0 vdd 0 pr_trim
 Cp op 0 0.2p
 Cn on 0 0.2p
-Xtnp np 0 0 vdd vdd 0 0 0 pr_trim
-Xtnn nn 0 0 vdd vdd 0 0 0 pr_trim
+Xtnp np 0 0 vdd vdd 0 vdd 0 pr_trim
+Xtnn nn 0 0 vdd vdd 0 vdd 0 pr_trim
 Cnp np 0 0.2p
 Cnn nn 0 0.2p
 
@@ -47,7 +47,8 @@ let tph = 180/pi*cph(t)
 meas ac dc_gain_db find tdb at=1k
 meas ac ugf_hz when tdb=0 cross=1
 meas ac ph_ugf find tph when tdb=0 cross=1
-let pm_deg = 180 + ph_ugf
+* The unwrapped phase can start a turn away, so it is taken modulo 360 into (-360, 0].
+let pm_deg = 180 + ph_ugf - 360*ceil(ph_ugf/360)
 print pm_deg
 .endc
 .end

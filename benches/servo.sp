@@ -45,7 +45,8 @@ let tph = 180/pi*cph(t)
 meas ac t0_db find tmag at=10
 meas ac ugf_hz when tmag=0 fall=1
 meas ac ph_ugf find tph when tmag=0 fall=1
-let pm_deg = 180 + ph_ugf
+* The unwrapped phase can start a turn away, so it is taken modulo 360 into (-360, 0].
+let pm_deg = 180 + ph_ugf - 360*ceil(ph_ugf/360)
 echo "pm_deg = $&pm_deg"
 .endc
 .end

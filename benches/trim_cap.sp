@@ -60,8 +60,8 @@ let w = 2*pi*1e6
 let cc = yi/w
 let cu = (cc[63] - cc[0])/63
 * The rest of the node is taken as a fixed multiple of C(24), because all of it is MIM and scales
-* with the array. The factor puts a 1.096 pF C(24) on a 3.98 pF node.
-let cfix = cc[24]*(3.98/1.096 - 1)
+* with the array. The factor puts the array's 1.168 pF C(24) on the 4.12 pF node of the model at tt.
+let cfix = cc[24]*(4.12/1.168 - 1)
 let dstep = 0
 let fstep = 0
 let n = 0

@@ -77,8 +77,8 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - high
      - The model integrates the ring with the stage's DC transfer curve from a block bench at
        the same corner.
-     - None yet: the model and its bench are not built (signoff/pending,
-       pennon_ring:spec:model_agreement and pennon_ring_model).
+     - Row model_agreement at every corner (the `model` bench, extracted core); the stage's
+       current is a table of its input and output voltage (design notes, item 30).
    * - R7
      - CMFB taken from the wrong diode flips its sign; loads not tracking the tail spend the
        CMFB's authority on the gain code.

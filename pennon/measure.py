@@ -8,7 +8,6 @@ import numpy as np
 
 from .record import PHASES, Record, RecordError
 
-SQRT2 = math.sqrt(2.0)  # sec(pi/4), the ring's gain condition
 DIFF_PAIRS = (("ph000", "ph180"), ("ph045", "ph225"), ("ph090", "ph270"), ("ph135", "ph315"))
 QUAD_PAIRS = (("ph000", "ph090"), ("ph045", "ph135"), ("ph180", "ph270"), ("ph225", "ph315"))
 MIN_CYCLES = 10

@@ -117,7 +117,7 @@ Each was met while building the first cut; the run that showed it is named.
    1.5844 at gt = 11 against 1.5742 from the stage AC bench (+0.65%); 1.5319/1.5235 (gt = 10),
    1.4808/1.4731 (gt = 01).
 11. **Kick hold too short at ff.** Failed (sign-off run, fast corner, trim): the hold lasted
-   0.51 us at ff, 85 C (0.92 us at tt); the ring was let go before its pattern settled and the
+   0.51 us at ff, 85 C (0.92 us at tt, 1.33 us at ss); the ring was let go before its pattern settled and the
    envelope carried the decaying modes up to 150 mVpp, so k was unread. Cause: RC times the
    inverter threshold, both low at ff. Fix: Rd doubled; the hold is 1.04 us at ff, 1.88 us at tt.
 12. **No operating point at ss, -40 C.** Failed (sign-off run, slow corner): every ring deck
@@ -419,3 +419,35 @@ Each was met while building the first cut; the run that showed it is named.
    1.0765 MHz, 415 mVpp. At gt = 00 the ring runs below the 200 mVpp of the sustained check (177
    and 195 mVpp at ft = 63 and 0), so no figure is printed: k is 1.44 there, and the trim never
    chooses gt = 00 at slow (it chose 01 at every corner).
+30. **The model against the transistor ring (`make model CORNER=C`, extracted core, default
+   codes).** The `model` bench characterises stage 2 in place in the whole macro: node 1 is held
+   differentially by a source, so the ring is open there and stage 1's CMFB keeps its common mode.
+   Three attempts, the first two failed at fast:
+   - A single DC curve of the stage with its output free, and a linear loss: 0.9999 / 0.7583 /
+     1.3499 MHz at tt / slow / fast against 1.0029 / 0.7573 / 1.3896 MHz on the transistors, so
+     -2.9% at fast. The transistor stage driven by a 0.349 V sine at 1.3896 MHz lags 45.03 deg
+     with a gain of 1.00, while this model's stage lags 46.26 deg with a gain of 0.94. The ring's
+     shift at fast (+3.9% over the small-signal 45-degree frequency) lives in large-signal
+     behaviour that one curve does not carry.
+   - The transconductor's curve (output held at zero) and the load's curve (input at zero)
+     apart: 0.9985 / 0.7580 / 1.3667 MHz, so -1.65% at fast, and 920 mVpp against 698. AC runs at
+     fast with node 1 held at offsets showed why. The conductance of node 2 rises from 16.3 to
+     23.0 uS at 0.35 V while the transconductance falls, and the two interact.
+   - The current into node 2 as a table of both its input and its own voltage (31 x 31 points,
+     +-0.6 V), C from the 45-degree frequency of v2/v1 at codes 0 and 63 (C = G/w45 folds the
+     transconductor's lag into C): within 0.4% at every corner (table below). This is the model.
+   What is left out: C rises with swing (1.905 to 2.052 pF differential at 0.35 V at fast) and the
+   transconductor's lag grows (0.47 to 1.66 deg). Neither is in the model, which is why the error
+   is 0.1 to 0.4% and not zero.
+
+   | corner | k | f_linear | f_model | f_ring | error |
+   |---|---|---|---|---|---|
+   | tt | 1.5796 | 0.9931 MHz | 0.9991 MHz | 1.0029 MHz | 0.37% |
+   | slow | 1.5699 | 0.7532 MHz | 0.7552 MHz | 0.7573 MHz | 0.28% |
+   | fast | 1.5865 | 1.3375 MHz | 1.3950 MHz | 1.3896 MHz | 0.39% |
+   | ss_bcs | 1.5812 | 1.3584 MHz | 1.3644 MHz | 1.3673 MHz | 0.21% |
+   | ff_wcs | 1.5786 | 0.7710 MHz | 0.7935 MHz | 0.7926 MHz | 0.11% |
+
+   The trim now takes the shift with k from the model's table at tt (pennon/nominal_params.json):
+   +0.57% at k = 1.575 against the +1.32% of the old table from schematic ring runs, whose linear
+   frequency came from a growth fit.
