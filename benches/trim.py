@@ -1,14 +1,4 @@
-"""Command bench `trim`: the production trim on the simulated part, then one run at the row's
-temperature and supply (architecture sections 4 and 5; design-review R4, R5, R9).
-
-Rows: freq_trimmed (f_trim_mhz), drift (drift_pct), thd and thd_typical (thd_pct).
-The trim runs at 27 C, 1.2 V at the corner's process (at most three ngspice runs, nominal model
-parameters only, pennon.trim); the part keeps its codes and is then run once at SIGNOFF_TEMP,
-SIGNOFF_VDD (the row's `at`). Both conditions are echoed. Every figure of a run is taken only
-after the shared sustained-oscillation check. Exits non-zero when a simulation fails or the
-trim cannot trim the part (a missing figure fails its row).
-Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD.
-"""
+"""Command bench `trim`: the production trim on the simulated part, then one run at the row's temperature and supply."""
 from __future__ import annotations
 
 import os

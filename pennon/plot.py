@@ -1,12 +1,4 @@
-"""PNG plots for the datasheet.
-
-usage: python -m pennon.plot ring RECORD PNG [--title TEXT]
-         the eight phases over the last cycles, and the start-up of the four differentials
-         (RECORD: a ring bench's wrdata file, with its ring.meta sidecar beside it)
-       python -m pennon.plot stage-dc TXT PNG
-         one stage's differential DC transfer curve and its incremental gain
-         (TXT: stage_dc.txt written by benches/stage_dc.sp)
-"""
+"""PNG plots for the datasheet."""
 from __future__ import annotations
 
 import argparse
