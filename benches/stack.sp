@@ -1,4 +1,4 @@
-pennon-ring design run: the stack at peak swing (design-review R2), default codes, gt = 11
+pennon-ring design run: the stack at peak swing, default codes, gt = 11
 .include spice/pennon_ring.spice
 
 * SUPPLY, REFERENCE AND PINS

@@ -136,7 +136,7 @@ def test_gain_code_choice():
 
 
 def test_trim_array_budget_window():
-    # architecture section 3, against the tt centre code
+    # the array's budget: reach and step against the tt centre code
     centre = float(nominal.c_code(nominal.FT_CENTRE))
     assert nominal.c_code(0) / centre <= 0.735
     assert max(2 * nominal.half_step(ft) for ft in range(3, 63)) <= 0.015
