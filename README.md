@@ -66,17 +66,22 @@ tools/extracted_view checks it in CI (signoff/pending, pennon_ring_extracted_lab
 <!-- results:end -->
 
 The drawn core (pr_core: the four stages with their loss resistors and fixed MIMs, 68,735 um2)
-passes DRC and LVS and is simulated as extracted (capacitance only) in every row of the ring,
-trim, supply and servo benches; the bias, trim arrays and kick stay schematic, and so does the
-CMFB bench's single stage. `signoff run signoff/pr_core.toml` signs the core off on its own
-(SIGNOFF PASS in the same CI run: DRC, LVS, extraction, the output-capacitance match 0.50 to
-0.80% against 1%, and the planted layout fault caught). What is not met yet, and why, is listed
-in `signoff/pending` (CI prints it). Design runs and their figures: `doc/design-notes.md`; the
-review table: `doc/design_review.rst`; the datasheet: `doc/datasheet.md`.
+passes DRC and LVS and is simulated as extracted (capacitance only) in every run of the ring,
+trim, supply, servo and model benches. The bias, trim arrays and kick stay schematic, and so does
+the CMFB bench's single stage. `signoff run signoff/pr_core.toml` signs the core off on its own
+(DRC, LVS, extraction, the output-capacitance match and the planted layout fault).
 
-The last whole CI run (`.ci/run` on a clean clone, 8 cores, empty HOME) took 1188 s (19 min
-48 s) on 2026-12-25 and ended SIGNOFF OPEN for pennon_ring and SIGNOFF PASS for pr_core, with the
-pending list as in `signoff/pending`.
+The model (pennon/model.py) integrates the ring's equation, C dv/dt = i(v_prev, v), with the
+stage's current as a table of its input and output voltage and C(code) as a line through codes 0
+and 63, both from stage 2 characterised in place at the corner (the `model` bench). It agrees
+with the transistor ring within 0.4% at every corner (model_agreement). The production trim uses
+its nominal parameters (pennon/nominal_params.json, the model at tt). Two planted circuit faults
+are caught at every corner: the servo's Cc entered at a tenth of its area (servo_stability) and
+four of bit 3's trim units wired to bit 2 (model_agreement).
+
+What is not met, and why, is listed in `signoff/pending` (CI prints it). Design runs and their
+figures are in `doc/design-notes.md`, the model's long records in `doc/model-records.md`, the
+review table in `doc/design_review.rst` and the datasheet in `doc/datasheet.md`.
 
 ## Set-up and the two main commands
 
@@ -86,7 +91,7 @@ project's sign-off tool. `signoff run` judges every locked row at every corner; 
 only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means all that failed is on the pending list).
 
     make ring    # the ring at typical, default codes, drawn core extracted: figures and build/ring_tt.png
-    make test    # the Python tests of the measurement, trim and layout-rule code (pytest)
+    make test    # the Python tests of the measurement, model, trim and layout-rule code (pytest)
 
 Both build what they need (a Python venv in build/venv with numpy, pytest, matplotlib and
 klayout, the netlists that the benches read, and for `make ring` the core's GDS and its
@@ -103,17 +108,21 @@ Layout: `make layout` (the GDS), `make extract`, `make rules` (LU.b and wide-met
 `make layout-png` (doc/img/pr_core.png). `make crossings` runs each block's shortest bench at the
 four crossings of process and passives against the box that the corners leave out.
 
+The model: `make model CORNER=C` runs the `model` bench at one corner (the block runs, the fit,
+the model and the transistor ring), and `make model-nominal` makes pennon/nominal_params.json
+from it at tt.
+
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `spice/` | one block a file: pr_gm, pr_cmfb, pr_stage, pr_core, pr_bias, pr_trim, pr_kick, pennon_ring |
 | `layout/` | `pr_core.tcl`, the drawn core in Magic Tcl from the kit's device generators; the GDS fix-up and the PNG command |
-| `benches/` | ngspice decks (ring, supply, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py`, the trim command bench |
-| `pennon/` | measurement (record, measure), the nominal model the trim uses, the trim procedure, the chip interface (simulated and synthetic), plots |
+| `benches/` | ngspice decks (ring, supply, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py` and `model.py`, the command benches |
+| `pennon/` | measurement (record, measure), the ring's model and its nominal parameters, the trim procedure, the chip interface (simulated and synthetic), plots |
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py`; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`pennon_ring.toml`, kind models, the whole macro; `pr_core.toml`, kind analog, the drawn core), the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
-| `tools/` | `simrun` (one design run with the sign-off's models), `crossings` (each block's shortest bench at the crossings of the box), `layout_rules` (LU.b and the wide-metal spacing rules measured on a GDS), `breakloop` (loop-gain copies), `results_md` (writes the results table above) |
+| `tools/` | `simrun` (one design run with the sign-off's models), `crossings` (each block's shortest bench at the crossings of the box), `layout_rules` (LU.b and the wide-metal spacing rules measured on a GDS), `breakloop` (loop-gain copies), `results_md` (writes the results table above), `datasheet_table` (writes the datasheet's electrical table) |
 | `doc/` | design notes, review table, datasheet, plots |
 
 ## CI
