@@ -154,3 +154,45 @@ rules: build/layout/pr_core.gds
 extract: build/extracted/pr_core.spice
 build/extracted/pr_core.spice: build/layout/pr_core.gds spice/pr_core.spice spice/pr_stage.spice spice/pr_gm.spice spice/pr_cmfb.spice
 	signoff extract signoff/pr_core.toml pr_core
+
+# --- the model's long records, outside CI (results: doc/model-records.md) ------------------
+# Parameters from the `model` bench at each corner, then the model's sweeps. The mismatch
+# runs take the extracted core at slow and fast, 30 fixed seeds each. Two runs at a time.
+MODEL_CORNERS    := tt slow fast ss_bcs ff_wcs
+MISMATCH_CORNERS := slow fast
+MISMATCH_SEEDS   := $(shell seq 1 30)
+MISMATCH_RUNS    := $(foreach c,$(MISMATCH_CORNERS),$(MISMATCH_SEEDS:%=mismatch-$(c)-%))
+# the ring itself, seed 0 without mismatch, for its single-ended and differential phases
+RING_SEEDS       := $(shell seq 0 10)
+RING_RUNS        := $(foreach c,$(MISMATCH_CORNERS),$(RING_SEEDS:%=mismatch-ring-$(c)-%))
+
+.PHONY: model-corners model-records model-mismatch datasheet-plots
+model-corners: venv netlists layout
+	$(MAKE) -j2 $(MODEL_CORNERS:%=model-at-%)
+model-at-%:
+	@mkdir -p build/signoff
+	rm -f build/signoff/model_$*/spec/model/$*/model_params.json
+	signoff sim signoff/pennon_ring.toml model --corner $* --out build/signoff/model_$* \
+	  > build/signoff/model_$*.log 2>&1 || (tail -5 build/signoff/model_$*.log; false)
+
+# Reads the parameter files that model-corners left; a missing one is listed as a failure.
+model-records: venv
+	$(PY) benches/model_records.py records
+
+# A seed whose run fails is listed as a failure, after the others are read.
+model-mismatch: venv extract
+	$(MAKE) -j2 -k $(MISMATCH_RUNS) $(RING_RUNS) || true
+	$(PY) benches/model_records.py mismatch
+mismatch-ring-%:
+	rm -f build/run/model_ring_$(subst -,_s,$*)/ring.txt
+	tools/simrun $(word 1,$(subst -, ,$*)) benches/ring.sp build/run/model_ring_$(subst -,_s,$*) \
+	  view=extracted idle=0 $(filter-out seed=0,seed=$(word 2,$(subst -, ,$*))) > /dev/null
+mismatch-%:
+	rm -f build/run/model_mismatch_$(subst -,_s,$*)/model_mismatch.txt
+	tools/simrun $(word 1,$(subst -, ,$*)) benches/model_mismatch.sp build/run/model_mismatch_$(subst -,_s,$*) \
+	  view=extracted seed=$(word 2,$(subst -, ,$*)) > /dev/null
+
+datasheet-plots: model-records ring
+	$(PY) -c "import sys; from pennon import plot, record; \
+	plot.plot_startup(record.read_record(sys.argv[1]), sys.argv[2], t_en=1e-6)" \
+	  build/run/ring_tt/ring.txt doc/img/startup_tt.png
