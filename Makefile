@@ -150,7 +150,7 @@ extract: build/extracted/pr_core.spice
 build/extracted/pr_core.spice: build/layout/pr_core.gds spice/pr_core.spice spice/pr_stage.spice spice/pr_gm.spice spice/pr_cmfb.spice
 	signoff extract signoff/pr_core.toml pr_core
 
-# --- the model's long records, outside CI (results: doc/model-records.md) ------------------
+# MODEL RECORDS (outside CI, results in doc/model-records.md)
 # Parameters from the `model` bench at each corner, then the model's sweeps. The mismatch
 # runs take the extracted core at slow and fast, 30 fixed seeds each. Two runs at a time.
 MODEL_CORNERS    := tt slow fast ss_bcs ff_wcs
@@ -187,7 +187,7 @@ mismatch-%:
 	tools/simrun $(word 1,$(subst -, ,$*)) benches/model_mismatch.sp build/run/model_mismatch_$(subst -,_s,$*) \
 	  view=extracted seed=$(word 2,$(subst -, ,$*)) > /dev/null
 
-datasheet-plots: model-records ring
+datasheet-plots: model-records docs-plots
 	$(PY) -c "import sys; from pennon import plot, record; \
 	plot.plot_startup(record.read_record(sys.argv[1]), sys.argv[2], t_en=1e-6)" \
 	  build/run/ring_tt/ring.txt doc/img/startup_tt.png

@@ -116,6 +116,29 @@ nodes. It reads -90.7 dBc/Hz at 10 kHz and -110.7 dBc/Hz at 100 kHz at tt, and -
 *The eight phases and the start-up at tt, default codes (`make docs-plots`, ring bench,
 extracted core).*
 
+![start-up at tt](img/startup_tt.png)
+
+*Start-up at tt, default codes: the differential envelopes from enable to the steady level
+(`make datasheet-plots`, ring bench, extracted core). 200 mVpp is reached 5.41 us after en.*
+
+![frequency against trim code](img/f_code.png)
+
+*Frequency against the trim code at gt = 11 at the five corners (`make datasheet-plots`, model).
+The model is within 0.5% of the transistor ring at codes 0, 24 and 63 at tt (extracted core).*
+
+![drift against temperature](img/drift_temp.png)
+
+*Frequency against temperature after the model's trim to 1 MHz at gt = 01 (`make
+datasheet-plots`, model). The model moves only the loss resistor by both resistors' TC1 and holds
+k and C, so supply and the devices' own temperature terms are not in this curve. The drift row
+above is the transistor figure over temperature and supply.*
+
+![THD against gain code](img/thd_gain.png)
+
+*THD of the differential outputs against the gain code at the trimmed code of each corner (`make
+datasheet-plots`, model). The thd row above is taken on the single-ended outputs of the
+transistor ring.*
+
 ![one stage's DC transfer](img/stage_dc_tt.png)
 
 *One stage's differential DC transfer and incremental gain at tt, gt = 11 (`make docs-plots`,

@@ -451,3 +451,18 @@ Each was met while building the first cut; the run that showed it is named.
    The trim now takes the shift with k from the model's table at tt (pennon/nominal_params.json):
    +0.57% at k = 1.575 against the +1.32% of the old table from schematic ring runs, whose linear
    frequency came from a growth fit.
+31. **Where the model's long records part from the transistors (`make model-mismatch`,
+   `make model-records`, doc/model-records.md).**
+   - Phase error under mismatch. The model draws each stage's k and tau from the spread of 30
+     fixed-seed AC runs (sigma of k 2.0% at slow and 1.0% at fast, sigma of tau 0.28% and 0.19%).
+     It gives 0.224 deg (slow) and 0.166 deg (fast) of differential quadrature error, mean plus
+     3 sigma, against 0.220 and 0.671 deg differential on ten transistor ring runs. The model has
+     no single-ended outputs, so the 0.57 to 0.61 deg that the drawn core shows on the
+     single-ended outputs without any mismatch (item 28) is not in it. At fast the transistors'
+     worst seed has 3.6 mV of DC offset at nodes 1 and 2, a large-signal term that k and tau
+     do not carry. Not mended: the transistor row is met, and the model's figure is written down
+     beside it.
+   - Drift and the trim code. The model moves R by both resistors' TC1 and holds k and C, with no
+     supply term. It trims fast to code 60 and ss_bcs to 57 where the transistor trim chose 58,
+     and its largest drift is 1.23% against the drift row's 2.09%. Its drift curve is labelled as
+     the resistor's share only.
