@@ -110,7 +110,12 @@ four crossings of process and passives against the box that the corners leave ou
 
 The model: `make model CORNER=C` runs the `model` bench at one corner (the block runs, the fit,
 the model and the transistor ring), and `make model-nominal` makes pennon/nominal_params.json
-from it at tt.
+from it at tt. The long records that CI cannot afford go through the model: `make model-corners`
+(the parameters at the five corners, about 6 minutes), `make model-records` (frequency against
+code, drift against temperature, THD against gain code, phase noise estimate) and `make
+model-mismatch` (30 fixed-seed stage transfers at slow and fast, and ten transistor ring runs
+beside the model, about 14 minutes) write doc/model-records.md. `make datasheet-plots` makes the
+datasheet's PNGs.
 
 ## Layout of the project
 
