@@ -120,23 +120,24 @@ def harmonics(rec: Record, names, f: float, n_cycles: int = MIN_CYCLES, t_end=No
     if len(time) < 4 * h_max + 4:
         raise RecordError(f"record too coarse: {len(time)} samples in {n_cycles} cycles")
 
+    samples = np.column_stack([rec[name][window] for name in names])
+    x = phasors(time, samples, f, h_max)
+    return {name: x[:, j] for j, name in enumerate(names)}
+
+
+def phasors(time: np.ndarray, samples: np.ndarray, f: float, h_max: int = H_MAX) -> np.ndarray:
+    """Phasors X[h, column], h = 0..h_max, of sample columns over whole cycles at f."""
     # A least-squares fit of the harmonics is the DFT over whole cycles, and it stays exact
     # when the window does not hold a whole number of samples.
     w = 2 * math.pi * f
     basis = [np.ones_like(time)]
     for h in range(1, h_max + 1):
         basis += [np.cos(h * w * time), np.sin(h * w * time)]
-    samples = np.column_stack([rec[name][window] for name in names])
     coefficients, *_ = np.linalg.lstsq(np.column_stack(basis), samples, rcond=None)
-
-    phasors = {}
-    for j, name in enumerate(names):
-        c = coefficients[:, j]
-        x = np.empty(h_max + 1, dtype=complex)
-        x[0] = c[0]
-        x[1:] = c[1::2] - 1j * c[2::2]
-        phasors[name] = x
-    return phasors
+    x = np.empty((h_max + 1, samples.shape[1]), dtype=complex)
+    x[0] = coefficients[0]
+    x[1:] = coefficients[1::2] - 1j * coefficients[2::2]
+    return x
 
 
 @dataclass

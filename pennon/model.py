@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import phasors, rising_crossings
+
 SQRT2 = math.sqrt(2.0)
 CODE_MAX = 63
 STEPS_PER_PERIOD = 200
@@ -211,7 +213,6 @@ class Ring:
         if len(stages) != 4:
             raise ValueError("the ring has four stages")
         self.p = p
-        self.code = code
         k_scale = 1.0 if k is None else k / p.k
         c = p.c_code(code)
         self.c = np.array([c * s.c_scale for s in stages])
@@ -267,20 +268,6 @@ class Oscillation:
     v: np.ndarray = field(repr=False, default=None)
 
 
-def _crossings(t, x):
-    k = np.where((x[:-1] < 0) & (x[1:] >= 0))[0]
-    return t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
-
-
-def _fundamentals(t, v, f, n_harm=9):
-    w = 2 * math.pi * f
-    basis = [np.ones_like(t)]
-    for h in range(1, n_harm + 1):
-        basis += [np.cos(h * w * t), np.sin(h * w * t)]
-    coef, *_ = np.linalg.lstsq(np.column_stack(basis), v.T, rcond=None)
-    return coef[1::2] - 1j * coef[2::2]  # [harmonic - 1, node]
-
-
 def steady(p: Params, code: int, k: float | None = None, stages=NOMINAL_STAGES,
            v_start: float = 0.05, max_periods: int = 400, tol: float = 2e-5) -> Oscillation:
     """Integrate until the frequency and amplitude settle; the last ten periods are read."""
@@ -294,7 +281,7 @@ def steady(p: Params, code: int, k: float | None = None, stages=NOMINAL_STAGES,
         t, trace = ring.run(v, 10 * period, dt)
         v = trace[:, -1]
         done += 10
-        tz = _crossings(t, trace[0])
+        tz = rising_crossings(t, trace[0], 0.0)
         if len(tz) < 4:
             continue
         f = 1.0 / float(np.mean(np.diff(tz)))
@@ -311,7 +298,7 @@ def steady(p: Params, code: int, k: float | None = None, stages=NOMINAL_STAGES,
     n = int(len(tz) - 1)
     sel = (t >= tz[0]) & (t < tz[n])
     tt, vv = t[sel] - tz[0], trace[:, sel]
-    x = _fundamentals(tt, vv, f)
+    x = phasors(tt, vv.T, f, h_max=9)[1:]  # [harmonic - 1, node]
     fund = x[0]
     lags = tuple(float(np.degrees(np.angle(fund[0]) - np.angle(fund[j])) % 360.0) for j in range(4))
     thd = float(100 * np.sqrt(np.sum(np.abs(x[1:, 0]) ** 2)) / abs(fund[0]))

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from pennon import model
+from pennon.measure import rising_crossings
 
 G = 1.0 / 76e3  # S, differential: 38 kOhm a side
 C0, CU = 2.0e-12, 23.5e-15  # F, differential
@@ -43,7 +44,7 @@ def test_linear_ring_grows_at_the_closed_form_rate():
     sigma = math.log(peaks[-1] / peaks[0]) / (7 * period)
     assert sigma == pytest.approx(model.growth_rate(k, tau), rel=0.01)
     assert model.growth_rate(k, tau) == pytest.approx((k / math.sqrt(2) - 1) / tau, rel=1e-12)
-    crossings = model._crossings(t, v[0])
+    crossings = rising_crossings(t, v[0], 0.0)
     f = 1 / np.mean(np.diff(crossings[-6:]))
     assert f == pytest.approx(model.growth_frequency(k, tau), rel=2e-3)
     assert model.k_from_growth(model.growth_rate(k, tau), 1 / tau) == pytest.approx(k, rel=1e-12)
