@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pennon import model, nominal  # noqa: E402
-from pennon.chip import SimulationError, SpiceChip  # noqa: E402
+from pennon.chip import SimulationError, SpiceChip, run_ngspice  # noqa: E402
 from pennon.measure import MeasureError, check_sustained  # noqa: E402
 from pennon.record import RecordError, check_meta  # noqa: E402
 
@@ -31,13 +30,7 @@ def deck(template: Path, header: str, netlist: str) -> str:
 def ngspice(folder: Path, name: str, text: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error\b", log_text):
-        raise SimulationError(f"ngspice failed on {name}.sp in {folder}: see {name}.log")
-    return log_text
+    return run_ngspice(folder, f"{name}.sp", f"{name}.log")
 
 
 def columns(path: Path, names) -> list:

@@ -106,13 +106,19 @@ class SpiceChip(Chip):
             shutil.rmtree(folder)  # never read an earlier run's record
         folder.mkdir(parents=True)
         (folder / "ring.sp").write_text(self.deck(run_id))
-        with open(folder / "run.log", "w") as log:
-            done = subprocess.run([self.ngspice, "-b", "ring.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        text = (folder / "run.log").read_text(errors="replace")
-        if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)\b", text):
-            raise SimulationError(f"ngspice failed in {folder}: see run.log")
+        run_ngspice(folder, "ring.sp", "run.log", self.ngspice)
         return read_record(folder / "ring.txt")
+
+
+def run_ngspice(folder: Path, deck: str, log_name: str, ngspice: str = "ngspice") -> str:
+    """One batch run of a deck in its folder; returns the log, or raises SimulationError."""
+    with open(folder / log_name, "w") as log:
+        done = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / log_name).read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b", text):
+        raise SimulationError(f"ngspice failed on {deck} in {folder}: see {log_name}")
+    return text
 
 
 class SimulationError(RuntimeError):
