@@ -423,17 +423,17 @@ Each was met while building the first cut; the run that showed it is named.
    codes).** The `model` bench characterises stage 2 in place in the whole macro: node 1 is held
    differentially by a source, so the ring is open there and stage 1's CMFB keeps its common mode.
    Three attempts, the first two failed at fast:
-   - A single DC curve of the stage with its output free, and a linear loss: 0.9999 / 0.7583 /
+   1. A single DC curve of the stage with its output free, and a linear loss: 0.9999 / 0.7583 /
      1.3499 MHz at tt / slow / fast against 1.0029 / 0.7573 / 1.3896 MHz on the transistors, so
      -2.9% at fast. The transistor stage driven by a 0.349 V sine at 1.3896 MHz lags 45.03 deg
      with a gain of 1.00, while this model's stage lags 46.26 deg with a gain of 0.94. The ring's
      shift at fast (+3.9% over the small-signal 45-degree frequency) lives in large-signal
      behaviour that one curve does not carry.
-   - The transconductor's curve (output held at zero) and the load's curve (input at zero)
+   2. The transconductor's curve (output held at zero) and the load's curve (input at zero)
      apart: 0.9985 / 0.7580 / 1.3667 MHz, so -1.65% at fast, and 920 mVpp against 698. AC runs at
      fast with node 1 held at offsets showed why. The conductance of node 2 rises from 16.3 to
      23.0 uS at 0.35 V while the transconductance falls, and the two interact.
-   - The current into node 2 as a table of both its input and its own voltage (31 x 31 points,
+   3. The current into node 2 as a table of both its input and its own voltage (31 x 31 points,
      +-0.6 V), C from the 45-degree frequency of v2/v1 at codes 0 and 63 (C = G/w45 folds the
      transconductor's lag into C): within 0.4% at every corner (table below). This is the model.
    What is left out: C rises with swing (1.905 to 2.052 pF differential at 0.35 V at fast) and the
@@ -466,3 +466,12 @@ Each was met while building the first cut; the run that showed it is named.
      supply term. It trims fast to code 60 and ss_bcs to 57 where the transistor trim chose 58,
      and its largest drift is 1.23% against the drift row's 2.09%. Its drift curve is labelled as
      the resistor's share only.
+32. **Planted servo fault and the stability benches' margin.** Failed (servo bench, every
+   corner, schematic): the first planted servo slip, the error amplifier's inputs swapped, latched
+   the servo (xs at 0.07 V, loop gain -41 to -58 dB with no unity-gain crossing), so the bench
+   printed no figure and the fault was no catch. Fix: the planted slip is Cc entered at a tenth of
+   its area (pm 39.4 to 41.7 deg). A trial variant with Cc moved onto dr showed a second fault:
+   benches/servo.sp printed pm 295 to 310 deg, which passes the 60 deg row. Cause: the margin was
+   180 deg plus the unwrapped phase at unity gain, which can start a turn away. Fix: servo.sp and
+   cmfb.sp take the phase modulo 360 into (-360, 0] before adding 180 deg (pm unchanged on the
+   real design: 67.81 and 90.09 deg at tt, design runs).
