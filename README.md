@@ -140,7 +140,8 @@ in `signoff/`, planted faults included. It then checks that the ring, trim, supp
 model runs simulated the extracted core (`tools/extracted_view`), runs `make test` and prints
 `signoff/pending`.
 
-The last whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 1257 s (20 min 57 s)
-and ended SIGNOFF PASS for pennon_ring and for pr_core. The sign-off of pennon_ring takes about
-18 minutes of it, most of it the 60 mismatch samples of phase_error and the trim's runs at five
-corners, and its two planted circuit faults about 2.5 minutes.
+The last whole run on a clean clone (8 cores, empty HOME, 2026-12-25) took 1218 s (20 min 18 s)
+and ended SIGNOFF PASS for pennon_ring and for pr_core, with every figure equal to those of the
+results table above. The sign-off of pennon_ring takes about 17 minutes of it, most of it the 60
+mismatch samples of phase_error and the trim's runs at five corners, and its two planted circuit
+faults about 2.5 minutes.
