@@ -1,21 +1,29 @@
 * pr_gm
-.subckt pr_gm vss inp inn outp outn vtail
+.subckt pr_gm vss inp inn outp outn vtail vtail3
 
-* INPUT PAIR
-* 8u/4u: gm/Id ~13 at tt for the gm the servo sets, so the tails stay saturated at ff, 85 C.
-* L = 4u for ro and Vt matching, two 4u fingers a side interdigitated in the layout.
+* Two slices of one 2u unit: a quarter (one unit) and three quarters (three units), each a
+* degenerated pair with its own Rs and tails. With rng = 1 vtail3 sits at vss and only the quarter
+* conducts, so Gm falls by four at the same Vov and the same knee.
 * outp is the drain of the inn device, so a stage built on this cell is non-inverting.
-XM1 outn inp sp vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-XM2 outp inn sn vss sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 
-* DEGENERATION
-* Rs 20 kOhm: the loss resistor's mix at half its value, so x = gm*Rs/2 (~0.77 at tt) holds over
-* temperature as R does
-XRs1 sp rsm vss rsil w=0.5u l=637u b=0
-XRs2 rsm sn vss rhigh w=2.5u l=20.35u b=0
+* QUARTER SLICE
+* 2u/4u: gm/Id ~13 at tt for the gm the servo sets, so the tails stay saturated at ff, 85 C.
+* L = 4u for ro and Vt matching.
+XM1 outn inp sp vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM2 outp inn sn vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Rs 80 kOhm: the loss resistor's mix, so x = gm*Rs/2 (~0.77 at tt) holds over temperature as R does
+XRs1 sp rsm vss rsil w=0.5u l=2548u b=0
+XRs2 rsm sn vss rhigh w=2.5u l=81.4u b=0
+* 2u/2u: the tail unit that pr_bias copies, Vdsat 0.10..0.19 V
+XM3 sp vtail vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM4 sn vtail vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* SPLIT TAILS
-* 8u/2u: the tail unit that pr_bias copies, Vdsat 0.10..0.19 V
-XM3 sp vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XM4 sn vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* THREE-QUARTER SLICE
+XM1t outn inp tp vss sg13_lv_nmos w=6u l=4u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XM2t outp inn tn vss sg13_lv_nmos w=6u l=4u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+* Rs/3 of the quarter's, 26.7 kOhm
+XRs3 tp tsm vss rsil w=0.5u l=849.3u b=0
+XRs4 tsm tn vss rhigh w=2.5u l=27.13u b=0
+XM3t tp vtail3 vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XM4t tn vtail3 vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
 .ends pr_gm
