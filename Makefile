@@ -20,14 +20,14 @@ $(VENV)/.done:
 netlists: build/brk/pr_stage_brk.spice build/brk/pr_bias_brk.spice
 build/brk/pr_stage_brk.spice: spice/pr_stage.spice tools/breakloop
 	@mkdir -p $(@D)
-	tools/breakloop $< cmo XM7 XM8 > $@
+	tools/breakloop $< cmo XM7 XM8 XMg1 XMg2 > $@
 build/brk/pr_bias_brk.spice: spice/pr_bias.spice tools/breakloop
 	@mkdir -p $(@D)
 	tools/breakloop $< $(SERVO_NET) $(SERVO_INSTANCES) > $@
 
 # the servo's loop is cut here (see benches/servo.sp)
-SERVO_NET       := vtail
-SERVO_INSTANCES := Xrep
+SERVO_NET       := xs
+SERVO_INSTANCES := XMft XMup XMupt XMua XMuat
 
 # MAIN RUN
 ring: venv netlists extract

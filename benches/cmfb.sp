@@ -13,9 +13,9 @@ Xbias vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 
 * STAGES IN RING LOADING
 * The stage before is fed at vcmref, so the DUT's inputs sit where the ring puts them.
-Xprev vdd 0 vcmref vcmref ip in vtail vload vcmb vcmref pr_stage
+Xprev vdd 0 vcmref vcmref ip in vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
 Xdut vdd 0 ip in op on vtail vload vcmb vcmref cmb pr_stage_brk
-Xnext vdd 0 op on np nn vtail vload vcmb vcmref pr_stage
+Xnext vdd 0 op on np nn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
 * trim arrays at the default code 26, 0.2 pF on every output
 Xtp op 0 0 vdd vdd 0 vdd 0 pr_trim
 Xtn on 0 0 vdd vdd 0 vdd 0 pr_trim

@@ -12,7 +12,7 @@ Vg0 gt0 0 {vdd}
 Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 
 * CORE AND PROBES
-Xc vdd 0 o1p o1n o2p o2n o3p o3n o4p o4n vtail vload vcmb vcmref pr_core
+Xc vdd 0 o1p o1n o2p o2n o3p o3n o4p o4n vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_core
 Io1p 0 o1p dc 0 ac 0
 Io1n 0 o1n dc 0 ac 0
 Io2p 0 o2p dc 0 ac 0

@@ -12,8 +12,8 @@ Xb vdd 0 iref en vdd vdd vtail vload vcmb vcmref rdy pr_bias
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
-Xdut vdd 0 inp inn outp outn vtail vload vcmb vcmref pr_stage
-Xnx vdd 0 outp outn nxp nxn vtail vload vcmb vcmref pr_stage
+Xdut vdd 0 inp inn outp outn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
+Xnx vdd 0 outp outn nxp nxn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
 Clp outp 0 0.2p
 Cln outn 0 0.2p
 XCtp outp 0 cap_cmim w=26.6u l=26.6u
@@ -36,18 +36,18 @@ Bcm cmx 0 v = (v(outp) + v(outn))/2
 * replica at its Vx, drains at dr
 Vdla drla dr 0
 Vdlb drlb dr 0
-Xpl 0 ra rb drla drlb vtail pr_gm
+Xpl 0 ra rb drla drlb vtail vtail pr_gm
 * small signal at zero input, drains at dr
 Vac vac 0 dc 0 ac 1
 Eqa qa vcmref vac 0 0.5
 Eqb qb vcmref vac 0 -0.5
 Vdda drda dr 0
 Vddb drdb dr 0
-Xpd 0 qa qb drda drdb vtail pr_gm
+Xpd 0 qa qb drda drdb vtail vtail pr_gm
 * small signal at zero input, drains at the stage's output CM
 Vdca drca cmx 0
 Vdcb drcb cmx 0
-Xpc 0 qa qb drca drcb vtail pr_gm
+Xpc 0 qa qb drca drcb vtail vtail pr_gm
 
 * SINK COPIES
 * n as two units at rbc, m as five units and both bits at xmc

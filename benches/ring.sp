@@ -4,6 +4,8 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * RUN PARAMETERS
 * default codes
 .param ftc=26 gtc=3 ten=1u
+* range, 0 for 1 MHz and 1 for 250 kHz
+.param rng=0
 * en timing, for the mode runs that take en low pwen after its rise and high again at ten + peren
 .param tren=5n pwen=1 peren=2 tstop=34u idle=1
 * With pull = 1 every output is pulled through 1 kOhm to prail (0, or 1 for vdd) until 0.9 us, so
@@ -13,7 +15,9 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
-.csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle}
+.csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle} rngv={rng}
+* print and maximum step from the period, 1 us or 4 us
+.csparam tstepv={2n*(1+3*rng)} tmaxv={5n*(1+3*rng)}
 
 * SUPPLY AND RAIL PULLS
 vsup vdd 0 pwl(0 0 {tvdd} {vdd})
@@ -31,6 +35,8 @@ Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
 Ren end en 1k
+Vrng rngd 0 {rng*vdd}
+Rrng rngd rng 1k
 Vf5 f5d 0 {b5*vdd}
 Vf4 f4d 0 {b4*vdd}
 Vf3 f3d 0 {b3*vdd}
@@ -49,7 +55,7 @@ Rg1 g1d gt1 1k
 Rg0 g0d gt0 1k
 
 * MACRO AND OUTPUT LOADS
-Xdut vdd 0 iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
+Xdut vdd 0 iref en rng ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
 C090 ph090 0 0.2p
@@ -64,14 +70,14 @@ C315 ph315 0 0.2p
 set noaskquit
 * The run is a power-up from 0 V with no operating point. At ss, -40 C the nodes that only leakage
 * holds (trim bottom plates, the kick's shunt) leave ngspice's operating point singular.
-tran 2n $&tstopv 0 5n uic
+tran $&tstepv $&tstopv 0 $&tmaxv uic
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata ring.txt v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup)
 let tv = @rref[temp]
-echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv run=ring" > ring.meta
+echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv rng=$&rngv run=ring" > ring.meta
 
 * DISABLED CURRENT
 * a second transient with en held low, averaged over its last 1 us (idle = 0 skips it for the trim)

@@ -5,8 +5,12 @@ pennon-ring design run: the stack at peak swing, default codes, gt = 11
 vsup vdd 0 pwl(0 0 100n {vdd})
 Iref 0 iref 10u
 Rref iref 0 10Meg
+* range
+.param rng=0
 Ven end 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren end en 1k
+Vrng rngd 0 {rng*vdd}
+Rrng rngd rng 1k
 Vhi hi 0 pwl(0 0 100n {vdd})
 * default codes, ft = 26 and gt = 11
 Rf5 0 ft5 1k
@@ -19,7 +23,7 @@ Rg1 hi gt1 1k
 Rg0 hi gt0 1k
 
 * MACRO AND OUTPUT LOADS
-Xdut vdd 0 iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
+Xdut vdd 0 iref en rng ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
 C090 ph090 0 0.2p

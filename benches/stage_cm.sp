@@ -14,8 +14,8 @@ Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 
 * DUT IN RING LOADING
 Vcm icm 0 dc 0.7
-Xdut vdd 0 icm icm outp outn vtail vload vcmb vcmref pr_stage
-Xnx vdd 0 outp outn nxp nxn vtail vload vcmb vcmref pr_stage
+Xdut vdd 0 icm icm outp outn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
+Xnx vdd 0 outp outn nxp nxn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
 Clp outp 0 0.2p
 Cln outn 0 0.2p
 XCtp outp 0 cap_cmim w=26.6u l=26.6u

@@ -14,8 +14,8 @@ Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
-Xdut vdd 0 inp inn outp outn vtail vload vcmb vcmref pr_stage
-Xnx vdd 0 outp outn nxp nxn vtail vload vcmb vcmref pr_stage
+Xdut vdd 0 inp inn outp outn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
+Xnx vdd 0 outp outn nxp nxn vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_stage
 Clp outp 0 0.2p
 Cln outn 0 0.2p
 XCtp outp 0 cap_cmim w=26.6u l=26.6u
@@ -37,8 +37,8 @@ XMfx vf vf 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Efx vtailb 0 vf 0 1
 Eipb inpb vcmrefb vsw 0 0.5
 Einb innb vcmrefb vsw 0 -0.5
-Xdutb vdd 0 inpb innb outpb outnb vtailb vloadb vcmbb vcmrefb pr_stage
-Xnxb vdd 0 outpb outnb nxpb nxnb vtailb vloadb vcmbb vcmrefb pr_stage
+Xdutb vdd 0 inpb innb outpb outnb vtailb vtailb3 vloadb vloadb3 vcmbb vcmrefb rngi rngb pr_stage
+Xnxb vdd 0 outpb outnb nxpb nxnb vtailb vtailb3 vloadb vloadb3 vcmbb vcmrefb rngi rngb pr_stage
 Clpb outpb 0 0.2p
 Clnb outnb 0 0.2p
 XCtpb outpb 0 cap_cmim w=26.6u l=26.6u

@@ -3,7 +3,7 @@ pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it ma
 
 * RUN PARAMETERS
 * default codes
-.param ftc=26 gtc=3 ten=1u
+.param ftc=26 gtc=3 ten=1u rng=0
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
@@ -20,6 +20,8 @@ Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} 5n 5n 1 2)
 Ren end en 1k
+Vrng rngd 0 {rng*vdd}
+Rrng rngd rng 1k
 Vf5 f5d 0 {b5*vdd}
 Vf4 f4d 0 {b4*vdd}
 Vf3 f3d 0 {b3*vdd}
@@ -38,7 +40,7 @@ Rg1 g1d gt1 1k
 Rg0 g0d gt0 1k
 
 * MACRO AND OUTPUT LOADS
-Xdut vdd 0 iref en ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
+Xdut vdd 0 iref en rng ft5 ft4 ft3 ft2 ft1 ft0 gt1 gt0 ph000 ph045 ph090 ph135 ph180 ph225 ph270 ph315 pennon_ring
 C000 ph000 0 0.2p
 C045 ph045 0 0.2p
 C090 ph090 0 0.2p

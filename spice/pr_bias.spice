@@ -1,5 +1,5 @@
 * pr_bias
-.subckt pr_bias vdd vss iref en gt1 gt0 vtail vload vcmb vcmref rdy
+.subckt pr_bias vdd vss iref en rng gt1 gt0 vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy
 
 * ENABLE
 XMe1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -19,11 +19,15 @@ XMps vp en vps vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=
 XMpd vp vp vdd vdd sg13_lv_pmos w=4u l=3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * SUB-MIRROR FOR n AND m
-* Every unit is a separate 8u/8u device over 195u of rhigh (~110 kOhm, 0.11 V at tt), so its
-* current is set by the resistor more than by its Vt.
+* Every unit is a separate 8u/8u device over ~110 kOhm of rhigh (0.11 V at tt), so its current is
+* set by the resistor more than by its Vt. A unit is a quarter slice (2u/8u over 4x the resistor)
+* and a three-quarter slice whose drain opens with rng = 1, so the drop holds at a quarter current.
 * input feed
-* 19.9u/4u against the feed's 64u/4u: Iu = 2.0 uA at tt, scaling with the tail current
-XMup vu xs vdr vdd sg13_lv_pmos w=19.9u l=4u ng=3 ad=4.776p as=4.776p pd=27.97u ps=27.97u
+* 19.9u/4u against the feed's 64u/4u: Iu = 2.0 uA at tt, scaling with the tail current. With
+* rng = 1 the three-quarter slice's drain opens and Iu falls to a quarter.
+XMup vu xs vdr vdd sg13_lv_pmos w=4.975u l=4u ng=1 ad=1.692p as=1.692p pd=10.63u ps=10.63u
+XMupt vut xs vdr vdd sg13_lv_pmos w=14.925u l=4u ng=3 ad=3.582p as=3.582p pd=21.73u ps=21.73u
+XSup vu rngi vut vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * start current
 * XMss gives ~2 uA from vp while rdy is low, so the m sink can slew xs and Cc at start-up.
 * XMus keeps 0.14 uA on at all times, so the off state (xs high, no feed) is no operating point.
@@ -31,35 +35,68 @@ XMsr vst rdy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMss vu vp vst vdd sg13_lv_pmos w=2.66u l=3u ng=1 ad=0.9044p as=0.9044p pd=6u ps=6u
 XMus vu vp vdd vdd sg13_lv_pmos w=0.4u l=8u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 * input units
-XMu1 vu vu su1 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRu1 su1 vss vss rhigh w=2.5u l=195u b=0
-XMu2 vu vu su2 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRu2 su2 vss vss rhigh w=2.5u l=195u b=0
+XMu1 vu vu su1 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRu1 su1 vss vss rhigh w=1.25u l=390u b=0
+XMu1t du1t vu su1t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRu1t su1t vss vss rhigh w=3.75u l=390u b=0
+XSu1 vu rngb du1t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu2 vu vu su2 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRu2 su2 vss vss rhigh w=1.25u l=390u b=0
+XMu2t du2t vu su2t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRu2t su2t vss vss rhigh w=3.75u l=390u b=0
+XSu2 vu rngb du2t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * n sink
 * two units through Ra: Vx = n*Iu*Ra, 0.14 V at tt and 0.09 V at slow
-XMn1 rbc vu sn1 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRn1 sn1 vss vss rhigh w=2.5u l=195u b=0
-XMn2 rbc vu sn2 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRn2 sn2 vss vss rhigh w=2.5u l=195u b=0
+XMn1 rbc vu sn1 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRn1 sn1 vss vss rhigh w=1.25u l=390u b=0
+XMn1t dn1t vu sn1t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRn1t sn1t vss vss rhigh w=3.75u l=390u b=0
+XSn1 rbc rngb dn1t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMn2 rbc vu sn2 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRn2 sn2 vss vss rhigh w=1.25u l=390u b=0
+XMn2t dn2t vu sn2t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRn2t sn2t vss vss rhigh w=3.75u l=390u b=0
+XSn2 rbc rngb dn2t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * m sink base (gt = 00)
-XMm1 xmc vu sm1 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRm1u sm1 vss vss rhigh w=2.5u l=195u b=0
-XMm2 xmc vu sm2 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRm2u sm2 vss vss rhigh w=2.5u l=195u b=0
-XMm3 xmc vu sm3 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRm3u sm3 vss vss rhigh w=2.5u l=195u b=0
-XMm4 xmc vu sm4 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRm4u sm4 vss vss rhigh w=2.5u l=195u b=0
-XMm5 xmc vu sm5 vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XRm5u sm5 vss vss rhigh w=2.5u l=195u b=0
+XMm1 xmc vu sm1 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRm1u sm1 vss vss rhigh w=1.25u l=390u b=0
+XMm1t dm1t vu sm1t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRm1ut sm1t vss vss rhigh w=3.75u l=390u b=0
+XSm1 xmc rngb dm1t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm2 xmc vu sm2 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRm2u sm2 vss vss rhigh w=1.25u l=390u b=0
+XMm2t dm2t vu sm2t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRm2ut sm2t vss vss rhigh w=3.75u l=390u b=0
+XSm2 xmc rngb dm2t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm3 xmc vu sm3 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRm3u sm3 vss vss rhigh w=1.25u l=390u b=0
+XMm3t dm3t vu sm3t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRm3ut sm3t vss vss rhigh w=3.75u l=390u b=0
+XSm3 xmc rngb dm3t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm4 xmc vu sm4 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRm4u sm4 vss vss rhigh w=1.25u l=390u b=0
+XMm4t dm4t vu sm4t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRm4ut sm4t vss vss rhigh w=3.75u l=390u b=0
+XSm4 xmc rngb dm4t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm5 xmc vu sm5 vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRm5u sm5 vss vss rhigh w=1.25u l=390u b=0
+XMm5t dm5t vu sm5t vss sg13_lv_nmos w=6u l=8u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+XRm5ut sm5t vss vss rhigh w=3.75u l=390u b=0
+XSm5 xmc rngb dm5t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * gain bits
 * bit 1 is 0.39 of a unit and bit 0 is 0.21, W and 1/R scaled alike for the same Vgs and IR drop.
-* The bits switch on their drains and step k by about 3.1%.
-XMb1 mb1 vu sb1 vss sg13_lv_nmos w=3.113u l=8u ng=1 ad=1.058p as=1.058p pd=6.906u ps=6.906u
-XRb1 sb1 vss vss rhigh w=1.5u l=301.4u b=0
+* The bits switch on their drains and step k by about 3.1%. Each is sliced as the units are.
+XMb1 mb1 vu sb1 vss sg13_lv_nmos w=0.778u l=8u ng=1 ad=0.265p as=0.265p pd=2.236u ps=2.236u
+XRb1 sb1 vss vss rhigh w=0.75u l=603u b=0
+XMb1t mb1t vu sb1t vss sg13_lv_nmos w=2.335u l=8u ng=1 ad=0.794p as=0.794p pd=5.35u ps=5.35u
+XRb1t sb1t vss vss rhigh w=1.5u l=402u b=0
+XSb1 mb1 rngb mb1t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMs1 xmc gt1 mb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMb0 mb0 vu sb0 vss sg13_lv_nmos w=1.666u l=8u ng=1 ad=0.5664p as=0.5664p pd=4.012u ps=4.012u
-XRb0 sb0 vss vss rhigh w=1u l=375.5u b=0
+XMb0 mb0 vu sb0 vss sg13_lv_nmos w=0.4165u l=8u ng=1 ad=0.142p as=0.142p pd=1.513u ps=1.513u
+XRb0 sb0 vss vss rhigh w=0.5u l=751u b=0
+XMb0t mb0t vu sb0t vss sg13_lv_nmos w=1.25u l=8u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XRb0t sb0t vss vss rhigh w=1u l=500.7u b=0
+XSb0 mb0 rngb mb0t vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMs0 xmc gt0 mb0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * sink cascodes
 * 16u/1u and 61.3u/1u, equal density and wide and short for a low Vgs. Both groups' drains sit at
@@ -78,7 +115,7 @@ XMms xs en xm vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=
 XMh vdr enb vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 * Xrep is the stages' own transconductor with its split tails. A low Gm gives 2i < m*Iu, xs falls
 * and the feed raises vtail, which is the loop's negative sign.
-Xrep vss ra rb xs dr vtail pr_gm
+Xrep vss ra rb xs dr vtail vtail3 pr_gm
 * PMOS mirror, diode on the inp side
 * 64u/4u in eight fingers: W/L = 16 keeps Vsg near |Vt|, so the replica's drains stay out of
 * triode at slow. A larger mirror would bring its pole down to where the tails' common-mode current
@@ -102,8 +139,10 @@ XMt vtail vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u 
 * Iref so that vcmref cannot run away with the loop.
 * 13.6u/3u: 9.9 uA at tt
 XMfc ra vp vdd vdd sg13_lv_pmos w=13.6u l=3u ng=4 ad=2.584p as=3.604p pd=15.12u ps=22.52u
-* XMup's size, so n*Iu enters ra on its own copy and XMr carries XMfc's current alone
-XMua ra xs vdr vdd sg13_lv_pmos w=19.9u l=4u ng=3 ad=4.776p as=4.776p pd=27.97u ps=27.97u
+* XMup's slices, so n*Iu enters ra on its own copy and XMr carries XMfc's current alone
+XMua ra xs vdr vdd sg13_lv_pmos w=4.975u l=4u ng=1 ad=1.692p as=1.692p pd=10.63u ps=10.63u
+XMuat rat xs vdr vdd sg13_lv_pmos w=14.925u l=4u ng=3 ad=3.582p as=3.582p pd=21.73u ps=21.73u
+XSua ra rngi rat vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 4u/4u pair replica
 XMr ra vcmref sm vss sg13_lv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * Rm ~24 kOhm, the loss resistor's mix, flat over temperature
@@ -114,9 +153,19 @@ XRm2 smm vss vss rhigh w=2.5u l=24.6u b=0
 * against the stage's output conductance, which takes ~1.1% off k over the same range. The rhigh
 * parts are 5u wide so Ra adds little to the R/Ra mismatch.
 XRa1 ra ram vss rsil w=0.5u l=1050.5u b=0
-XRa2 ram vcmref vss rhigh w=5u l=72.23u b=0
-XRa3 vcmref rbm vss rsil w=0.5u l=1050.5u b=0
+XRa2 ram ya vss rhigh w=5u l=72.23u b=0
+XRa3 yb rbm vss rsil w=0.5u l=1050.5u b=0
 XRa4 rbm rb vss rhigh w=5u l=72.23u b=0
+* range segments and bypass gates, as the loss resistors' with the gates scaled by R/(Ra/2), so
+* Ron keeps the same share of both and k holds at rng = 0
+XRa5 ya yam vss rsil w=0.5u l=3151.5u b=0
+XRa6 yam vcmref vss rhigh w=5u l=216.69u b=0
+XRa7 vcmref ybm vss rsil w=0.5u l=3151.5u b=0
+XRa8 ybm yb vss rhigh w=5u l=216.69u b=0
+XMya1 ya rngb vcmref vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=8.52u ps=17.04u
+XMya2 ya rngi vcmref vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.28u
+XMyb1 yb rngb vcmref vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=8.52u ps=17.04u
+XMyb2 yb rngi vcmref vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.28u
 
 * VLOAD
 * 16u/3u diode in four fingers fed one tail unit, so the stages' 12u/3u loads carry 0.75 of it
@@ -133,6 +182,20 @@ XMcp vcmb vload vdd vdd sg13_lv_pmos w=8u l=3u ng=2 ad=1.52p as=2.72p pd=8.76u p
 XMcr vcmb vcmref cs2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 4u/2u: the CMFB tail's size
 XMct cs2 vcmb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* RANGE LINES
+* rngi and rngb for the core's bypass and share gates. vtail3 and vload3 follow vtail and vload
+* with rng = 0 and hold the three-quarter slices off with rng = 1.
+XMr1 rngb rng vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMr2 rngb rng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMr3 rngi rngb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMr4 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt3n vtail3 rngb vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt3p vtail3 rngi vtail vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMt3z vtail3 rngi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMl3n vload3 rngb vload vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMl3p vload3 rngi vload vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMl3u vload3 rngb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RDY
 * rd rises once a quarter tail unit from vload (XMrp) exceeds a fixed sink on ng (XMrn, 0.4 uA at
@@ -160,4 +223,8 @@ XWt vtail vss cparasitic c=45f
 XWl vload vss cparasitic c=45f
 XWc vcmb vss cparasitic c=45f
 XWr vcmref vss cparasitic c=45f
+XWt3 vtail3 vss cparasitic c=45f
+XWl3 vload3 vss cparasitic c=45f
+XWri rngi vss cparasitic c=45f
+XWrb rngb vss cparasitic c=45f
 .ends pr_bias
