@@ -7,7 +7,9 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * range, 0 for 1 MHz and 1 for 250 kHz
 .param rng=0
 * en timing, for the mode runs that take en low pwen after its rise and high again at ten + peren
-.param tren=5n pwen=1 peren=2 tstop=34u idle=1
+.param tren=5n pwen=1 peren=2 idle=1
+* record length, four times as long at 250 kHz
+.param tstop={34u*(1+3*rng)}
 * With pull = 1 every output is pulled through 1 kOhm to prail (0, or 1 for vdd) until 0.9 us, so
 * the mode runs can start from either rail.
 .param tvdd=100n pull=0 prail=0

@@ -19,11 +19,12 @@ def main(argv) -> int:
     path = Path(argv[1]) if len(argv) > 1 else run_dir / "ring.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", nominal.TRIM_VDD))
     temp = float(os.environ.get("SIGNOFF_TEMP", nominal.TRIM_TEMP))
+    rng = int(float(os.environ.get("SIGNOFF_RNG", 0)))
 
     # RECORD AT DEFAULT CODES
     try:
         rec = read_record(path)
-        check_meta(rec, nominal.FT_DEFAULT, nominal.GT_DEFAULT, temp, vdd)
+        check_meta(rec, nominal.FT_DEFAULT, nominal.GT_DEFAULT, temp, vdd, rng=rng)
     except RecordError as e:
         print(f"ring_post: record refused: {e}")
         return 2
@@ -32,7 +33,7 @@ def main(argv) -> int:
     # idis_na is not printed here, because the deck measures it in its own en-low run.
     status = 0
     try:
-        figures = ring_figures(rec, T_EN, vdd)
+        figures = ring_figures(rec, T_EN, vdd, scale=nominal.RANGE_SCALE[rng])
         for line in figures.lines():
             print(line)
     except NotSustained as e:

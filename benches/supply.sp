@@ -7,7 +7,9 @@ pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it ma
 .param b5={floor(ftc/32)} b4={floor(ftc/16)-2*floor(ftc/32)} b3={floor(ftc/8)-2*floor(ftc/16)}
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
-.csparam vddv={vdd} ftv={ftc} gtv={gtc}
+.csparam vddv={vdd} ftv={ftc} gtv={gtc} rngv={rng}
+* print step, record and maximum step from the period, four times as long at 250 kHz
+.csparam tstepv={2n*(1+3*rng)} tstopv={56u*(1+3*rng)} tmaxv={5n*(1+3*rng)}
 
 * SUPPLY WITH TONE
 * the tone in series with the power-up ramp, into vdd through 1 Ohm
@@ -54,13 +56,13 @@ C315 ph315 0 0.2p
 .control
 set noaskquit
 * power-up from 0 V with no operating point, as in the ring bench
-tran 2n 56u 0 5n uic
+tran $&tstepv $&tstopv 0 $&tmaxv uic
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata supply.txt v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) i(vsup)
 let tv = @rref[temp]
-echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv run=ring" > supply.meta
+echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv rng=$&rngv run=ring" > supply.meta
 .endc
 .end

@@ -11,11 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pennon import nominal  # noqa: E402
-from pennon.measure import DIFF_PAIRS, MeasureError, check_sustained, differential  # noqa: E402
+from pennon.measure import (DIFF_PAIRS, SUSTAIN_SPAN, MeasureError, check_sustained,  # noqa: E402
+                            differential)
 from pennon.record import RecordError, check_meta, read_record  # noqa: E402
 
 F_TONE = 200e3  # Hz, the deck's tone on VDD
-SPAN = 40e-6  # s, analysed at the end of the record
+SPAN = 40e-6  # s, analysed at the end of the record, four times as long at 250 kHz
 
 
 def blackman_harris(n: int) -> np.ndarray:
@@ -52,16 +53,19 @@ def main(argv) -> int:
     path = Path(argv[1]) if len(argv) > 1 else run_dir / "supply.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", nominal.TRIM_VDD))
     temp = float(os.environ.get("SIGNOFF_TEMP", nominal.TRIM_TEMP))
+    rng = int(float(os.environ.get("SIGNOFF_RNG", 0)))
+    scale = nominal.RANGE_SCALE[rng]
 
     # RECORD AND SUSTAINED CHECK
     try:
         rec = read_record(path)
-        check_meta(rec, nominal.FT_DEFAULT, nominal.GT_DEFAULT, temp, vdd)
-        sustained = check_sustained(rec)
-        rec.require_span(rec.t_end - SPAN, "the sideband window (40 us)")
+        check_meta(rec, nominal.FT_DEFAULT, nominal.GT_DEFAULT, temp, vdd, rng=rng)
+        sustained = check_sustained(rec, span=SUSTAIN_SPAN * scale)
+        span = SPAN * scale
+        rec.require_span(rec.t_end - span, f"the sideband window ({span * 1e6:g} us)")
 
         # WORST SIDEBAND OF THE FOUR PAIRS
-        late = rec.t >= rec.t_end - SPAN
+        late = rec.t >= rec.t_end - span
         worst = -math.inf
         for pair in DIFF_PAIRS:
             lower, upper = sidebands(rec.t[late], differential(rec, pair)[late],

@@ -18,13 +18,14 @@ class Chip(ABC):
     # rdy comes 0.8 to 1.6 us after en and the kick's hold lasts 1.0 to 3.3 us more, so en +
     # 0.3 us is safely before the release. The growth fit finds the growing stretch after it.
     t_release: float = 1e-6 + 0.3e-6
-    t_stop: float | None = None  # s, record length; None keeps the instrument's own
+    t_stop: float | None = None  # s, record length at 1 MHz; None keeps the instrument's own
 
     def __init__(self) -> None:
         self.ft = nominal.FT_DEFAULT
         self.gt = nominal.GT_DEFAULT
         self.temp = nominal.TRIM_TEMP
         self.vdd = nominal.TRIM_VDD
+        self.rng = 0
 
     @property
     def codes(self) -> tuple:
@@ -38,6 +39,17 @@ class Chip(ABC):
         if not nominal.GT_MIN <= gt <= nominal.GT_MAX:
             raise ValueError(f"gt = {gt} is not a code {nominal.GT_MIN}..{nominal.GT_MAX}")
         self.ft, self.gt = ft, gt
+
+    def set_range(self, rng: int) -> None:
+        """The range pin, 0 for 1 MHz and 1 for 250 kHz."""
+        if int(rng) not in nominal.RANGE_SCALE:
+            raise ValueError(f"rng = {rng} is not 0 or 1")
+        self.rng = int(rng)
+
+    @property
+    def time_scale(self) -> float:
+        """Periods, growth and record lengths against the 1 MHz range."""
+        return nominal.RANGE_SCALE[self.rng]
 
     def set_conditions(self, temp: float, vdd: float) -> None:
         """Chamber temperature (C) and supply (V) for the next runs."""
@@ -94,9 +106,9 @@ class SpiceChip(Chip):
         # OVERRIDES
         # The last .param of a name wins, so these go just before .end. idle=0 skips the
         # disabled-current run, which a tester's trim never reads.
-        tail = [".param idle=0", f".param vdd={self.vdd:g}"]
+        tail = [".param idle=0", f".param vdd={self.vdd:g}", f".param rng={self.rng}"]
         if self.t_stop:
-            tail.append(f".param tstop={self.t_stop:g}")
+            tail.append(f".param tstop={self.t_stop * self.time_scale:g}")
         return "\n".join([title, header, f".include {self.netlist}", body.rstrip(), *tail, ".end",
                           ""])
 

@@ -16,7 +16,7 @@ H_MAX = 10  # THD over harmonics 2..10
 # SUSTAINED CHECK
 SUSTAIN_MIN_PP = 0.200  # V, each differential pair over the last 10 cycles
 SUSTAIN_RATIO = 0.98  # envelope of the last span against the span before
-SUSTAIN_SPAN = 5e-6  # s
+SUSTAIN_SPAN = 5e-6  # s, at 1 MHz; times scale with the period in the 250 kHz range
 SUSTAIN_CYCLES = 10
 
 IREF = 10e-6  # A, counted as drawn from VDD in the power figure
@@ -331,18 +331,20 @@ class Growth:
 
 def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: float = 0.020,
                 top: float = 0.150, settle: float = 0.3e-6, min_span: float = 0.3e-6,
-                resid_tol: float = 0.02, shape_tol: float = 0.25) -> Growth:
+                resid_tol: float = 0.02, shape_tol: float = 0.25, scale: float = 1.0) -> Growth:
     """Growth rate sigma of the start-up envelope, read in small signal only (below top, V pp).
 
     The window ends where the quadrature envelope first passes top. It grows back in time while
     one straight line through ln(envelope) holds every point within resid_tol, the envelope
-    stays above floor and the time stays after t_release + settle. The kick's hold and release,
+    stays above floor and the time stays after t_release + settle. settle, min_span and the
+    window's step are times at 1 MHz and grow by scale in the 250 kHz range. The kick's hold and release,
     where the envelope is flat or dips, end it. A window whose two halves grow at rates more
     than shape_tol apart is refused, because a kick that leaves the ring near top gives an
     approach to a plateau, not a growth.
     """
     # The settle of 0.3 us leaves e^-3.5 of the ring's other three modes, which decay at
     # (1 + k/sqrt(2))/tau or faster.
+    settle, min_span = settle * scale, min_span * scale
     t, env = quadrature_envelope(rec, f)
     start = t_release + settle
     after = np.nonzero(t >= start)[0]
@@ -359,9 +361,9 @@ def growth_rate(rec: Record, t_release: float, f: float | None = None, floor: fl
                            f"after {start * 1e6:.3g} us")
     i1 = i0 + int(over[0])
 
-    # WINDOW, BACK FROM THE TOP IN 50 NS STEPS
+    # WINDOW, BACK FROM THE TOP IN 50 NS STEPS (AT 1 MHZ)
     log_env = np.log(np.maximum(env, 1e-9))
-    step = max(1, int(round(0.05e-6 / rec.dt)))
+    step = max(1, int(round(0.05e-6 * scale / rec.dt)))
     j = i1 - max(2, int(round(min_span / rec.dt)))
     if j < i0:
         raise MeasureError(f"growth fit: the envelope reaches {top * 1e3:.0f} mVpp within "
@@ -442,9 +444,10 @@ class RingFigures:
                 f"amp_min_mvpp = {self.amp_min_mvpp:.2f}"]
 
 
-def ring_figures(rec: Record, t_en: float, vdd: float, n_cycles: int = MIN_CYCLES) -> RingFigures:
+def ring_figures(rec: Record, t_en: float, vdd: float, n_cycles: int = MIN_CYCLES,
+                 scale: float = 1.0) -> RingFigures:
     """Every ring figure from one record, after the sustained check (raises NotSustained)."""
-    sustained = check_sustained(rec)
+    sustained = check_sustained(rec, span=SUSTAIN_SPAN * scale)
     f = sustained.freq.f
     h = harmonics(rec, PHASES, f, n_cycles)
     ph = phases_from(h)

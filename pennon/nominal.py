@@ -48,6 +48,17 @@ BOX_HIGH = 1.5903 / 1.5829
 READ_BIAS = 1.5885 / 1.5737
 
 
+# RANGES
+# rng = 1 scales every stage's impedance by four at the same shape, so the codes, the gain steps
+# and the box keep their ratios and only the time scale and the target move.
+RANGE_SCALE = {0: 1.0, 1: 4.0}
+
+
+def f_target(rng: int = 0) -> float:
+    """The trim's target in range rng (Hz)."""
+    return F_TARGET / RANGE_SCALE[int(rng)]
+
+
 def c_code(ft) -> float:
     """Whole capacitance per output at code ft (F)."""
     return C0 + np.asarray(ft, dtype=float) * CU

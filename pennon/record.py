@@ -37,7 +37,18 @@ class Meta:
     fields: dict = field(default_factory=dict, compare=False)
 
     def line(self) -> str:
-        return format_meta(self.ft, self.gt, self.temp, self.vdd, self.run)
+        return format_meta(self.ft, self.gt, self.temp, self.vdd, self.run, self.rng)
+
+    @property
+    def rng(self) -> int | None:
+        """The range pin as the deck echoed it, None if the sidecar does not say."""
+        text = self.fields.get("rng")
+        if text is None:
+            return None
+        value = float(text)
+        if value not in (0.0, 1.0):
+            raise RecordError(f"rng={text} is not 0 or 1")
+        return int(value)
 
 
 def _canonical(name: str) -> str:
@@ -140,10 +151,14 @@ def sidecar_path(path) -> Path:
     return Path(path).with_suffix(".meta")
 
 
-def format_meta(ft: int, gt: int, temp: float, vdd: float, run: str) -> str:
+def format_meta(ft: int, gt: int, temp: float, vdd: float, run: str,
+                rng: int | None = None) -> str:
     """The sidecar line, with gt as two binary digits."""
     code = int(gt)
-    return f"codes ft={int(ft)} gt={code >> 1 & 1}{code & 1} temp={temp:g} vdd={vdd:g} run={run}"
+    line = f"codes ft={int(ft)} gt={code >> 1 & 1}{code & 1} temp={temp:g} vdd={vdd:g}"
+    if rng is not None:
+        line += f" rng={int(rng)}"
+    return f"{line} run={run}"
 
 
 def _gt_value(text: str) -> int:
@@ -199,7 +214,7 @@ def read_meta(path) -> Meta:
 
 
 def check_meta(record: Record, ft: int, gt: int, temp: float, vdd: float,
-               run: str | None = None) -> Meta:
+               run: str | None = None, rng: int | None = None) -> Meta:
     """Refuse a record that this request did not make (StaleRecord); returns its Meta."""
     meta = record.meta
     where = record.path or "record"
@@ -216,6 +231,9 @@ def check_meta(record: Record, ft: int, gt: int, temp: float, vdd: float,
         wrong.append(f"vdd={meta.vdd:g} (asked {vdd:g})")
     if run is not None and meta.run != run:
         wrong.append(f"run={meta.run} (asked {run})")
+    if rng is not None and meta.rng != int(rng):
+        said = "nothing" if meta.rng is None else meta.rng
+        wrong.append(f"rng={said} (asked {int(rng)})")
     if wrong:
         raise StaleRecord(f"{where}: stale record, its sidecar says " + ", ".join(wrong))
     return meta

@@ -76,7 +76,7 @@ class SynthChip(Chip):
         columns = ([t] + [VCM + v[:, i] / 2 for i in range(4)]
                    + [VCM - v[:, i] / 2 for i in range(4)])
         columns.append(-supply)
-        meta = Meta(self.ft, self.gt, self.temp, self.vdd, run_id)
+        meta = Meta(self.ft, self.gt, self.temp, self.vdd, run_id, {"rng": str(self.rng)})
         write_record(self.path, names, columns, meta)
         return read_record(self.path)
 

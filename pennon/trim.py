@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from . import model, nominal
 from .chip import Chip
-from .measure import Growth, MeasureError, check_sustained, growth_rate
+from .measure import SUSTAIN_SPAN, Growth, MeasureError, check_sustained, growth_rate
 from .record import RecordError, check_meta
 
 MAX_RUNS = 3
@@ -143,11 +143,11 @@ class _Runs:
         run_id = f"{self.prefix}r{len(self.readings) + 1}"
         self.chip.set_codes(ft, gt)
         rec = self.chip.run(run_id)
-        check_meta(rec, ft, gt, self.temp, self.vdd, run_id)  # StaleRecord
+        check_meta(rec, ft, gt, self.temp, self.vdd, run_id, self.chip.rng)  # StaleRecord
         rd = Reading(run_id, ft, gt, sustained=False)
         self.readings.append(rd)
         try:
-            s = check_sustained(rec)
+            s = check_sustained(rec, span=SUSTAIN_SPAN * self.chip.time_scale)
         except MeasureError as e:  # NotSustained, or cycles too irregular to be a ring
             rd.note = str(e)
             return rec, rd
@@ -163,9 +163,12 @@ def _refuse(chip: Chip, reason: str, message: str, result: TrimResult):
     raise TrimError(reason, message, result)
 
 
-def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.TRIM_TEMP,
+def trim(chip: Chip, f_target: float | None = None, temp: float = nominal.TRIM_TEMP,
          vdd: float = nominal.TRIM_VDD, prefix: str | None = None) -> TrimResult:
-    """Trim one part; returns a TrimResult, or raises TrimError with the default codes set."""
+    """Trim one part in the range its rng pin selects; returns a TrimResult, or raises TrimError
+    with the default codes set. f_target defaults to the range's own (1 MHz or 250 kHz)."""
+    if f_target is None:
+        f_target = nominal.f_target(chip.rng)
     if prefix is None:
         prefix = f"t{os.getpid()}x{next(_SERIAL)}"
     chip.set_conditions(temp, vdd)
@@ -179,7 +182,7 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
             _refuse(chip, "no_oscillation", f"no oscillation at gt = 11: {rd.note}", res)
         f32 = rd.f_hz
         try:
-            g = growth_rate(rec, chip.t_release, f32)
+            g = growth_rate(rec, chip.t_release, f32, scale=chip.time_scale)
         except MeasureError as e:
             _refuse(chip, "k_unread", str(e), res)
         rd.sigma, rd.growth = g.sigma, g
@@ -192,7 +195,8 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
         # FREQUENCY CODE FROM THE MODEL
         ft, in_range = choose_ft(f32, res.k11, gt, f_target)
         if not in_range:
-            _refuse(chip, "ft_range", f"1 MHz needs a code outside 0..63 (nearest {ft})", res)
+            _refuse(chip, "ft_range", f"{f_target / 1e6:g} MHz needs a code outside 0..63 "
+                    f"(nearest {ft})", res)
         res.f_predicted_hz = predict_f(f32, res.k11, ft, gt)
 
         # VERIFY, ONE STEP IF FURTHER THAN HALF A STEP
@@ -203,7 +207,8 @@ def trim(chip: Chip, f_target: float = nominal.F_TARGET, temp: float = nominal.T
             # same gain code, so only the capacitance ratio moves f: recompute from this reading
             new, in_range = choose_ft_from(rd.f_hz, ft, f_target)
             if not in_range:
-                _refuse(chip, "ft_range", f"1 MHz needs a code outside 0..63 (nearest {new})", res)
+                _refuse(chip, "ft_range", f"{f_target / 1e6:g} MHz needs a code outside 0..63 "
+                        f"(nearest {new})", res)
             if new != ft:
                 res.f_predicted_hz = rd.f_hz * float(nominal.c_code(ft) / nominal.c_code(new))
                 ft = new

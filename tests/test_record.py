@@ -98,6 +98,14 @@ def test_out_of_range_codes_refused():
         parse_meta("codes ft=4 gt=7 temp=27 vdd=1.2 run=a")
 
 
+def test_range_in_the_sidecar():
+    meta = parse_meta("codes ft=26 gt=11 temp=27 vdd=1.2 rng=1 run=a")
+    assert meta.rng == 1
+    assert parse_meta("codes ft=26 gt=11 temp=27 vdd=1.2 run=a").rng is None
+    with pytest.raises(RecordError, match="rng=2"):
+        parse_meta("codes ft=26 gt=11 temp=27 vdd=1.2 rng=2 run=a").rng
+
+
 def test_write_then_read_round_trip(tmp_path):
     t = np.arange(100) * 2e-9
     meta = Meta(17, 2, -40.0, 1.08, "x7")

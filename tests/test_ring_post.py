@@ -31,7 +31,7 @@ def run_post(tmp_path, case, meta):
 
 
 def test_prints_every_ring_figure(tmp_path):
-    done, figures, truth = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1"))
+    done, figures, truth = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1", {"rng": "0"}))
     assert done.returncode == 0, done.stdout + done.stderr
     assert list(figures) == FIGURES
     assert figures["f_mhz"] == pytest.approx(1.0, rel=1e-5)
@@ -41,14 +41,27 @@ def test_prints_every_ring_figure(tmp_path):
 
 
 def test_decaying_ring_prints_no_ring_figure(tmp_path):
-    done, figures, _ = run_post(tmp_path, "decay_large", Meta(26, 3, 27.0, 1.2, "r1"))
+    done, figures, _ = run_post(tmp_path, "decay_large", Meta(26, 3, 27.0, 1.2, "r1", {"rng": "0"}))
     assert done.returncode != 0
     assert "not sustained" in done.stdout
     assert not set(figures) & set(FIGURES)
 
 
 def test_stale_sidecar_refused(tmp_path):
-    done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1"))
+    done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1", {"rng": "0"}))
     assert done.returncode != 0
     assert "stale record" in done.stdout
     assert figures == {}
+
+
+def test_record_of_the_other_range_is_refused(tmp_path):
+    done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1", {"rng": "1"}))
+    assert done.returncode == 2
+    assert "rng=1 (asked 0)" in done.stdout
+    assert figures == {}
+
+
+def test_record_without_range_is_refused(tmp_path):
+    done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 27.0, 1.2, "r1"))
+    assert done.returncode == 2
+    assert "rng=nothing" in done.stdout

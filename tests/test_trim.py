@@ -38,6 +38,27 @@ def test_trim_reaches_1mhz(tmp_path, r, c, k11):
     assert f == pytest.approx(res.f_hz, rel=1e-9)
 
 
+@pytest.mark.parametrize("r, c, k11", SPREADS[:3])
+def test_trim_reaches_250khz_in_the_low_range(tmp_path, r, c, k11):
+    # rng = 1: four times the impedance at the same shape, so four times the time scale
+    chip = SynthChip(tmp_path, r_scale=4 * r, c_scale=c, k11=k11, t_stop=100e-6, dt=8e-9)
+    chip.set_range(1)
+    res = trim(chip)
+    assert res.f_target == 250e3
+    assert abs(res.f_hz / 250e3 - 1) <= F_TOL, res
+    assert res.k11 == pytest.approx(k11, rel=K_TOL)
+    assert res.gt == choose_gt(k11)[0]
+    assert chip.run("check").meta.rng == 1
+
+
+def test_record_of_the_other_range_refused(tmp_path):
+    chip = SynthChip(tmp_path, mode="stale")
+    chip.run("r1")
+    chip.set_range(1)
+    err = _refused(chip, "record")
+    assert "rng=0 (asked 1)" in str(err)
+
+
 def _refused(chip, reason):
     with pytest.raises(TrimError) as e:
         trim(chip)
