@@ -6,7 +6,7 @@ PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
 .PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
-        mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean
+        mode-gt00 mode-range-low mode-range-high mode-range stack modes ring-codes crossings trim-cap docs-plots clean
 
 all: netlists
 
@@ -85,6 +85,20 @@ mode-vdd-ramp: venv
 mode-gt00: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/mode_gt00_$(CORNER) gtc=0 idle=0 > /dev/null
 	$(PY) benches/mode_post.py gt00 build/run/mode_gt00_$(CORNER)
+mode-range-low: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_low_$(CORNER) rng=0 trng=30u tstop=150u idle=0 > /dev/null
+	$(PY) benches/mode_post.py range_low build/run/mode_range_low_$(CORNER)
+mode-range-high: venv
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_high_$(CORNER) rng=1 trng=100u tstop=140u idle=0 > /dev/null
+	$(PY) benches/mode_post.py range_high build/run/mode_range_high_$(CORNER)
+# both range changes at tt, slow and fast, two runs at a time (results in doc/design-notes.md)
+RANGE_CORNERS := tt slow fast
+mode-range:
+	$(MAKE) -j2 -k $(foreach c,$(RANGE_CORNERS),mode-range-low-at-$(c) mode-range-high-at-$(c))
+mode-range-low-at-%:
+	$(MAKE) --no-print-directory mode-range-low CORNER=$*
+mode-range-high-at-%:
+	$(MAKE) --no-print-directory mode-range-high CORNER=$*
 stack: netlists
 	tools/simrun $(CORNER) benches/stack.sp build/run/stack_$(CORNER)
 mode-kick-off: venv
@@ -161,9 +175,19 @@ MISMATCH_RUNS    := $(foreach c,$(MISMATCH_CORNERS),$(MISMATCH_SEEDS:%=mismatch-
 RING_SEEDS       := $(shell seq 0 10)
 RING_RUNS        := $(foreach c,$(MISMATCH_CORNERS),$(RING_SEEDS:%=mismatch-ring-$(c)-%))
 
-.PHONY: model-corners model-records model-mismatch datasheet-plots
+.PHONY: model-corners model-records model-mismatch model-low-range datasheet-plots
 model-corners: venv netlists layout
 	$(MAKE) -j2 $(MODEL_CORNERS:%=model-at-%)
+# The model against the transistor ring at 250 kHz, tt, slow and fast (results in
+# doc/model-records.md by `make model-records`)
+LOW_RANGE_CORNERS := tt slow fast
+model-low-range: venv netlists layout
+	$(MAKE) -j2 -k $(LOW_RANGE_CORNERS:%=model-low-range-at-%)
+model-low-range-at-%:
+	@mkdir -p build/signoff
+	rm -f build/signoff/model_r1_$*/spec/model/$*_rng_1.0/model_params.json
+	signoff sim signoff/pennon_ring.toml model --corner $* --at rng=1 --samples 0 --out build/signoff/model_r1_$* \
+	  > build/signoff/model_r1_$*.log 2>&1 || (tail -5 build/signoff/model_r1_$*.log; false)
 model-at-%:
 	@mkdir -p build/signoff
 	rm -f build/signoff/model_$*/spec/model/$*/model_params.json

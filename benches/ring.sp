@@ -4,8 +4,8 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 * RUN PARAMETERS
 * default codes
 .param ftc=26 gtc=3 ten=1u
-* range, 0 for 1 MHz and 1 for 250 kHz
-.param rng=0
+* range, 0 for 1 MHz and 1 for 250 kHz; the mode runs toggle it at trng
+.param rng=0 trng=1
 * en timing, for the mode runs that take en low pwen after its rise and high again at ten + peren
 .param tren=5n pwen=1 peren=2 idle=1
 * record length, four times as long at 250 kHz
@@ -37,7 +37,7 @@ Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
 Ren end en 1k
-Vrng rngd 0 {rng*vdd}
+Vrng rngd 0 pwl(0 {rng*vdd} {trng} {rng*vdd} {trng+5n} {(1-rng)*vdd})
 Rrng rngd rng 1k
 Vf5 f5d 0 {b5*vdd}
 Vf4 f4d 0 {b4*vdd}

@@ -4,7 +4,9 @@ pennon-ring design review
 The plan was reviewed before any circuit by reviewers who had only the requirements and the plan
 (R1 to R9, and the cases C1 and C2 on the trim and the tester); the first landing was reviewed on
 its netlists, benches and sign-off records, with runs at the crossings that no corner then covered
-(R10 to R14). Each finding below has its failing case, its severity, the fix or the reason for
+(R10 to R14). The plan's sections 9 to 11 (the second range, the amplitude loop, every block
+drawn) were reviewed before their design (R15 to R19), and the signed-off macro with its drawn
+core after its landing (R20 to R24). Each finding below has its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. No requirement was eased for any of them.
 
 "Sign-off" is ``signoff run signoff/pennon_ring.toml`` (CI runs it whole); its rows on the ring,
@@ -154,3 +156,52 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
        0.2 pF per phase in test and service.
      - The chip interface (pennon/chip.py) and the datasheet; every simulated trim and row run
        connects the same 0.2 pF. No circuit test.
+   * - R15
+     - A single-device squarer in the amplitude detector leaves an offset term that does not
+       cancel over the eight phases.
+     - high
+     - Not built yet: the amplitude-control loop (pin agc, pr_agc, architecture section 10) has
+       no circuit. The finding binds its design.
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R16
+     - THD at most 0.5% at 300 mVpp needs a wider linear range than planned (1.16% seen).
+     - high
+     - Not built yet (amplitude loop).
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R17
+     - The envelope loop settles after the records end, and its gain must scale at 250 kHz.
+     - medium
+     - Not built yet (amplitude loop).
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R18
+     - The sign-off grows past the CI budget with the new modes (145 CPU-minutes before them,
+       4 to 8 times that with longer records at 250 kHz).
+     - high
+     - Maximum time step and record lengths from the period; the kick's three dummy copies keep
+       only the devices that load the outputs (pr_kick_load); the 250 kHz rows run at tt, slow
+       and fast, and its trim rows share one trim each (the trim_box bench: one trim, then the
+       box's four corners); phase error at 250 kHz from the model.
+     - The README's CI section: wall time and CPU-minutes of the clean-clone run and the
+       CPU-seconds of each bench.
+   * - R19
+     - A 4x capacitor bank for 250 kHz takes 76% of the kit's recommended MIM per chip.
+     - high
+     - The range scales the stage's impedance (a 3R segment with a bypass gate on every loss
+       resistor, a switched three-quarter slice of Gm, loads and share), with no new MIM.
+     - The core's MIM area from layout/pr_core.tcl (README, Area). The assembled macro's
+       configuration that would print the total is not built (signoff/pending,
+       pennon_ring_macro).
+   * - R21
+     - benches/servo.sp broke only the vtail path, one of the servo's three loops (partial
+       margin 67.5 deg at tt, 64.7 deg at ss_bcs).
+     - medium
+     - The servo bench breaks the loop at xs, where every loop passes, with dummy gate copies
+       (XMftd, XMupd, XMuptd, XMuad, XMuatd) restoring xs's load.
+     - Row servo_stability. Design runs (``make servo``, schematic): 75.7, 82.6, 73.3, 77.3 and
+       76.0 deg at tt, slow, fast, ss_bcs and ff_wcs with rng = 0; 91.5, 89.6 and 92.4 deg at
+       tt, slow and fast with rng = 1.
+   * - Minor
+     - A 20 ns low glitch on en collapses the ring, which restarts about 5 us later.
+     - low
+     - By design (en resets the bias and the kick); the datasheet says so.
+     - Datasheet, Operation.

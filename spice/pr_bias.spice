@@ -168,12 +168,15 @@ XMyb1 yb rngb vcmref vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=8.5
 XMyb2 yb rngi vcmref vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.28u
 
 * VLOAD
-* 16u/3u diode in four fingers fed one tail unit, so the stages' 12u/3u loads carry 0.75 of it
-XMld vload vload vdd vdd sg13_lv_pmos w=16u l=3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* 12u/3u diode in the loads' 3u fingers fed 0.75 of a tail unit, which the stages' 12u/3u loads
+* copy. The fingers match because a 4u finger carries 4% more per width than a 3u one.
+XMld vload vload vdd vdd sg13_lv_pmos w=12u l=3u ng=4 ad=2.16p as=3.24p pd=14.88u ps=21.96u
 XMls vload en vls vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 8u/4u at vcmref, the stage pair's size, so XMlt sees the stage tails' Vds
-XMlr vls vcmref ls vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMlt ls vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 6u/4u at vcmref in the pair's 2u fingers, so XMlt sees the stage tails' Vds
+XMlr vls vcmref ls vss sg13_lv_nmos w=6u l=4u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
+* 6u/2u in the tails' 2u fingers, 0.75 of a tail unit. It stays whole with rng = 1, because vtail
+* holds its Vov and the loads' quarter slice then takes a quarter of the same diode current.
+XMlt ls vtail vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=8.72u ps=8.72u
 
 * VCMB
 * 8u/3u from vload: half a tail unit
