@@ -164,7 +164,11 @@ extract: build/extracted/pr_core.spice
 build/extracted/pr_core.spice: build/layout/pr_core.gds spice/pr_core.spice spice/pr_stage.spice spice/pr_gm.spice spice/pr_cmfb.spice
 	signoff extract signoff/pr_core.toml pr_core
 
-# MODEL RECORDS (outside CI, results in doc/model-records.md)
+# MODEL RECORDS (outside CI, results in doc/model-records.md and doc/model-records-250k.md)
+# VIEW=schematic runs them before the core is drawn and extracted
+RNG  ?= 0
+VIEW ?= extracted
+RTAG := $(if $(filter 1,$(RNG)),_r1,)
 # Parameters from the `model` bench at each corner, then the model's sweeps. The mismatch
 # runs take the extracted core at slow and fast, 30 fixed seeds each. Two runs at a time.
 MODEL_CORNERS    := tt slow fast ss_bcs ff_wcs
@@ -181,12 +185,13 @@ model-corners: venv netlists layout
 # The model against the transistor ring at 250 kHz, tt, slow and fast (results in
 # doc/model-records.md by `make model-records`)
 LOW_RANGE_CORNERS := tt slow fast
-model-low-range: venv netlists layout
-	$(MAKE) -j2 -k $(LOW_RANGE_CORNERS:%=model-low-range-at-%)
+model-low-range: venv netlists $(if $(filter extracted,$(VIEW)),layout,)
+	$(MAKE) -j2 -k $(LOW_RANGE_CORNERS:%=model-low-range-at-%) || true
+	$(PY) benches/model_records.py low-range
 model-low-range-at-%:
 	@mkdir -p build/signoff
 	rm -f build/signoff/model_r1_$*/spec/model/$*_rng_1.0/model_params.json
-	signoff sim signoff/pennon_ring.toml model --corner $* --at rng=1 --samples 0 --out build/signoff/model_r1_$* \
+	signoff sim signoff/pennon_ring.toml model --corner $* --at rng=1 --samples 0 $(if $(filter schematic,$(VIEW)),--schematic,) --out build/signoff/model_r1_$* \
 	  > build/signoff/model_r1_$*.log 2>&1 || (tail -5 build/signoff/model_r1_$*.log; false)
 model-at-%:
 	@mkdir -p build/signoff
@@ -198,18 +203,19 @@ model-at-%:
 model-records: venv
 	$(PY) benches/model_records.py records
 
-# A seed whose run fails is listed as a failure, after the others are read.
-model-mismatch: venv extract
+# A seed whose run fails is listed as a failure, after the others are read. RNG=1 runs the
+# 250 kHz range (results in doc/model-records-250k.md, after `make model-low-range`).
+model-mismatch: venv $(if $(filter extracted,$(VIEW)),extract,)
 	$(MAKE) -j2 -k $(MISMATCH_RUNS) $(RING_RUNS) || true
-	$(PY) benches/model_records.py mismatch
+	$(PY) benches/model_records.py mismatch --rng $(RNG) --view $(VIEW)
 mismatch-ring-%:
-	rm -f build/run/model_ring_$(subst -,_s,$*)/ring.txt
-	tools/simrun $(word 1,$(subst -, ,$*)) benches/ring.sp build/run/model_ring_$(subst -,_s,$*) \
-	  view=extracted idle=0 $(filter-out seed=0,seed=$(word 2,$(subst -, ,$*))) > /dev/null
+	rm -f build/run/model_ring_$(subst -,_s,$*)$(RTAG)/ring.txt
+	tools/simrun $(word 1,$(subst -, ,$*)) benches/ring.sp build/run/model_ring_$(subst -,_s,$*)$(RTAG) \
+	  view=$(VIEW) idle=0 rng=$(RNG) $(filter-out seed=0,seed=$(word 2,$(subst -, ,$*))) > /dev/null
 mismatch-%:
-	rm -f build/run/model_mismatch_$(subst -,_s,$*)/model_mismatch.txt
-	tools/simrun $(word 1,$(subst -, ,$*)) benches/model_mismatch.sp build/run/model_mismatch_$(subst -,_s,$*) \
-	  view=extracted seed=$(word 2,$(subst -, ,$*)) > /dev/null
+	rm -f build/run/model_mismatch_$(subst -,_s,$*)$(RTAG)/model_mismatch.txt
+	tools/simrun $(word 1,$(subst -, ,$*)) benches/model_mismatch.sp build/run/model_mismatch_$(subst -,_s,$*)$(RTAG) \
+	  view=$(VIEW) rng=$(RNG) seed=$(word 2,$(subst -, ,$*)) > /dev/null
 
 datasheet-plots: model-records docs-plots
 	$(PY) -c "import sys; from pennon import plot, record; \

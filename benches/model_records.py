@@ -40,6 +40,7 @@ TRANSISTOR_DRIFT_PCT = 2.09
 
 # MISMATCH
 MISMATCH_CORNERS = ("slow", "fast")
+LOW_RANGE_CORNERS = ("tt", "slow", "fast")
 SEEDS = tuple(range(1, 31))
 STAGES = (2, 3, 4)  # node 1 is held, so stage 1 is not read
 DRAWS = 200
@@ -52,6 +53,7 @@ TRANSISTOR_QUAD_3SIGMA = {"slow": 0.890, "fast": 1.169}
 BUILD = ROOT / "build"
 OUT = BUILD / "model-records"
 DOC = ROOT / "doc" / "model-records.md"
+DOC_LOW = ROOT / "doc" / "model-records-250k.md"
 IMG = ROOT / "doc" / "img"
 
 
@@ -59,16 +61,19 @@ class RecordsError(ValueError):
     """An input that the records cannot use: missing, garbled or outside what was asked."""
 
 
-def params_path(corner: str) -> Path:
+def params_path(corner: str, rng: int = 0) -> Path:
+    if rng:
+        return (BUILD / "signoff" / f"model_r1_{corner}" / "spec" / "model" / f"{corner}_rng_1.0"
+                / "model_params.json")
     return BUILD / "signoff" / f"model_{corner}" / "spec" / "model" / corner / "model_params.json"
 
 
-def mismatch_dir(corner: str, seed: int) -> Path:
-    return BUILD / "run" / f"model_mismatch_{corner}_s{seed}"
+def mismatch_dir(corner: str, seed: int, rng: int = 0) -> Path:
+    return BUILD / "run" / f"model_mismatch_{corner}_s{seed}{'_r1' if rng else ''}"
 
 
-def ring_dir(corner: str, seed: int) -> Path:
-    return BUILD / "run" / f"model_ring_{corner}_s{seed}"
+def ring_dir(corner: str, seed: int, rng: int = 0) -> Path:
+    return BUILD / "run" / f"model_ring_{corner}_s{seed}{'_r1' if rng else ''}"
 
 
 # MEASUREMENT
@@ -328,14 +333,14 @@ def draw_stages(sigma_k: float, sigma_tau: float, n: int = DRAWS, seed: int = DR
                   for s in range(4)) for i in range(n)]
 
 
-def corner_mismatch(corner: str, pool) -> dict:
+def corner_mismatch(corner: str, pool, rng: int = 0) -> dict:
     out = {"corner": corner, "failures": [], "seeds_read": 0}
 
     # TRANSISTOR RING, SINGLE-ENDED AND DIFFERENTIAL
     rings = {}
     for seed in RING_SEEDS:
         try:
-            rings[seed] = ring_quad_errors(ring_dir(corner, seed) / "ring.txt")
+            rings[seed] = ring_quad_errors(ring_dir(corner, seed, rng) / "ring.txt")
         except RecordsError as e:
             out["failures"].append(f"{corner}: ring, seed {seed}: {e}")
     out["ring"] = {str(seed): list(v) for seed, v in rings.items()}
@@ -344,7 +349,7 @@ def corner_mismatch(corner: str, pool) -> dict:
     k, f45 = [], []
     for seed in SEEDS:
         try:
-            freq, h = read_transfers(mismatch_dir(corner, seed) / "model_mismatch.txt")
+            freq, h = read_transfers(mismatch_dir(corner, seed, rng) / "model_mismatch.txt")
             figs = [stage_figures(freq, h[s]) for s in STAGES]
         except RecordsError as e:
             out["failures"].append(f"{corner}: stages, seed {seed}: {e}")
@@ -364,7 +369,7 @@ def corner_mismatch(corner: str, pool) -> dict:
 
     # THE MODEL WITH DRAWN STAGES
     try:
-        p = model.load(params_path(corner))
+        p = model.load(params_path(corner, rng))
     except model.ParameterError as e:
         out["failures"].append(f"{corner}: parameters: {e}")
         return out
@@ -384,10 +389,25 @@ def corner_mismatch(corner: str, pool) -> dict:
     return out
 
 
-def run_mismatch() -> dict:
+def run_mismatch(rng: int = 0, view: str = "extracted") -> dict:
     with ProcessPoolExecutor(WORKERS) as pool:
-        corners = [corner_mismatch(c, pool) for c in MISMATCH_CORNERS]
-    return {"corners": corners, "failures": [f for c in corners for f in c["failures"]]}
+        corners = [corner_mismatch(c, pool, rng) for c in MISMATCH_CORNERS]
+    return {"corners": corners, "rng": rng, "view": view,
+            "failures": [f for c in corners for f in c["failures"]]}
+
+
+def low_range_model() -> dict:
+    """The model bench at 250 kHz (`make model-low-range`): model against transistor ring."""
+    out = {"corners": [], "failures": []}
+    for corner in LOW_RANGE_CORNERS:
+        try:
+            figs = bench_figures(params_path(corner, 1).with_name("command.log"),
+                                 ("f_model_mhz", "f_ring_mhz", "f_err_pct", "k_stage"))
+        except RecordsError as e:
+            out["failures"].append(f"{corner}: model at 250 kHz: {e}")
+            continue
+        out["corners"].append({"corner": corner, **figs})
+    return out
 
 
 # DOCUMENT
@@ -520,13 +540,15 @@ def ring_statistics(c: dict, column: int) -> tuple:
     return (nominal_run and nominal_run[column], spread, max(seeds) if seeds else None)
 
 
-def mismatch_section(mis: dict | None) -> list:
-    lines = ["## Phase error against mismatch", ""]
+def mismatch_section(mis: dict | None, rng: int = 0) -> list:
+    target = "`make model-mismatch RNG=1`" if rng else "`make model-mismatch`"
+    lines = ["## Phase error against mismatch" + (" at 250 kHz (rng = 1)" if rng else ""), ""]
     if mis is None:
-        return lines + ["Not run (`make model-mismatch`).", ""]
-    lines += ["benches/model_mismatch.sp holds node 1 and reads the transfers of stages 2, 3 and 4 "
-              "at default codes, extracted core, on 30 fixed-seed mismatch samples at each corner "
-              "(`make model-mismatch`). Each stage gives k (its gain at 1 kHz) and tau (from its "
+        return lines + [f"Not run ({target}).", ""]
+    view = "extracted core" if mis.get("view", "extracted") == "extracted" else "schematic"
+    lines += [f"benches/model_mismatch.sp holds node 1 and reads the transfers of stages 2, 3 and 4 "
+              f"at default codes, {view}, on 30 fixed-seed mismatch samples at each corner "
+              f"({target}). Each stage gives k (its gain at 1 kHz) and tau (from its "
               "45-degree frequency). The spread is taken about each stage's own mean and pooled.",
               "",
               "| corner | seeds read | sigma of k (%) | sigma of tau (%) | correlation | k, stages 2, 3, 4 | f45, stages 2, 3, 4 (MHz) |",
@@ -543,19 +565,19 @@ def mismatch_section(mis: dict | None) -> list:
               f"independent Gaussian draws of those sigmas ({DRAWS} draws, numpy seed "
               f"{DRAW_SEED}). Its phases are those of the differential nodes. Beside it stands the "
               f"sign-off phase_error figure (ring bench, 30 fixed-seed samples, transistors, "
-              f"extracted core), which is taken on the single-ended outputs. Both are the mean "
-              f"plus 3 sigma.", "",
+              f"extracted core, 1 MHz only), which is taken on the single-ended outputs. Both are "
+              f"the mean plus 3 sigma.", "",
               "| corner | draws | quad error, model (deg) | step error, model (deg) | largest quad error, model (deg) | quad error, transistors, extracted core (deg) |",
               "|---|---|---|---|---|---|"]
     for c in mis["corners"]:
         lines.append(f"| {c['corner']} | {c.get('draws', 0)} | "
                      f"{number(c.get('quad_3sigma'), '.3f')} | {number(c.get('step_3sigma'), '.3f')} | "
                      f"{number(c.get('quad_max'), '.3f')} | "
-                     f"{TRANSISTOR_QUAD_3SIGMA[c['corner']]:.3f} |")
+                     + ("- |" if rng else f"{TRANSISTOR_QUAD_3SIGMA[c['corner']]:.3f} |"))
     seeds = RING_SEEDS[1:]
-    lines += ["", f"To see where the two part, the ring bench ran at default codes on the extracted "
-              f"core without mismatch and on seeds {seeds[0]} to {seeds[-1]} at each corner "
-              f"(transistors, extracted core), and both quadrature errors were read from the same "
+    lines += ["", f"To see where the two part, the ring bench ran at default codes on the {view} "
+              f"without mismatch and on seeds {seeds[0]} to {seeds[-1]} at each corner "
+              f"(transistors, {view}), and both quadrature errors were read from the same "
               f"records.", "",
               "| corner | no mismatch, single-ended (deg) | no mismatch, differential (deg) | "
               f"seeds {seeds[0]}..{seeds[-1]}, single-ended, mean + 3 sigma (deg) | "
@@ -587,8 +609,23 @@ def mismatch_section(mis: dict | None) -> list:
     return lines
 
 
+def low_range_section(low: dict | None) -> list:
+    lines = ["## The model at 250 kHz (rng = 1)", ""]
+    if low is None:
+        return lines + ["Not run (`make model-low-range`).", ""]
+    lines += ["The `model` bench at rng = 1 (`make model-low-range`) takes the parameters from "
+              "the block runs at 250 kHz and runs the transistor ring at default codes beside the "
+              "model.", "",
+              "| corner | k of the stage | model (MHz) | transistors (MHz) | difference (%) |",
+              "|---|---|---|---|---|"]
+    for c in low["corners"]:
+        lines.append(f"| {c['corner']} | {c['k_stage']:.4f} | {c['f_model_mhz']:.6f} | "
+                     f"{c['f_ring_mhz']:.6f} | {c['f_err_pct']:.3f} |")
+    return lines + [""]
+
+
 def write_doc(rec: dict | None, mis: dict | None) -> None:
-    failures = (rec or {}).get("failures", []) + (mis or {}).get("failures", [])
+    failures = [f for part in (rec, mis) for f in (part or {}).get("failures", [])]
     lines = ["Generated by `make model-records` and `make model-mismatch` "
              "(benches/model_records.py). Edits here are lost on the next run.", "",
              "# pennon-ring: the model's long records", "",
@@ -602,13 +639,31 @@ def write_doc(rec: dict | None, mis: dict | None) -> None:
     DOC.write_text("\n".join(lines) + "\n")
 
 
+def write_low_doc(low: dict | None, mis: dict | None) -> None:
+    failures = [f for part in (low, mis) for f in (part or {}).get("failures", [])]
+    lines = ["Generated by `make model-records-low-range` (benches/model_records.py). Edits here "
+             "are lost on the next run.", "",
+             "# pennon-ring: the model at 250 kHz", "",
+             "The 250 kHz range (rng = 1) has its own parameters from the `model` bench at rng = 1 "
+             "at tt, slow and fast. Every figure is the model's unless its column says "
+             "transistors.", ""]
+    lines += low_range_section(low)
+    lines += mismatch_section(mis, rng=1)
+    lines += ["## Failures", ""]
+    lines += [f"- {f}" for f in failures] if failures else ["None in the last runs."]
+    DOC_LOW.write_text("\n".join(lines) + "\n")
+
+
 def load_json(path: Path):
     return json.loads(path.read_text()) if path.exists() else None
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=("records", "mismatch", "doc"))
+    ap.add_argument("what", choices=("records", "mismatch", "low-range", "doc"))
+    ap.add_argument("--rng", type=int, choices=(0, 1), default=0, help="range of the mismatch runs")
+    ap.add_argument("--view", choices=("extracted", "schematic"), default="extracted",
+                    help="the view the mismatch runs simulated")
     a = ap.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
     if a.what == "records":
@@ -619,15 +674,24 @@ def main(argv=None) -> int:
         plot.plot_drift(rec["corners"], IMG / "drift_temp.png")
         plot.plot_thd_gain(rec["corners"], IMG / "thd_gain.png")
     elif a.what == "mismatch":
-        mis = run_mismatch()
-        (OUT / "mismatch.json").write_text(json.dumps(mis, indent=1) + "\n")
-    rec, mis = load_json(OUT / "records.json"), load_json(OUT / "mismatch.json")
-    write_doc(rec, mis)
-    done = rec if a.what == "records" else mis if a.what == "mismatch" else None
+        mis = run_mismatch(a.rng, a.view)
+        name = "mismatch_r1.json" if a.rng else "mismatch.json"
+        (OUT / name).write_text(json.dumps(mis, indent=1) + "\n")
+    elif a.what == "low-range":
+        (OUT / "low_range.json").write_text(json.dumps(low_range_model(), indent=1) + "\n")
+    parts = {name: load_json(OUT / f"{name}.json")
+             for name in ("records", "mismatch", "mismatch_r1", "low_range")}
+    low = a.what == "low-range" or (a.what == "mismatch" and a.rng)
+    if low:
+        write_low_doc(parts["low_range"], parts["mismatch_r1"])
+    else:
+        write_doc(parts["records"], parts["mismatch"])
+    done = parts[{"records": "records", "mismatch": "mismatch_r1" if a.rng else "mismatch",
+                  "low-range": "low_range"}[a.what]] if a.what != "doc" else None
     failures = (done or {}).get("failures", [])
     for f in failures:
         print(f"model-records: {f}")
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    print(f"wrote {(DOC_LOW if low else DOC).relative_to(ROOT)}")
     return 1 if failures else 0
 
 
