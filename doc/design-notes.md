@@ -475,3 +475,39 @@ Each was met while building the first cut; the run that showed it is named.
    180 deg plus the unwrapped phase at unity gain, which can start a turn away. Fix: servo.sp and
    cmfb.sp take the phase modulo 360 into (-360, 0] before adding 180 deg (pm unchanged on the
    real design: 67.81 and 90.09 deg at tt, design runs).
+33. **The second range (pin rng, 250 kHz).** We scale every stage's impedance by four at the same
+   shape. Each loss resistor has a series 3R segment of the same rsil/rhigh mix, bypassed with
+   rng = 0 by a transmission gate at its midpoint end (24u/0.13u PMOS and 6u/0.13u NMOS: Ron 0.22
+   to 0.42 kOhm at tt and 0.30 to 1.06 kOhm at slow for a common mode of 0.78 to 0.65 V, under
+   1.5% of R at slow). pr_gm with its tails and Rs, the loads and the CMFB share are each a
+   quarter slice and a three-quarter slice of three fingers, and the three-quarter slices take
+   their own gate lines (vtail3, vload3, cmo3) that pr_bias holds off with rng = 1. The replica,
+   Ra (3Ra segments with their own gates) and the sub-mirror's units are sliced the same way.
+   - Failed (ring bench, slow, rng = 0, schematic): the ring did not start. The output common mode
+     ran to 0.98 V at slow and 0.90 V at tt against vcmref 0.74 and 0.70 V, with the CMFB share
+     cut off. Cause: pr_bias's load reference (XMlt 8u/2u in one finger into XMld 16u/3u in 4u
+     fingers) no longer matched the sliced core, whose tails are 2u fingers and loads 3u fingers.
+     The narrow tails carry less per width, so the servo raised vtail by 30 mV to hold the
+     replica's Gm, and the wide reference then gave the loads more current than the tails sink.
+     Fix: XMlt 6u/2u in 2u fingers (0.75 of a tail unit) into XMld 12u/3u in 3u fingers. The
+     common mode is now 0.710 V at tt and 0.744 V at slow (8 us runs, schematic). XMlt stays
+     whole with rng = 1, because vtail holds its Vov and the loads' quarter slice takes a quarter
+     of the same diode current.
+   - Ring bench, default codes, schematic (`tools/simrun C benches/ring.sp DIR rng=R`): at tt
+     1.0467 MHz, 734 mVpp, start-up 4.87 us, 163.0 uW with rng = 0, and 0.25984 MHz (0.2483 of
+     rng = 0, within the plan's 3% of a quarter), 723 mVpp, 10.05 us, 91.7 uW with rng = 1; at
+     fast with rng = 1 0.3616 MHz and 12.9 us.
+   - Trim at rng = 1, tt, schematic (`signoff sim ... trim_box --at rng=1`): k read 1.644, gt = 00,
+     ft = 28, 0.2496 MHz; over the box's four corners drift 1.37%, THD 1.66%, start-up at most
+     45.8 us.
+34. **The servo bench breaks the whole loop (design-review R21).** benches/servo.sp used to break
+   only the vtail path, one of the servo's three loops, and gave 67.5 deg at tt and 64.7 deg at
+   ss_bcs (the sign-off before this change, extracted core): a partial return ratio. It now breaks
+   at xs, where the vtail feed and both sub-mirror feeds pass, with gate copies (XMftd, XMupd,
+   XMuptd, XMuad, XMuatd, drains on ground) loading xs as the loop does. `make servo` (schematic)
+   gives 75.6 deg at tt and 77.5 deg at ss_bcs (unity gain 0.42 and 0.59 MHz, loop gain 28 and
+   30 dB), and 82.6, 73.3 and 76.0 deg at slow, fast and ff_wcs; with rng = 1 91.5, 89.6 and
+   92.4 deg at tt, slow and fast (the last five before the load-reference fix of item 33).
+35. **Range changes while running (`make mode-range`, schematic).** rng is toggled with the ring
+   running at default codes; the run is judged sustained again from the last cycle whose period
+   is more than 1% or whose smallest pair swing is more than 5% off the final ten cycles.
