@@ -1,12 +1,17 @@
 # fixed MIM side, as XCp and XCn in spice/pr_stage.spice (change both together)
 set mim_side 38.9
 
-# loss resistor halves and Rs, rsil 637u and rhigh 20.35u each
+# resistor unit: rsil 637u and rhigh 20.35u, a fifth of a loss resistor's 40 kOhm
 set rsil_nx 14
 set rhigh_len 20.35
 
 # Magic reads fourteen 45.29 um segments of the generator's snake as 637 um (bends included)
 set rsil_seg 45.29
+
+# the three-quarter Rs is one unit and a short one (212.3u rsil, 6.78u rhigh) in series
+set rsil_short_nx 6
+set rsil_short_seg 35.05
+set rhigh_short_len 6.78
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -33,16 +38,22 @@ proc device_cell {key gencell args} {
     dict set cells $key [dict create name $name w [expr {$x1 - $x0}] h [expr {$y1 - $y0}] pins $pins]
 }
 
-# Fingers follow the schematic. The tails, loads and CMFB share mirror devices in pr_bias, so they
-# keep their finger width, and the input pair has two 4u fingers a side to be interdigitated.
-device_cell pair   sg13g2::sg13_lv_nmos w 4 l 4 nf 1 guard 0 topc 1 botc 0
-device_cell tail   sg13g2::sg13_lv_nmos w 8 l 2 nf 1 guard 0 topc 1 botc 0
+# Every MOS is drawn as single fingers of the schematic's unit, so a slice is its own fingers.
+device_cell pair   sg13g2::sg13_lv_nmos w 2 l 4 nf 1 guard 0 topc 1 botc 0
+device_cell tail   sg13g2::sg13_lv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell cmtail sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
-device_cell cmpair sg13g2::sg13_lv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0
-device_cell load   sg13g2::sg13_lv_pmos w 4 l 3 nf 1 guard 0 topc 0 botc 1
-device_cell share  sg13g2::sg13_lv_pmos w 6 l 3 nf 1 guard 0 topc 0 botc 1
+device_cell gaten  sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 0 topc 1 botc 0
+device_cell load   sg13g2::sg13_lv_pmos w 3 l 3 nf 1 guard 0 topc 0 botc 1
+device_cell share  sg13g2::sg13_lv_pmos w 1.5 l 3 nf 1 guard 0 topc 0 botc 1
+device_cell diode  sg13g2::sg13_lv_pmos w 6 l 3 nf 1 guard 0 topc 0 botc 1
+device_cell gatep  sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 guard 0 topc 0 botc 1
+device_cell gatep2 sg13g2::sg13_lv_pmos w 0.5 l 0.13 nf 1 guard 0 topc 0 botc 1
+device_cell bypn   sg13g2::sg13_lv_nmos w 3 l 0.13 nf 1 guard 0 topc 1 botc 0
+device_cell bypp   sg13g2::sg13_lv_pmos w 6 l 0.13 nf 1 guard 0 topc 0 botc 1
 device_cell rsil   sg13g2::rsil w 0.5 l $rsil_seg nx $rsil_nx snake 1 guard 0 bar 0
 device_cell rhigh  sg13g2::rhigh w 2.5 l $rhigh_len guard 0 bar 0
+device_cell rsils  sg13g2::rsil w 0.5 l $rsil_short_seg nx $rsil_short_nx snake 1 guard 0 bar 0
+device_cell rhighs sg13g2::rhigh w 2.5 l $rhigh_short_len guard 0 bar 0
 device_cell mim    sg13g2::cap_cmim w $mim_side l $mim_side
 
 cellname create pr_core
@@ -52,6 +63,7 @@ snap internal
 
 proc cw {key} { global cells; return [dict get $cells $key w] }
 proc ch {key} { global cells; return [dict get $cells $key h] }
+proc pin {key label} { global cells; return [dict get $cells $key pins $label] }
 
 # place a cell by its lower-left corner (flip v turns it upside down), return its pin positions
 proc place {key x y {flip ""}} {
@@ -94,15 +106,6 @@ proc via {n x y} {
     rect $hi [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect [lindex $via_names [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
-
-# two terminals joined on Metal3 along a channel at y, through Metal2 risers
-proc channel_link {xa ya xb yb y} {
-    vwire m2 $xa $ya $y
-    vwire m2 $xb $yb $y
-    via 2 $xa $y
-    via 2 $xb $y
-    hwire m3 $y [expr {$xa - 0.2}] [expr {$xb + 0.2}]
-}
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
 }
@@ -113,219 +116,514 @@ proc port_label {name layer x y} {
     port make
 }
 
-# FLOORPLAN (um, bottom to top)
-
+# CHANNELS
+# A channel is a set of Metal3 tracks at a fixed pitch; a link takes the first track that is free
+# over its span.
 set pitch_track 0.7
-set core_x0 0.5
-set core_x1 371.5
-set stage_x0 30.0
-set stage_pitch 78.0
-set stage_gap 6.0
+proc channel_new {name y0 step count} {
+    global channels
+    dict set channels $name [dict create y0 $y0 step $step count $count used {}]
+}
+proc channel_take {name x0 x1} {
+    global channels
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    set c [dict get $channels $name]
+    set used [dict get $c used]
+    for {set k 0} {$k < [dict get $c count]} {incr k} {
+        set free 1
+        foreach span [lindex [concat $used [list {}]] $k] {
+            lassign $span a b
+            if {$x0 < $b + 1.0 && $x1 > $a - 1.0} { set free 0; break }
+        }
+        if {$free} {
+            while {[llength $used] <= $k} { lappend used {} }
+            lset used $k [concat [lindex $used $k] [list [list $x0 $x1]]]
+            dict set channels $name used $used
+            return [expr {[dict get $c y0] + $k * [dict get $c step]}]
+        }
+    }
+    error "channel $name is full at $x0 .. $x1"
+}
+
+# two terminals on Metal2 joined on a track of the channel
+proc channel_link {name xa ya xb yb} {
+    set y [channel_take $name $xa $xb]
+    vwire m2 $xa $ya $y
+    vwire m2 $xb $yb $y
+    via 2 $xa $y
+    via 2 $xb $y
+    hwire m3 $y [expr {min($xa, $xb) - 0.2}] [expr {max($xa, $xb) + 0.2}]
+    return $y
+}
+
+# M4 VERTICALS
+# Every Metal4 shape is kept here; a new vertical moves sideways in 0.8 um steps until it keeps
+# 0.5 um from the others.
+set m4_shapes {}
+proc m4_free {x0 y0 x1 y1} {
+    global m4_shapes
+    foreach s $m4_shapes {
+        lassign $s a0 b0 a1 b1
+        if {$x0 < $a1 + 0.45 && $x1 > $a0 - 0.45 && $y0 < $b1 + 0.45 && $y1 > $b0 - 0.45} { return 0 }
+    }
+    return 1
+}
+proc m4_keep {x0 y0 x1 y1} {
+    global m4_shapes
+    lappend m4_shapes [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
+}
+
+# a vertical from a terminal at (xt, yt), already stacked to Metal4, to height y1; returns its x
+proc m4_riser {xt yt y1} {
+    set ylo [expr {min($yt, $y1) - 0.2}]
+    set yhi [expr {max($yt, $y1) + 0.2}]
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {
+        set x [expr {$xt + 0.8 * $step}]
+        if {![m4_free [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi]} { continue }
+        if {$step != 0 && ![m4_free [expr {min($x, $xt) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$yt + 0.2}]]} { continue }
+        m4_keep [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
+        if {$step != 0} {
+            m4_keep [expr {min($x, $xt) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$yt + 0.2}]
+            hwire m4 $yt [expr {min($x, $xt) - 0.15}] [expr {max($x, $xt) + 0.15}]
+        }
+        vwire m4 $x [expr {min($yt, $y1)}] [expr {max($yt, $y1)}]
+        return $x
+    }
+    error "no room for a Metal4 vertical at $xt from $yt to $y1"
+}
+
+# a free vertical near x over y0 .. y1, with nothing attached yet; returns its x
+proc m4_lane {x y0 y1} {
+    set ylo [expr {min($y0, $y1) - 0.2}]
+    set yhi [expr {max($y0, $y1) + 0.2}]
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+        set xl [expr {$x + 0.8 * $step}]
+        if {[m4_free [expr {$xl - 0.2}] $ylo [expr {$xl + 0.2}] $yhi]} {
+            m4_keep [expr {$xl - 0.2}] $ylo [expr {$xl + 0.2}] $yhi
+            vwire m4 $xl [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]
+            return $xl
+        }
+    }
+    error "no lane near $x from $y0 to $y1"
+}
+
+# a Metal2 terminal to a Metal4 lane over a track of a channel
+proc lane_tap {name xt yt x_lane} {
+    set y [channel_take $name $xt $x_lane]
+    vwire m2 $xt $yt $y
+    via 2 $xt $y
+    hwire m3 $y [expr {min($xt, $x_lane) - 0.2}] [expr {max($xt, $x_lane) + 0.2}]
+    via 3 $x_lane $y
+}
+
+# Tracks of the stage channels and spans of the shared ones grow as pins land on them.
+proc track_reach {net x} {
+    global reach
+    if {[info exists reach($net)]} {
+        lassign $reach($net) a b
+        set reach($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set reach($net) [list $x $x]
+    }
+}
+
+# FLOORPLAN (um, bottom to top)
+# resistor rows R3n, R3p (3R segments), bypass row, R2 (quarter Rs), R1 (loss R and three-quarter
+# Rs), channel L, NMOS row, ptap, nwell with ntap and PMOS row, channel U, MIM row
+
+set col_pitch 11.5
+set short_pitch 6.5
 set device_gap 0.8
 
-# resistor array: channel B (n2), rhigh row, rsil row (upside down), channel M (n1)
-set y_chan_b 1.0
-set y_rhigh 8.0
-set y_rsil 33.0
-set y_jog 31.0
-set col_pitch 11.5
-set n_cols 22
-set x_res0 [expr {($core_x0 + $core_x1) / 2.0 - ($n_cols - 1) / 2.0 * $col_pitch}]
-set y_rsil_top [expr {$y_rsil + [ch rsil]}]
-set y_chan_m [expr {$y_rsil_top + 1.5}]
+# RESISTOR ROWS
+# A row is a line of columns, each an rsil snake upside down over an rhigh, with a track channel
+# under the rhighs (B), one between rhigh and rsil (J) and one over the rsil (M).
+set n_b 11
+set n_j 5
+set n_m 11
+proc row_height {} {
+    global n_b n_j n_m pitch_track
+    return [expr {($n_b - 1) * $pitch_track + 1.5 + [ch rhigh] + ($n_j + 1) * $pitch_track + 1.5 + [ch rsil] + 1.0 + ($n_m - 1) * $pitch_track + 1.0}]
+}
+
+# columns: list of unit (full) or short; returns nothing, fills col(row,k)
+proc res_row {row y_base x_centre kinds} {
+    global col col_count n_b n_j n_m pitch_track col_pitch short_pitch row_y
+    set width 0
+    foreach kind $kinds { set width [expr {$width + ($kind eq "short" ? $short_pitch : $col_pitch)}] }
+    set x [expr {$x_centre - $width / 2.0}]
+    set y_rhigh [expr {$y_base + ($n_b - 1) * $pitch_track + 1.5}]
+    set y_j0 [expr {$y_rhigh + [ch rhigh] + 0.85}]
+    set y_jog [expr {$y_j0 + $n_j * $pitch_track}]
+    set y_rsil [expr {$y_jog + 1.5}]
+    set y_top [expr {$y_rsil + [ch rsil]}]
+    channel_new $row.b [expr {$y_rhigh - 1.0}] -$pitch_track $n_b
+    channel_new $row.j $y_j0 $pitch_track $n_j
+    channel_new $row.m [expr {$y_top + 1.0}] $pitch_track $n_m
+    set row_y($row) [dict create rhigh $y_rhigh jog $y_jog rsil_top $y_top top [expr {$y_top + 1.0 + $n_m * $pitch_track}] bottom $y_base]
+    set k 0
+    foreach kind $kinds {
+        set pitch [expr {$kind eq "short" ? $short_pitch : $col_pitch}]
+        set xc [expr {$x + $pitch / 2.0}]
+        if {$kind eq "short"} {
+            set ks rsils; set kh rhighs
+        } else {
+            set ks rsil; set kh rhigh
+        }
+        set rs [place $ks [expr {$xc - [cw $ks] / 2.0}] [expr {$y_top - [ch $ks]}] v]
+        set rh [place $kh [expr {$xc - [cw $kh] / 2.0}] $y_rhigh]
+
+        # The generator leaves the snake's last end 0.05 um short of its body, so a poly patch closes it.
+        lassign [dict get $rs R2] px py
+        rect poly [expr {$px - 0.25}] [expr {$py - 0.20}] [expr {$px + 0.25}] [expr {$py + 0.15}]
+
+        set col($row,$k) [dict create x $xc R1 [dict get $rs R1] R2 [dict get $rs R2] top [dict get $rh R1] bottom [dict get $rh R2]]
+        set x [expr {$x + $pitch}]
+        incr k
+    }
+    set col_count($row) $k
+}
+
+proc term {row k label} { global col; return [dict get $col($row,$k) $label] }
+
+# A chain runs rsil R1 to R2 through every column in order, jogs down in the last column and
+# comes back through the rhighs, which are joined bottom to bottom and top to top in turn.
+# Returns the start (rsil R1, Metal1) and the end (an rhigh terminal, Metal2).
+proc chain {row columns} {
+    global row_y
+    set n [llength $columns]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [term $row [lindex $columns $i] R2] xa ya
+        lassign [term $row [lindex $columns [expr {$i + 1}]] R1] xb yb
+        stack $xa $ya 1 2
+        stack $xb $yb 1 2
+        channel_link $row.m $xa $ya $xb $yb
+    }
+
+    # rsil R2 on Metal2 down over the snake to the jog, then to the rhigh's top
+    set last [lindex $columns end]
+    lassign [term $row $last R2] xa ya
+    lassign [term $row $last top] xb yb
+    set y_jog [dict get $row_y($row) jog]
+    stack $xa $ya 1 2
+    vwire m2 $xa $ya $y_jog
+    hwire m2 $y_jog $xb $xa
+    vwire m2 $xb $y_jog $yb
+
+    set side bottom
+    for {set i [expr {$n - 1}]} {$i > 0} {incr i -1} {
+        lassign [term $row [lindex $columns $i] $side] xa ya
+        lassign [term $row [lindex $columns [expr {$i - 1}]] $side] xb yb
+        channel_link [expr {$side eq "bottom" ? "$row.b" : "$row.j"}] $xa $ya $xb $yb
+        set side [expr {$side eq "bottom" ? "top" : "bottom"}]
+    }
+    set end_side [expr {$side eq "bottom" ? "bottom" : "top"}]
+    return [list [term $row [lindex $columns 0] R1] [term $row [lindex $columns 0] $end_side] [expr {$end_side eq "top" ? "$row.j" : "$row.b"}]]
+}
+
+# dummy columns, every end on a ptap strip outside the row
+proc dummy {row k side} {
+    global row_y
+    set x [dict get [set ::col($row,$k)] x]
+    set y0 [dict get $row_y($row) rhigh]
+    set y1 [dict get $row_y($row) rsil_top]
+    set x_strip [expr {$x + $side * ([cw rsil] / 2.0 + 1.2)}]
+    rect psd [expr {$x_strip - 0.5}] [expr {$y0 - 0.5}] [expr {$x_strip + 0.5}] [expr {$y1 + 0.5}]
+    rect psc [expr {$x_strip - 0.2}] [expr {$y0 - 0.2}] [expr {$x_strip + 0.2}] [expr {$y1 + 0.2}]
+    rect m1 [expr {$x_strip - 0.3}] [expr {$y0 - 0.3}] [expr {$x_strip + 0.3}] [expr {$y1 + 0.3}]
+    foreach label {R1 R2 top bottom} {
+        lassign [term $row $k $label] xt yt
+        hwire m1 $yt $xt $x_strip
+    }
+    foreach label {R1 R2} {
+        lassign [term $row $k $label] xt yt
+        rect m2 [expr {$xt - 0.2}] [expr {$yt - 0.2}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
+    }
+}
+
+# STAGE ROWS
+# Each entry: cell, drain, gate, source. Slices of a pair of devices are ordered A B B a b A A B
+# (capitals the three-quarter fingers, a and b the quarter), so each side's four fingers share a
+# centroid and the quarters sit side by side in the middle.
+proc slices {cell A B a b} { return [list [list $cell {*}$A] [list $cell {*}$B] [list $cell {*}$B] [list $cell {*}$a] [list $cell {*}$b] [list $cell {*}$A] [list $cell {*}$A] [list $cell {*}$B]] }
+set nrow [concat \
+    [slices tail {tp vtail3 vss} {tn vtail3 vss} {sp vtail vss} {sn vtail vss}] \
+    [slices pair {outn inp tp} {outp inn tn} {outn inp sp} {outp inn sn}] \
+    [list {tail d1 cm cs} {cmtail cs vcmb vss} {tail cmo vcmref cs} {gaten cmo3 rngb cmo}]]
+set prow [concat \
+    [slices load {outp vload3 vdd} {outn vload3 vdd} {outp vload vdd} {outn vload vdd}] \
+    [slices share {outp cmo3 vdd} {outn cmo3 vdd} {outp cmo vdd} {outn cmo vdd}] \
+    [list {diode cmo cmo vdd} {diode d1 d1 vdd} {gatep cmo3 rng cmo} {gatep2 cmo3 rngb vdd}]]
+
+# Short-channel cells have drain and source 0.51 um apart with the gate between them, so their
+# gate leaves sideways before it turns to the channel.
+set narrow {gaten gatep gatep2}
+set narrow_gap 1.6
+proc cell_gap {key} {
+    global narrow narrow_gap device_gap
+    return [expr {$key in $narrow ? $narrow_gap : $device_gap}]
+}
+proc row_width {row} {
+    set w 0
+    foreach d $row { set w [expr {$w + [cw [lindex $d 0]] + [cell_gap [lindex $d 0]]}] }
+    return $w
+}
+
+set stage_gap 7.0
+set stage_pitch [expr {max([row_width $nrow], [row_width $prow]) + $stage_gap}]
+set core_x0 0.5
+set stage_x0 12.0
+set core_x1 [expr {$stage_x0 + 4 * $stage_pitch + 2.0}]
+set x_centre [expr {($core_x0 + $core_x1) / 2.0}]
 
 # channel L under the NMOS row, top track first
 # Every output runs between two vss shields, so each sees the same neighbours and none couples to
-# another phase.
+# another phase or to a bias line.
 set outputs {o1p o1n o2p o2n o3p o3n o4p o4n}
-set shields {}
-set l_nets {cmo d1 shield0}
+set l_nets {cmo d1 cmo3 cs rngb shield0}
+set shields {shield0}
 set i 1
 foreach net $outputs {
     lappend l_nets $net shield$i
     lappend shields shield$i
     incr i
 }
-set shields [linsert $shields 0 shield0]
-lappend l_nets vtail vcmb vcmref vss cs cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4
-set y_chan_l0 [expr {$y_chan_m + 8 * $pitch_track + 1.5}]
-set y_chan_l_top [expr {$y_chan_l0 + ([llength $l_nets] - 1) * $pitch_track}]
+lappend l_nets vtail vtail3 vcmb vcmref vss
+foreach base {cm sp sn tp tn} {
+    for {set s 1} {$s <= 4} {incr s} { lappend l_nets $base$s }
+}
+
+# channel U over the PMOS row, bottom track first
+# The outputs sit between vdd shields, and a shield keeps vload and vload3 off the nearer output.
+set u_nets {d1 cmo cmo3 rng rngb vload3 vload vdd outn vdda outp vddb}
+
+# bypass row: tracks A under the NMOS gates, tracks C over the PMOS gates
+set n_a 6
+set n_c 6
+
+# heights
+set h_row [row_height]
+set y_r3n 1.0
+set y_r3p [expr {$y_r3n + $h_row + 1.0}]
+set y_sw [expr {$y_r3p + $h_row + 1.5}]
+set y_sw_ptap $y_sw
+set y_sw_a0 [expr {$y_sw_ptap + 1.0 + 1.0 + ($n_a - 1) * $pitch_track}]
+set y_sw_n [expr {$y_sw_a0 + 1.2}]
+set y_sw_nwell [expr {$y_sw_n + [ch bypn] + 1.5}]
+set y_sw_p [expr {$y_sw_nwell + 1.2}]
+set y_sw_c0 [expr {$y_sw_p + [ch bypp] + 1.2}]
+set y_sw_ntap [expr {$y_sw_c0 + ($n_c - 1) * $pitch_track + 1.0}]
+set y_sw_top [expr {$y_sw_ntap + 1.0 + 1.0}]
+set y_r2 [expr {$y_sw_top + 1.5}]
+set y_r1 [expr {$y_r2 + $h_row + 1.0}]
+set y_chan_l_bottom [expr {$y_r1 + $h_row + 1.5}]
+set y_chan_l_top [expr {$y_chan_l_bottom + ([llength $l_nets] - 1) * $pitch_track}]
 set i 0
 foreach net $l_nets {
     set track_l($net) [expr {$y_chan_l_top - $i * $pitch_track}]
     incr i
 }
-
-# NMOS row, ptap rail, nwell with ntap rail and PMOS row
 set y_nrow [expr {$y_chan_l_top + 2.0}]
-set y_ptap [expr {$y_nrow + max([ch pair], [ch tail]) + 1.2}]
+set y_ptap [expr {$y_nrow + [ch cmtail] + 1.2}]
 set y_nwell [expr {$y_ptap + 1.0 + 1.5}]
 set y_ntap [expr {$y_nwell + 1.0}]
 set y_prow [expr {$y_ntap + 1.0 + 1.2}]
-set y_nwell_top [expr {$y_prow + max([ch load], [ch share]) + 0.6}]
-
-# channel U over the PMOS row, bottom track first, outputs between two quiet tracks
-set u_nets {d1 cmo vload outn outp vdd}
+set y_nwell_top [expr {$y_prow + [ch diode] + 0.6}]
 set y_chan_u0 [expr {$y_nwell_top + 1.5}]
 set i 0
 foreach net $u_nets {
     set track_u($net) [expr {$y_chan_u0 + $i * $pitch_track}]
     incr i
 }
-set y_chan_u_top $track_u(vdd)
+set y_chan_u_top $track_u(vddb)
 
 # MIM row, lead pads under the bottom plates
 set mim_gap 3.0
 set mim_pitch [expr {[cw mim] + $mim_gap}]
 set y_mim_pad [expr {$y_chan_u_top + 2.0}]
 set y_mim [expr {$y_mim_pad + 2.5}]
-set x_mim0 [expr {($core_x0 + $core_x1) / 2.0 - (8 * [cw mim] + 7 * $mim_gap) / 2.0}]
-
-# M4 VERTICALS
-# Verticals that come down into channel L (stage links, MIM leads) must keep clear of the ones that
-# come up from the resistor array to the output tracks.
-set m4_taken {}
-# The spacing test is against 0.79 because two verticals placed 0.8 apart can come out 0.7999..
-# apart in floating point, and a test against 0.8 would then move them for ever.
-proc m4_claim {x} {
-    global m4_taken
-    set moved 1
-    while {$moved} {
-        set moved 0
-        foreach t $m4_taken {
-            if {abs($x - $t) < 0.79} { set x [expr {$t + 0.8}]; set moved 1 }
-        }
-    }
-    lappend m4_taken $x
-    return $x
-}
+set x_mim0 [expr {$x_centre - (8 * [cw mim] + 7 * $mim_gap) / 2.0}]
 
 # RESISTOR ARRAY
-# Twenty units in a row between two dummy columns, each unit an rsil snake over an rhigh. Loss
-# resistor m takes columns m + 1 and 20 - m (common centroid), and the four Rs the middle columns.
-set loss_res {s1p s2p s3p s4p s4n s3n s2n s1n}
-for {set c 0} {$c < $n_cols} {incr c} {
-    set x_col($c) [expr {$x_res0 + $c * $col_pitch}]
-    set rs($c) [place rsil [expr {$x_col($c) - [cw rsil] / 2.0}] $y_rsil v]
-    set rh($c) [place rhigh [expr {$x_col($c) - [cw rhigh] / 2.0}] $y_rhigh]
-
-    # The generator leaves the snake's last end 0.05 um short of its body, so a poly patch closes it.
-    lassign [dict get $rs($c) R2] px py
-    rect poly [expr {$px - 0.25}] [expr {$py - 0.20}] [expr {$px + 0.25}] [expr {$py + 0.15}]
+# R1: loss resistor m on columns m + 1 and 20 - m (common centroid), each stage's three-quarter Rs
+# in the middle, a dummy at each end. R2: each stage's quarter Rs on two pairs of columns in the
+# order 1 2 3 4 4 3 2 1. R3p and R3n: each output's 3R segment on two groups of three columns in
+# the same order, p outputs in R3p and n outputs in R3n, so all eight are drawn alike.
+set kinds_r1 [concat [lrepeat 11 unit] [lrepeat 4 short] [lrepeat 11 unit]]
+set kinds_r2 [lrepeat 18 unit]
+set kinds_r3 [lrepeat 26 unit]
+res_row r1 $y_r1 $x_centre $kinds_r1
+res_row r2 $y_r2 $x_centre $kinds_r2
+res_row r3p $y_r3p $x_centre $kinds_r3
+res_row r3n $y_r3n $x_centre $kinds_r3
+foreach {row last} {r1 25 r2 17 r3p 25 r3n 25} {
+    dummy $row 0 -1
+    dummy $row $last 1
 }
 
-proc term {c label} {
-    global rs rh
-    if {$label in {R1 R2}} { return [dict get $rs($c) $label] }
-    if {$label eq "top"} { return [dict get $rh($c) R1] }
-    return [dict get $rh($c) R2]
-}
+# R1 columns: 0 dummy, 1-8 loss, 9 10 three-quarter Rs of stages 1 2, 11-14 short units of stages
+# 1-4, 15 16 three-quarter Rs of stages 3 4, 17-24 loss, 25 dummy
+set loss_res {o1p o2p o3p o4p o4n o3n o2n o1n}
+set rs3_cols {1 {9 11} 2 {10 12} 3 {15 13} 4 {16 14}}
 
-# a unit's rsil R2 on Metal2 down over the snake, along y_jog, to its rhigh top
-proc rsil_to_rhigh {unit} {
-    global y_jog
-    lassign [term $unit R2] xa ya
-    lassign [term $unit top] xb yb
-    stack $xa $ya 1 2
-    vwire m2 $xa $ya $y_jog
-    hwire m2 $y_jog $xb $xa
-    vwire m2 $xb $y_jog $yb
-}
-
-# stage nets of each unit
+# LOSS RESISTORS, 3R SEGMENTS, Rs
+# The output leaves R1 upwards, the 3R end (xp) downwards to its segment in R3p or R3n.
+proc row_of {net} { return [expr {[string index $net 2] eq "p" ? "r3p" : "r3n"}] }
 for {set m 0} {$m < 8} {incr m} {
-    set name [lindex $loss_res $m]
-    set stage [string index $name 1]
-    set side [string index $name 2]
-    set unit_i [expr {$m + 1}]
-    set unit_j [expr {20 - $m}]
-
-    # output onto rsil(i) R1, on M4 up to channel L
-    lassign [term $unit_i R1] x y
+    set net [lindex $loss_res $m]
+    set s [string index $net 1]
+    lassign [chain r1 [list [expr {$m + 1}] [expr {24 - $m}]]] start end
+    lassign $start x y
     stack $x $y 1 4
-    set x [m4_claim $x]
-    vwire m4 $x $y $track_l(o$stage$side)
-    via 3 $x $track_l(o$stage$side)
+    set xr [m4_riser $x $y $track_l($net)]
+    via 3 $xr $track_l($net)
 
-    # n1: rsil(i) R2 to rsil(j) R1 on channel M
-    set y_n1 [expr {$y_chan_m + $m * $pitch_track}]
-    lassign [term $unit_i R2] xa ya
-    lassign [term $unit_j R1] xb yb
-    stack $xa $ya 1 2
-    stack $xb $yb 1 2
-    channel_link $xa $ya $xb $yb $y_n1
-
-    # rp: rsil(j) R2 down over the snake to rhigh(j) top
-    rsil_to_rhigh $unit_j
-
-    # n2: rhigh(j) bottom to rhigh(i) bottom on channel B
-    set y_n2 [expr {$y_chan_b + $m * $pitch_track}]
-    lassign [term $unit_i bottom] xa ya
-    lassign [term $unit_j bottom] xb yb
-    channel_link $xa $ya $xb $yb $y_n2
-
-    # midpoint: rhigh(i) top on M4 up to channel L
-    lassign [term $unit_i top] x y
+    # xp down to the 3R segment's rsil R1, over R3p's channel M
+    set row [row_of $net]
+    set groups [list [expr {$s - 1}] [expr {8 - $s}]]
+    set columns {}
+    foreach g $groups {
+        for {set u 0} {$u < 3} {incr u} { lappend columns [expr {1 + 3 * $g + $u}] }
+    }
+    lassign [chain $row $columns] seg_start seg_end
+    set seg_end_of($net) $seg_end
+    lassign $end x y
     stack $x $y 2 4
-    vwire m4 $x $y $track_l(cm$stage)
-    via 3 $x $track_l(cm$stage)
+    set y_low [expr {[dict get $row_y($row) rsil_top] + 0.6}]
+    set x_xp($net) [m4_riser $x $y $y_low]
+    lassign $seg_start x y
+    stack $x $y 1 2
+    lane_tap $row.m $x $y $x_xp($net)
 }
 
-# Rs of stage s: sp onto rsil R1, rsil R2 to rhigh top, rhigh bottom is sn
+# three-quarter Rs of each stage on R1, tp at its start and tn at its end
+foreach {s cols} $rs3_cols {
+    lassign [chain r1 $cols] start end
+    lassign $start x y
+    stack $x $y 1 4
+    via 3 [m4_riser $x $y $track_l(tp$s)] $track_l(tp$s)
+    track_reach tp$s $x
+    lassign $end x y
+    stack $x $y 2 4
+    set xr [m4_riser $x $y $track_l(tn$s)]
+    via 3 $xr $track_l(tn$s)
+    track_reach tn$s $xr
+}
+
+# quarter Rs of each stage on R2
 for {set s 1} {$s <= 4} {incr s} {
-    set unit [expr {8 + $s}]
-    lassign [term $unit R1] x y
+    set columns {}
+    foreach g [list [expr {$s - 1}] [expr {8 - $s}]] {
+        lappend columns [expr {1 + 2 * $g}] [expr {2 + 2 * $g}]
+    }
+    lassign [chain r2 $columns] start end
+    lassign $start x y
     stack $x $y 1 4
-    vwire m4 $x $y $track_l(sp$s)
-    via 3 $x $track_l(sp$s)
-
-    rsil_to_rhigh $unit
-
-    lassign [term $unit bottom] x y
+    set xr [m4_riser $x $y $track_l(sp$s)]
+    via 3 $xr $track_l(sp$s)
+    track_reach sp$s $xr
+    lassign $end x y
     stack $x $y 2 4
-    vwire m4 $x $y $track_l(sn$s)
-    via 3 $x $track_l(sn$s)
+    set xr [m4_riser $x $y $track_l(sn$s)]
+    via 3 $xr $track_l(sn$s)
+    track_reach sn$s $xr
 }
 
-# dummies, every end on a ptap strip outside the array
-foreach {c side} {0 -1 21 1} {
-    set x_strip [expr {$x_col($c) + $side * ([cw rsil] / 2.0 + 1.2)}]
-    rect psd [expr {$x_strip - 0.5}] [expr {$y_rhigh - 0.5}] [expr {$x_strip + 0.5}] [expr {$y_rsil_top + 0.5}]
-    rect psc [expr {$x_strip - 0.2}] [expr {$y_rhigh - 0.2}] [expr {$x_strip + 0.2}] [expr {$y_rsil_top + 0.2}]
-    rect m1 [expr {$x_strip - 0.3}] [expr {$y_rhigh - 0.3}] [expr {$x_strip + 0.3}] [expr {$y_rsil_top + 0.3}]
-    foreach label {R1 R2 top bottom} {
-        lassign [term $c $label] x y
-        hwire m1 $y $x $x_strip
-    }
-    foreach label {R1 R2} {
-        lassign [term $c $label] x y
-        rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# BYPASS ROW
+# One group of gates per output beside its xp vertical: two 3u NMOS fingers under four 6u PMOS
+# fingers. Gates are strapped along the row on Metal2 (rngb for the NMOS, rng for the
+# PMOS), drains and sources leave on the side away from the gate.
+set sw_order $loss_res
+channel_new sw.a $y_sw_a0 -$pitch_track $n_a
+channel_new sw.c $y_sw_c0 $pitch_track $n_c
+
+# cm lane of each stage from channel L down to R3n's J channel, beside its 3R ends
+set y_cm_low [expr {[dict get $row_y(r3n) rhigh] + [ch rhigh] + 0.5}]
+for {set s 1} {$s <= 4} {incr s} {
+    lassign $seg_end_of(o${s}p) x y
+    set x_cm($s) [m4_lane [expr {$x + 2.4}] $track_l(cm$s) $y_cm_low]
+    via 3 $x_cm($s) $track_l(cm$s)
+    track_reach cm$s $x_cm($s)
+    foreach side {p n} {
+        lassign $seg_end_of(o$s$side) x y
+        lane_tap [row_of o$s$side].j $x $y $x_cm($s)
     }
 }
+
+set k 0
+foreach net $sw_order {
+    set s [string index $net 1]
+    set xg [expr {$x_xp($net) + 1.2}]
+    set xn_pins {}
+    set xs_pins {}
+    set xp_pins {}
+    set xq_pins {}
+    for {set f 0} {$f < 2} {incr f} {
+        set pins [place bypn [expr {$xg + $f * ([cw bypn] + 0.6)}] $y_sw_n]
+        lappend xn_pins [dict get $pins D]
+        lappend xs_pins [dict get $pins S]
+    }
+    for {set f 0} {$f < 4} {incr f} {
+        set pins [place bypp [expr {$xg + $f * ([cw bypp] + 0.6)}] $y_sw_p]
+        lappend xp_pins [dict get $pins D]
+        lappend xq_pins [dict get $pins S]
+    }
+
+    # xp: NMOS drains down to channel A, PMOS drains up to channel C, both onto the xp vertical
+    foreach {name pinlist} [list sw.a $xn_pins sw.c $xp_pins] {
+        set xs_all [list $x_xp($net)]
+        foreach p $pinlist { lappend xs_all [lindex $p 0] }
+        set y [channel_take $name [tcl::mathfunc::min {*}$xs_all] [tcl::mathfunc::max {*}$xs_all]]
+        hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs_all] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs_all] + 0.2}]
+        foreach p $pinlist {
+            lassign $p px py
+            vwire m2 $px $py $y 0.2
+            via 2 $px $y
+        }
+        via 3 $x_xp($net) $y
+    }
+    set sw_src($net) [list $xs_pins $xq_pins]
+    incr k
+}
+
+# cm: sources of both outputs' gates onto the stage's cm lane
+for {set s 1} {$s <= 4} {incr s} {
+    foreach {name idx} {sw.a 0 sw.c 1} {
+        set xs_all [list $x_cm($s)]
+        set pinlist [concat [lindex $sw_src(o${s}p) $idx] [lindex $sw_src(o${s}n) $idx]]
+        foreach p $pinlist { lappend xs_all [lindex $p 0] }
+        set y [channel_take $name [tcl::mathfunc::min {*}$xs_all] [tcl::mathfunc::max {*}$xs_all]]
+        hwire m3 $y [expr {[tcl::mathfunc::min {*}$xs_all] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs_all] + 0.2}]
+        foreach p $pinlist {
+            lassign $p px py
+            vwire m2 $px $py $y 0.2
+            via 2 $px $y
+        }
+        via 3 $x_cm($s) $y
+    }
+}
+
+# gate straps, wells and taps of the bypass row, joined at the left end
+set x_sw_vss [expr {$core_x0 + 6.0}]
+set x_sw_vdd [expr {$core_x0 + 6.8}]
+set x_sw_rngb [expr {$core_x0 + 7.6}]
+set x_sw_rng [expr {$core_x0 + 8.4}]
+set y_strap_n [expr {$y_sw_n + [lindex [pin bypn G] 1]}]
+set y_strap_p [expr {$y_sw_p + [lindex [pin bypp G] 1]}]
+set x_last [expr {$xg + 3 * ([cw bypp] + 0.6) + [cw bypp]}]
+set x_sw0 [expr {$x_xp(o1p) - 3.0}]
+set x_sw1 [expr {$x_last + 3.0}]
+hwire m2 $y_strap_n [expr {$x_sw_rngb - 0.2}] $x_last 0.2
+hwire m2 $y_strap_p [expr {$x_sw_rng - 0.2}] $x_last 0.2
+rect nwell [expr {$x_sw0 - 1.0}] $y_sw_nwell [expr {$x_sw1 + 1.0}] $y_sw_top
+rect nsd $x_sw0 $y_sw_ntap $x_sw1 [expr {$y_sw_ntap + 1.0}]
+rect nsc [expr {$x_sw0 + 0.3}] [expr {$y_sw_ntap + 0.3}] [expr {$x_sw1 - 0.3}] [expr {$y_sw_ntap + 0.7}]
+rect m1 [expr {$x_sw_vdd - 0.2}] [expr {$y_sw_ntap + 0.2}] [expr {$x_sw1 - 0.2}] [expr {$y_sw_ntap + 0.8}]
+rect psd $x_sw0 $y_sw_ptap $x_sw1 [expr {$y_sw_ptap + 1.0}]
+rect psc [expr {$x_sw0 + 0.3}] [expr {$y_sw_ptap + 0.3}] [expr {$x_sw1 - 0.3}] [expr {$y_sw_ptap + 0.7}]
+rect m1 [expr {$x_sw_vss - 0.2}] [expr {$y_sw_ptap + 0.2}] [expr {$x_sw1 - 0.2}] [expr {$y_sw_ptap + 0.8}]
 
 # STAGES
-# PMOS row: loads ABBAAB, CMFB share, CMFB diodes, all pins up to channel U.
-# NMOS row: tails either side of the input pair ABBA, then the CMFB amplifier, all pins down to channel L.
-# Each entry: cell, drain, gate, source.
-set prow {
-    {load outp vload vdd} {load outn vload vdd} {load outn vload vdd}
-    {load outp vload vdd} {load outp vload vdd} {load outn vload vdd}
-    {share outp cmo vdd} {share outn cmo vdd} {share cmo cmo vdd} {share d1 d1 vdd}
-}
-set nrow {
-    {tail sp vtail vss}
-    {pair outn inp sp} {pair outp inn sn} {pair outp inn sn} {pair outn inp sp}
-    {tail sn vtail vss}
-    {cmpair d1 cm cs} {cmtail cs vcmb vss} {cmpair cmo vcmref cs}
-}
-
-proc row_width {row} {
-    global device_gap
-    set w 0
-    foreach d $row { set w [expr {$w + [cw [lindex $d 0]] + $device_gap}] }
-    return [expr {$w - $device_gap}]
-}
-
 # stage net names onto core nets
 proc core_net {stage net} {
     set prev [expr {$stage == 1 ? 4 : $stage - 1}]
@@ -334,46 +632,60 @@ proc core_net {stage net} {
         outn { return o${stage}n }
         inp { return [expr {$stage == 1 ? "o${prev}n" : "o${prev}p"}] }
         inn { return [expr {$stage == 1 ? "o${prev}p" : "o${prev}n"}] }
-        sp - sn - cm { return $net$stage }
+        sp - sn - tp - tn - cm { return $net$stage }
         default { return $net }
     }
 }
 
-set local_u {outp outn cmo d1}
-set local_l {cmo d1 cs}
+set local_u {outp outn cmo d1 cmo3}
+set local_l {cmo d1 cmo3 cs}
+
+# a pin on Metal2 to its track; a narrow cell's gate first steps aside
+proc pin_to_track {key label px py y_track} {
+    global narrow
+    if {$label eq "G" && $key in $narrow} {
+        set dy [expr {$y_track < $py ? 0.35 : -0.35}]
+        set xg [expr {$px - 0.95}]
+        vwire m2 $px $py [expr {$py + $dy}] 0.3
+        hwire m2 [expr {$py + $dy}] [expr {$xg - 0.15}] [expr {$px + 0.15}] 0.3
+        vwire m2 $xg [expr {$py + $dy}] $y_track 0.3
+        via 2 $xg $y_track
+        return
+    }
+    vwire m2 $px $py $y_track [expr {$label eq "G" ? 0.3 : 0.2}]
+    via 2 $px $y_track
+}
 
 for {set s 1} {$s <= 4} {incr s} {
     set xs [expr {$stage_x0 + ($s - 1) * $stage_pitch}]
     set x_row [expr {$xs + $stage_gap}]
-    set w_prow [row_width $prow]
-    set x_nrow [expr {$x_row + ($w_prow - [row_width $nrow]) / 2.0}]
 
     # PMOS row
     set x $x_row
     foreach d $prow {
         lassign $d key drain gate source
+        if {$key in $narrow} { set x [expr {$x + $narrow_gap - $device_gap}] }
         set pins [place $key $x $y_prow]
         foreach {label net} [list D $drain G $gate S $source] {
             lassign [dict get $pins $label] px py
-            set y_track $track_u($net)
-            vwire m2 $px $py $y_track [expr {$label eq "G" ? 0.3 : 0.2}]
-            via 2 $px $y_track
+            pin_to_track $key $label $px $py $track_u($net)
         }
-        set x [expr {$x + [cw $key] + $device_gap}]
+        set x [expr {$x + [cw $key] + [cell_gap $key]}]
     }
 
     # NMOS row
-    set x $x_nrow
+    set x $x_row
     foreach d $nrow {
         lassign $d key drain gate source
+        if {$key in $narrow} { set x [expr {$x + $narrow_gap - $device_gap}] }
         set pins [place $key $x $y_nrow]
         foreach {label net} [list D $drain G $gate S $source] {
             lassign [dict get $pins $label] px py
-            set y_track $track_l([core_net $s $net])
-            vwire m2 $px $py $y_track [expr {$label eq "G" ? 0.3 : 0.2}]
-            via 2 $px $y_track
+            set cn [core_net $s $net]
+            pin_to_track $key $label $px $py $track_l($cn)
+            track_reach $cn $px
         }
-        set x [expr {$x + [cw $key] + $device_gap}]
+        set x [expr {$x + [cw $key] + [cell_gap $key]}]
     }
 
     # local tracks
@@ -384,21 +696,12 @@ for {set s 1} {$s <= 4} {incr s} {
 
     # links from channel U down to channel L in the stage's gap
     set x_link [expr {$xs + 1.5}]
-    foreach {net_u net_l} [list outp o${s}p outn o${s}n cmo cmo d1 d1] {
-        set x [m4_claim $x_link]
+    foreach {net_u net_l} [list outp o${s}p outn o${s}n cmo cmo d1 d1 cmo3 cmo3] {
+        set x [m4_lane $x_link $track_u($net_u) $track_l($net_l)]
         via 3 $x $track_u($net_u)
-        vwire m4 $x $track_u($net_u) $track_l($net_l)
         via 3 $x $track_l($net_l)
         set x_link [expr {$x_link + 1.0}]
     }
-}
-
-# global tracks
-foreach net [concat $outputs $shields {vtail vcmb vcmref vss cm1 cm2 cm3 cm4 sp1 sp2 sp3 sp4 sn1 sn2 sn3 sn4}] {
-    hwire m3 $track_l($net) $core_x0 $core_x1
-}
-foreach net {vload vdd} {
-    hwire m3 $track_u($net) $core_x0 $core_x1
 }
 
 # TAPS AND WELL
@@ -413,11 +716,27 @@ rect m1 [expr {$core_x0 + 0.5}] [expr {$y_ptap + 0.2}] [expr {$core_x1 - 1.2}] [
 # rails onto the supply tracks at the left end
 set x_supply [expr {$core_x0 + 1.5}]
 via 1 $x_supply [expr {$y_ntap + 0.5}]
-vwire m2 $x_supply [expr {$y_ntap + 0.5}] $track_u(vdd)
-via 2 $x_supply $track_u(vdd)
+vwire m2 $x_supply [expr {$y_ntap + 0.5}] $track_u(vddb)
+foreach net {vdd vdda vddb} { via 2 $x_supply $track_u($net) }
 via 1 $x_supply [expr {$y_ptap + 0.5}]
 vwire m2 $x_supply [expr {$y_ptap + 0.5}] $track_l(vss)
 foreach net [concat $shields vss] { via 2 $x_supply $track_l($net) }
+
+# the bypass row's supplies and gate lines up the left end
+stack $x_sw_vss [expr {$y_sw_ptap + 0.5}] 1 4
+vwire m4 $x_sw_vss [expr {$y_sw_ptap + 0.5}] $track_l(vss)
+via 3 $x_sw_vss $track_l(vss)
+stack $x_sw_vdd [expr {$y_sw_ntap + 0.5}] 1 4
+vwire m4 $x_sw_vdd [expr {$y_sw_ntap + 0.5}] $track_u(vdd)
+via 3 $x_sw_vdd $track_u(vdd)
+stack $x_sw_rngb $y_strap_n 2 4
+vwire m4 $x_sw_rngb $y_strap_n $track_u(rngb)
+via 3 $x_sw_rngb $track_l(rngb)
+via 3 $x_sw_rngb $track_u(rngb)
+stack $x_sw_rng $y_strap_p 2 4
+vwire m4 $x_sw_rng $y_strap_p $track_u(rng)
+via 3 $x_sw_rng $track_u(rng)
+foreach x [list $x_sw_vss $x_sw_vdd $x_sw_rngb $x_sw_rng] { m4_keep [expr {$x - 0.2}] $y_sw_ptap [expr {$x + 0.2}] $track_u(vddb) }
 
 # MIM ROW
 # Outputs left to right: 1p 2p 3p 4p 4n 3n 2n 1n, so each stage's two capacitors share the row's centre.
@@ -428,13 +747,12 @@ for {set k 0} {$k < 8} {incr k} {
     set xm [expr {$x_mim0 + $k * $mim_pitch}]
     set pins [place mim $xm $y_mim]
     set xc [expr {$xm + [cw mim] / 2.0}]
-    set x [m4_claim $xc]
+    set x [m4_lane $xc $y_mim_pad $track_l($net)]
     set y_plate [expr {$y_mim + 0.6 + 0.2}]
     rect m6 [expr {$x - 0.82}] [expr {$y_mim_pad - 0.82}] [expr {$x + 0.82}] [expr {$y_plate + 1.0}]
     rect m5 [expr {$x - 0.41}] [expr {$y_mim_pad - 0.41}] [expr {$x + 0.41}] [expr {$y_mim_pad + 0.41}]
     rect via5 [expr {$x - 0.31}] [expr {$y_mim_pad - 0.31}] [expr {$x + 0.31}] [expr {$y_mim_pad + 0.31}]
     via 4 $x $y_mim_pad
-    vwire m4 $x $y_mim_pad $track_l($net)
     via 3 $x $track_l($net)
     if {$k < 7} {
         rect m5 [expr {$xm + [cw mim] - 0.1}] $y_mim [expr {$xm + $mim_pitch + 0.1}] [expr {$y_mim + [ch mim]}]
@@ -446,18 +764,31 @@ set x_mim_vss [expr {$core_x0 + 3.5}]
 rect m5 [expr {$x_mim_vss - 1.0}] [expr {$y_mim + [ch mim] - 4.0}] [expr {$x_mim0 + 0.1}] [expr {$y_mim + [ch mim]}]
 vwire m5 $x_mim_vss $track_l(vss) [expr {$y_mim + [ch mim]}] 2.0
 stack $x_mim_vss $track_l(vss) 3 5
-hwire m3 $track_l(vss) $core_x0 [expr {$x_mim_vss + 0.2}]
+
+# GLOBAL TRACKS
+foreach net [concat $outputs $shields {rngb vtail vtail3 vcmb vcmref vss}] {
+    hwire m3 $track_l($net) $core_x0 $core_x1
+}
+foreach net {rng rngb vload3 vload vdd vdda vddb} {
+    hwire m3 $track_u($net) $core_x0 $core_x1
+}
+foreach base {cm sp sn tp tn} {
+    for {set s 1} {$s <= 4} {incr s} {
+        lassign $reach($base$s) a b
+        hwire m3 $track_l($base$s) [expr {$a - 0.3}] [expr {$b + 0.3}]
+    }
+}
 
 # PORTS
 set x_label [expr {$core_x0 + 0.3}]
 port_label vdd metal3 $x_label $track_u(vdd)
 port_label vss metal3 $x_label $track_l(vss)
-foreach net {o1p o1n o2p o2n o3p o3n o4p o4n vtail} {
+foreach net {o1p o1n o2p o2n o3p o3n o4p o4n vtail vtail3 vcmb vcmref rngb} {
     port_label $net metal3 $x_label $track_l($net)
 }
-port_label vload metal3 $x_label $track_u(vload)
-port_label vcmb metal3 $x_label $track_l(vcmb)
-port_label vcmref metal3 $x_label $track_l(vcmref)
+foreach net {vload vload3 rng} {
+    port_label $net metal3 $x_label $track_u($net)
+}
 
 # WRITE
 select top cell
