@@ -42,12 +42,12 @@ proc device_cell {key gencell args} {
 device_cell pair   sg13g2::sg13_lv_nmos w 2 l 4 nf 1 guard 0 topc 1 botc 0
 device_cell tail   sg13g2::sg13_lv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell cmtail sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
-device_cell gaten  sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 0 topc 1 botc 0
+device_cell gaten  sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0
 device_cell load   sg13g2::sg13_lv_pmos w 3 l 3 nf 1 guard 0 topc 0 botc 1
 device_cell share  sg13g2::sg13_lv_pmos w 1.5 l 3 nf 1 guard 0 topc 0 botc 1
 device_cell diode  sg13g2::sg13_lv_pmos w 6 l 3 nf 1 guard 0 topc 0 botc 1
-device_cell gatep  sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 guard 0 topc 0 botc 1
-device_cell gatep2 sg13g2::sg13_lv_pmos w 0.5 l 0.13 nf 1 guard 0 topc 0 botc 1
+device_cell gatep  sg13g2::sg13_lv_pmos w 1 l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0
+device_cell gatep2 sg13g2::sg13_lv_pmos w 0.5 l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0
 device_cell bypn   sg13g2::sg13_lv_nmos w 3 l 0.13 nf 1 guard 0 topc 1 botc 0
 device_cell bypp   sg13g2::sg13_lv_pmos w 6 l 0.13 nf 1 guard 0 topc 0 botc 1
 device_cell rsil   sg13g2::rsil w 0.5 l $rsil_seg nx $rsil_nx snake 1 guard 0 bar 0
@@ -356,7 +356,8 @@ set prow [concat \
     [list {diode cmo cmo vdd} {diode d1 d1 vdd} {gatep cmo3 rng cmo} {gatep2 cmo3 rngb vdd}]]
 
 # Short-channel cells have drain and source 0.51 um apart with the gate between them, so their
-# gate leaves sideways before it turns to the channel.
+# gate is drawn without the generator's via (its Metal2 sits 0.1 um from the drain's) and leaves
+# sideways on Metal2 before it turns to the channel.
 set narrow {gaten gatep gatep2}
 set narrow_gap 1.6
 proc cell_gap {key} {
@@ -644,9 +645,10 @@ set local_l {cmo d1 cmo3 cs}
 proc pin_to_track {key label px py y_track} {
     global narrow
     if {$label eq "G" && $key in $narrow} {
-        set dy [expr {$y_track < $py ? 0.35 : -0.35}]
+        set dy [expr {$y_track < $py ? 0.45 : -0.45}]
         set xg [expr {$px - 0.95}]
-        vwire m2 $px $py [expr {$py + $dy}] 0.3
+        vwire m1 $px $py [expr {$py + $dy}] 0.3
+        via 1 $px [expr {$py + $dy}]
         hwire m2 [expr {$py + $dy}] [expr {$xg - 0.15}] [expr {$px + 0.15}] 0.3
         vwire m2 $xg [expr {$py + $dy}] $y_track 0.3
         via 2 $xg $y_track
