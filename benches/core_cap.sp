@@ -9,7 +9,8 @@ Rref vdd iref 10meg
 Ven en 0 {vdd}
 Vg1 gt1 0 {vdd}
 Vg0 gt0 0 {vdd}
-Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+Vrng rng 0 0
+Xb vdd 0 iref en rng gt1 gt0 vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy pr_bias
 
 * CORE AND PROBES
 Xc vdd 0 o1p o1n o2p o2n o3p o3n o4p o4n vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_core
