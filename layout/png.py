@@ -24,7 +24,10 @@ def main(gds, png):
         props.visible = info is not None and (info.layer, info.datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1000, 480)
+    box = layout.top_cell().dbbox()
+    height = 800
+    width = max(200, round(height * box.width() / box.height()))
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -98,10 +98,21 @@ proc vwire {layer x y0 y1 {w 0.3}} { rect $layer [expr {$x - $w / 2}] $y0 [expr 
 # one cut between metal n and n+1, with 0.4 um pads on both
 set metal_names {m1 m2 m3 m4 m5}
 set via_names {via1 via2 via3 via4}
+# Two Metal3 pads closer than 0.62 um on one track would leave a notch, so they are bridged.
+set m3_pads {}
 proc via {n x y} {
-    global metal_names via_names
+    global metal_names via_names m3_pads
     set lo [lindex $metal_names [expr {$n - 1}]]
     set hi [lindex $metal_names $n]
+    if {$n == 2 || $n == 3} {
+        foreach p $m3_pads {
+            lassign $p px py
+            if {abs($py - $y) < 0.01 && abs($px - $x) > 0.001 && abs($px - $x) < 0.62} {
+                rect m3 [expr {min($px, $x)}] [expr {$y - 0.2}] [expr {max($px, $x)}] [expr {$y + 0.2}]
+            }
+        }
+        lappend m3_pads [list $x $y]
+    }
     rect $lo [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect $hi [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect [lindex $via_names [expr {$n - 1}]] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -233,7 +244,7 @@ proc track_reach {net x} {
 
 set col_pitch 11.5
 set short_pitch 6.5
-set device_gap 0.8
+set device_gap 0.5
 
 # RESISTOR ROWS
 # A row is a line of columns, each an rsil snake upside down over an rhigh, with a track channel
