@@ -65,20 +65,22 @@ proc cw {key} { global cells; return [dict get $cells $key w] }
 proc ch {key} { global cells; return [dict get $cells $key h] }
 proc pin {key label} { global cells; return [dict get $cells $key pins $label] }
 
-# place a cell by its lower-left corner (flip v turns it upside down), return its pin positions
+# place a cell by its lower-left corner (flip v turns it upside down, h mirrors it left to right),
+# return its pin positions
 proc place {key x y {flip ""}} {
     global cells
     set c [dict get $cells $key]
     box values ${x}um ${y}um ${x}um ${y}um
-    if {$flip eq "v"} {
-        getcell [dict get $c name] v
-    } else {
+    if {$flip eq ""} {
         getcell [dict get $c name]
+    } else {
+        getcell [dict get $c name] $flip
     }
     set pins {}
     dict for {label p} [dict get $c pins] {
         lassign $p px py
         if {$flip eq "v"} { set py [expr {[dict get $c h] - $py}] }
+        if {$flip eq "h"} { set px [expr {[dict get $c w] - $px}] }
         dict set pins $label [list [expr {$x + $px}] [expr {$y + $py}]]
     }
     return $pins
@@ -353,17 +355,26 @@ proc dummy {row k side} {
 }
 
 # STAGE ROWS
-# Each entry: cell, drain, gate, source. Slices of a pair of devices are ordered A B B a b A A B
+# Each entry: cell, drain, gate, source, flip. Slices of a pair of devices are ordered A B B a b A A B
 # (capitals the three-quarter fingers, a and b the quarter), so each side's four fingers share a
-# centroid and the quarters sit side by side in the middle.
-proc slices {cell A B a b} { return [list [list $cell {*}$A] [list $cell {*}$B] [list $cell {*}$B] [list $cell {*}$a] [list $cell {*}$b] [list $cell {*}$A] [list $cell {*}$A] [list $cell {*}$B]] }
+# centroid and the quarters sit side by side in the middle. The right half is mirrored, so the
+# group is symmetric with the two sides exchanged and a p output has the same neighbours as its
+# n output. A gap entry spaces the groups.
+proc slices {cell A B a b} {
+    set group {}
+    foreach {side flip} [list $A "" $B "" $B "" $a "" $b h $A h $A h $B h] {
+        lappend group [list $cell {*}$side $flip]
+    }
+    return $group
+}
+set group_gap {gap - - - -}
 set nrow [concat \
-    [slices tail {tp vtail3 vss} {tn vtail3 vss} {sp vtail vss} {sn vtail vss}] \
-    [slices pair {outn inp tp} {outp inn tn} {outn inp sp} {outp inn sn}] \
+    [slices tail {tp vtail3 vss} {tn vtail3 vss} {sp vtail vss} {sn vtail vss}] [list $group_gap] \
+    [slices pair {outn inp tp} {outp inn tn} {outn inp sp} {outp inn sn}] [list $group_gap] \
     [list {tail d1 cm cs} {cmtail cs vcmb vss} {tail cmo vcmref cs} {gaten cmo3 rngb cmo}]]
 set prow [concat \
-    [slices load {outp vload3 vdd} {outn vload3 vdd} {outp vload vdd} {outn vload vdd}] \
-    [slices share {outp cmo3 vdd} {outn cmo3 vdd} {outp cmo vdd} {outn cmo vdd}] \
+    [slices load {outp vload3 vdd} {outn vload3 vdd} {outp vload vdd} {outn vload vdd}] [list $group_gap] \
+    [slices share {outp cmo3 vdd} {outn cmo3 vdd} {outp cmo vdd} {outn cmo vdd}] [list $group_gap] \
     [list {diode cmo cmo vdd} {diode d1 d1 vdd} {gatep cmo3 rng cmo} {gatep2 cmo3 rngb vdd}]]
 
 # Short-channel cells have drain and source 0.51 um apart with the gate between them, so their
@@ -371,13 +382,18 @@ set prow [concat \
 # sideways on Metal2 before it turns to the channel.
 set narrow {gaten gatep gatep2}
 set narrow_gap 1.6
+set gap_width 1.5
 proc cell_gap {key} {
     global narrow narrow_gap device_gap
     return [expr {$key in $narrow ? $narrow_gap : $device_gap}]
 }
 proc row_width {row} {
+    global gap_width
     set w 0
-    foreach d $row { set w [expr {$w + [cw [lindex $d 0]] + [cell_gap [lindex $d 0]]}] }
+    foreach d $row {
+        set key [lindex $d 0]
+        set w [expr {$w + ($key eq "gap" ? $gap_width : [cw $key] + [cell_gap $key])}]
+    }
     return $w
 }
 
@@ -676,9 +692,10 @@ for {set s 1} {$s <= 4} {incr s} {
     # PMOS row
     set x $x_row
     foreach d $prow {
-        lassign $d key drain gate source
+        lassign $d key drain gate source flip
+        if {$key eq "gap"} { set x [expr {$x + $gap_width}]; continue }
         if {$key in $narrow} { set x [expr {$x + $narrow_gap - $device_gap}] }
-        set pins [place $key $x $y_prow]
+        set pins [place $key $x $y_prow $flip]
         foreach {label net} [list D $drain G $gate S $source] {
             lassign [dict get $pins $label] px py
             pin_to_track $key $label $px $py $track_u($net)
@@ -689,9 +706,10 @@ for {set s 1} {$s <= 4} {incr s} {
     # NMOS row
     set x $x_row
     foreach d $nrow {
-        lassign $d key drain gate source
+        lassign $d key drain gate source flip
+        if {$key eq "gap"} { set x [expr {$x + $gap_width}]; continue }
         if {$key in $narrow} { set x [expr {$x + $narrow_gap - $device_gap}] }
-        set pins [place $key $x $y_nrow]
+        set pins [place $key $x $y_nrow $flip]
         foreach {label net} [list D $drain G $gate S $source] {
             lassign [dict get $pins $label] px py
             set cn [core_net $s $net]
@@ -708,12 +726,14 @@ for {set s 1} {$s <= 4} {incr s} {
     foreach net $local_l { hwire m3 $track_l($net) $xl0 $xl1 }
 
     # links from channel U down to channel L in the stage's gap
-    set x_link [expr {$xs + 1.5}]
-    foreach {net_u net_l} [list outp o${s}p outn o${s}n cmo cmo d1 d1 cmo3 cmo3] {
+    # The order is symmetric, with cmo and cmo3 linked twice, so both outputs have the same
+    # neighbours (outn beside a single cmo link coupled 2.4 fF to it against outp's 0.8 fF).
+    set x_link [expr {$xs + 1.2}]
+    foreach {net_u net_l} [list outp o${s}p cmo cmo cmo3 cmo3 d1 d1 cmo3 cmo3 cmo cmo outn o${s}n] {
         set x [m4_lane $x_link $track_u($net_u) $track_l($net_l)]
         via 3 $x $track_u($net_u)
         via 3 $x $track_l($net_l)
-        set x_link [expr {$x_link + 1.0}]
+        set x_link [expr {$x_link + 0.9}]
     }
 }
 
