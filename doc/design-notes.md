@@ -475,3 +475,66 @@ Each was met while building the first cut; the run that showed it is named.
    180 deg plus the unwrapped phase at unity gain, which can start a turn away. Fix: servo.sp and
    cmfb.sp take the phase modulo 360 into (-360, 0] before adding 180 deg (pm unchanged on the
    real design: 67.81 and 90.09 deg at tt, design runs).
+33. **The core redrawn for the range slices (layout/pr_core.tcl).** Every MOS is drawn as single
+   fingers of the schematic's unit. In each stage the four fingers of a side (one quarter, three
+   three-quarter) are ordered A B B a b A A B with the right half mirrored, so both sides share a
+   centroid, the quarters sit side by side in the middle and a p output has the same neighbours
+   as its n output. Tails, pairs, loads and shares each form such a group. The resistors are
+   units of 637u rsil over 20.35u rhigh in four rows:
+   - R1, nearest channel L: the loss resistors as before (columns m + 1 and 20 - m of the old
+     row) and each stage's three-quarter Rs (one unit and a short unit of 211u rsil and 6.78u
+     rhigh) in the middle;
+   - R2: each stage's quarter Rs, four units in column pairs ordered 1 2 3 4 4 3 2 1;
+   - R3p and R3n: each output's 3R segment, six units in two groups of three in the same order,
+     the p outputs in R3p and the n outputs in R3n.
+
+   A bypass row between R2 and R3p holds every output's gates (two 3u NMOS and four 6u PMOS
+   fingers) beside its xp vertical, with rngb and rng strapped along the row. rng, rngb, vtail3
+   and vload3 never run beside an output: channel U is ordered d1 cmo cmo3 rng rngb vload3 vload
+   vdd outn vdd outp vdd, and in channel L rngb sits above the first vss shield. The eight MIMs,
+   their side (38.9 um) and leads are as before. The core is 423.3 x 495.6 um (209,790 um2), the
+   fixed MIM 8 x 38.9 x 38.9 = 12,106 um2.
+
+   Results (`signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught):
+
+   | figure | before (f4d3a96) | after |
+   |---|---|---|
+   | mean output capacitance, tt (core_cap, extracted) | 2672.4 fF | 2714.6 fF |
+   | the same on the schematic (core_cap, `tools/simrun tt`) | 2491.1 fF | 2521.8 fF |
+   | output_cap_match tt / slow / fast / ss_bcs / ff_wcs | 0.64% at tt | 0.76 / 0.79 / 0.72 / 0.88 / 0.65% |
+   | output to vload, n / p outputs (extraction) | 10 / 1.9 fF | 0.84..0.87 fF each |
+   | output to vdd, n / p outputs (extraction) | 3.7 / 11.8 fF | 28.0..28.4 fF each |
+   | ring tt rng = 0, no mismatch (`make ring`, extracted) quad_err | 0.588 deg | 0.197 deg |
+
+   The wiring's share of the node (extracted less schematic) grew from 181 to 193 fF, 0.4% of the
+   node, because the stage rows and the full-width output tracks are 52 um longer. The rest of the
+   41 fF is the sliced devices and the new operating point (output common mode 0.92 V at tt in
+   core_cap on the schematic, 0.71 V before). The ring at tt on the extracted core (`make ring`)
+   gives 1.0593 MHz, quad_err 0.197 deg, phase_step_err 0.781 deg, 694.7 mVpp, start-up 5.10 us
+   and 183.3 uW; the schematic ring at tt gives phase_step_err 0.784 deg, so the step error is not
+   the layout's. With rng = 1 (`tools/simrun tt benches/ring.sp build/run/ring_tt_r1
+   view=extracted rng=1 tstop=130u`): 0.2609 MHz (f(rng=0)/4 less 1.5%), quad_err 0.326 deg,
+   phase_step_err 0.727 deg, 683.3 mVpp, start-up 8.82 us, 108.6 uW. `make rules`: LU.b worst
+   8.88 um, every wide-metal rule met.
+
+   Failures met while drawing, each with its fix:
+   - LVS shorted vss to vcmb: the ptap rail was placed above the pair's cell height and ran
+     through the 4u CMFB tail, which is taller. The rail now clears the tallest NMOS cell.
+   - KLayout M2.b in every short-channel gate device (XMg1 to XMg3): in a 0.5u or 1u finger the
+     generator's gate via puts its Metal2 0.1 um from the drain's. These cells are generated with
+     viagate 0, and the gate steps 0.45 um away on Metal1 before its own via.
+   - KLayout M3.b after the rows were packed to 0.5 um gaps: a pair's source riser and its Rs
+     riser landed 0.49 um apart on the tn4 track, and their pads left a notch. Metal3 pads closer
+     than 0.62 um on one track are now bridged.
+   - The first draw loaded outn with 2.4 fF to cmo and outp with 0.8 fF, because outn's link in
+     the stage gap ran beside the only cmo link, and the unmirrored finger groups gave outp and
+     outn different source neighbours. The right half of every group is mirrored and the links are
+     ordered outp cmo cmo3 d1 cmo3 cmo outn (cmo and cmo3 linked twice). Coupling is now equal
+     within 0.6 fF between each output and the mirror of its partner's nets; quad_err moved from
+     0.182 to 0.197 deg and output_cap_match at tt from 0.75 to 0.76%, both within run-to-run
+     spread of the layout.
+
+   Still open: as before, the AC bench reads each stage's p output 10 to 17 fF above its n output
+   beyond the schematic's own 6 fF, although the extraction gives every output's coupling to the
+   mirror of its partner's nets within 0.6 fF. The ring shows no quadrature term from it that we
+   can separate from the 0.07 deg of the schematic.
