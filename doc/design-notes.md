@@ -530,11 +530,11 @@ Each was met while building the first cut; the run that showed it is named.
      the stage gap ran beside the only cmo link, and the unmirrored finger groups gave outp and
      outn different source neighbours. The right half of every group is mirrored and the links are
      ordered outp cmo cmo3 d1 cmo3 cmo outn (cmo and cmo3 linked twice). Coupling is now equal
-     within 0.6 fF between each output and the mirror of its partner's nets; quad_err moved from
-     0.182 to 0.197 deg and output_cap_match at tt from 0.75 to 0.76%, both within run-to-run
-     spread of the layout.
+     within 0.6 fF between each output and the mirror of its partner's nets. The figures did not
+     move measurably: quad_err 0.182 to 0.197 deg, output_cap_match at tt 0.75 to 0.76%.
 
    Still open: as before, the AC bench reads each stage's p output 10 to 17 fF above its n output
    beyond the schematic's own 6 fF, although the extraction gives every output's coupling to the
-   mirror of its partner's nets within 0.6 fF. The ring shows no quadrature term from it that we
-   can separate from the 0.07 deg of the schematic.
+   mirror of its partner's nets within 0.6 fF. The extracted ring's quad_err (0.197 deg) is
+   0.13 deg above the schematic's (0.069 deg, `tools/simrun tt benches/ring.sp`), and we have not
+   separated which coupling gives it.
