@@ -523,9 +523,9 @@ Each was met while building the first cut; the run that showed it is named.
    - KLayout M2.b in every short-channel gate device (XMg1 to XMg3): in a 0.5u or 1u finger the
      generator's gate via puts its Metal2 0.1 um from the drain's. These cells are generated with
      viagate 0, and the gate steps 0.45 um away on Metal1 before its own via.
-   - KLayout M3.b after the rows were packed to 0.5 um gaps: a pair's source riser and its Rs
-     riser landed 0.49 um apart on the tn4 track, and their pads left a notch. Metal3 pads closer
-     than 0.62 um on one track are now bridged.
+   - KLayout M3.b after the rows were packed to 0.5 um gaps: two risers landed 0.49 um apart on
+     one channel L track, and their pads left a notch. Metal3 pads closer than 0.62 um on one
+     track are now bridged.
    - The first draw loaded outn with 2.4 fF to cmo and outp with 0.8 fF, because outn's link in
      the stage gap ran beside the only cmo link, and the unmirrored finger groups gave outp and
      outn different source neighbours. The right half of every group is mirrored and the links are
