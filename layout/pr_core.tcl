@@ -173,11 +173,11 @@ proc channel_link {name xa ya xb yb} {
 # Every Metal4 shape is kept here; a new vertical moves sideways in 0.8 um steps until it keeps
 # 0.5 um from the others.
 set m4_shapes {}
-proc m4_free {x0 y0 x1 y1} {
+proc m4_free {x0 y0 x1 y1 {margin 0.45}} {
     global m4_shapes
     foreach s $m4_shapes {
         lassign $s a0 b0 a1 b1
-        if {$x0 < $a1 + 0.45 && $x1 > $a0 - 0.45 && $y0 < $b1 + 0.45 && $y1 > $b0 - 0.45} { return 0 }
+        if {$x0 < $a1 + $margin && $x1 > $a0 - $margin && $y0 < $b1 + 0.45 && $y1 > $b0 - 0.45} { return 0 }
     }
     return 1
 }
@@ -186,13 +186,14 @@ proc m4_keep {x0 y0 x1 y1} {
     lappend m4_shapes [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]]
 }
 
-# a vertical from a terminal at (xt, yt), already stacked to Metal4, to height y1; returns its x
-proc m4_riser {xt yt y1} {
+# a vertical from a terminal at (xt, yt), already stacked to Metal4, to height y1; returns its x.
+# A long lead asks for a wider margin to keep its coupling down.
+proc m4_riser {xt yt y1 {margin 0.45}} {
     set ylo [expr {min($yt, $y1) - 0.2}]
     set yhi [expr {max($yt, $y1) + 0.2}]
     foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8} {
         set x [expr {$xt + 0.8 * $step}]
-        if {![m4_free [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi]} { continue }
+        if {![m4_free [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi $margin]} { continue }
         if {$step != 0 && ![m4_free [expr {min($x, $xt) - 0.2}] [expr {$yt - 0.2}] [expr {max($x, $xt) + 0.2}] [expr {$yt + 0.2}]]} { continue }
         m4_keep [expr {$x - 0.2}] $ylo [expr {$x + 0.2}] $yhi
         if {$step != 0} {
@@ -206,12 +207,12 @@ proc m4_riser {xt yt y1} {
 }
 
 # a free vertical near x over y0 .. y1, with nothing attached yet; returns its x
-proc m4_lane {x y0 y1} {
+proc m4_lane {x y0 y1 {margin 0.45}} {
     set ylo [expr {min($y0, $y1) - 0.2}]
     set yhi [expr {max($y0, $y1) + 0.2}]
     foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
         set xl [expr {$x + 0.8 * $step}]
-        if {[m4_free [expr {$xl - 0.2}] $ylo [expr {$xl + 0.2}] $yhi]} {
+        if {[m4_free [expr {$xl - 0.2}] $ylo [expr {$xl + 0.2}] $yhi $margin]} {
             m4_keep [expr {$xl - 0.2}] $ylo [expr {$xl + 0.2}] $yhi
             vwire m4 $xl [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]
             return $xl
@@ -241,7 +242,7 @@ proc track_reach {net x} {
 }
 
 # FLOORPLAN (um, bottom to top)
-# resistor rows R3n, R3p (3R segments), bypass row, R2 (quarter Rs), R1 (loss R and three-quarter
+# resistor rows R3b, R3a (3R segments), bypass row, R2 (quarter Rs), R1 (loss R and three-quarter
 # Rs), channel L, NMOS row, ptap, nwell with ntap and PMOS row, channel U, MIM row
 
 set col_pitch 11.5
@@ -252,7 +253,7 @@ set device_gap 0.5
 # A row is a line of columns, each an rsil snake upside down over an rhigh, with a track channel
 # under the rhighs (B), one between rhigh and rsil (J) and one over the rsil (M).
 set n_b 11
-set n_j 5
+set n_j 8
 set n_m 11
 proc row_height {} {
     global n_b n_j n_m pitch_track
@@ -278,7 +279,7 @@ proc res_row {row y_base x_centre kinds} {
     foreach kind $kinds {
         set pitch [expr {$kind eq "short" ? $short_pitch : $col_pitch}]
         set xc [expr {$x + $pitch / 2.0}]
-        if {$kind eq "short"} {
+        if {$kind in {short wide}} {
             set ks rsils; set kh rhighs
         } else {
             set ks rsil; set kh rhigh
@@ -431,9 +432,9 @@ set n_c 6
 
 # heights
 set h_row [row_height]
-set y_r3n 1.0
-set y_r3p [expr {$y_r3n + $h_row + 1.0}]
-set y_sw [expr {$y_r3p + $h_row + 1.5}]
+set y_r3b 1.0
+set y_r3a [expr {$y_r3b + $h_row + 1.0}]
+set y_sw [expr {$y_r3a + $h_row + 1.5}]
 set y_sw_ptap $y_sw
 set y_sw_a0 [expr {$y_sw_ptap + 1.0 + 1.0 + ($n_a - 1) * $pitch_track}]
 set y_sw_n [expr {$y_sw_a0 + 1.2}]
@@ -473,55 +474,126 @@ set y_mim [expr {$y_mim_pad + 2.5}]
 set x_mim0 [expr {$x_centre - (8 * [cw mim] + 7 * $mim_gap) / 2.0}]
 
 # RESISTOR ARRAY
-# R1: loss resistor m on columns m + 1 and 20 - m (common centroid), each stage's three-quarter Rs
-# in the middle, a dummy at each end. R2: each stage's quarter Rs on two pairs of columns in the
-# order 1 2 3 4 4 3 2 1. R3p and R3n: each output's 3R segment on two groups of three columns in
-# the same order, p outputs in R3p and n outputs in R3n, so all eight are drawn alike.
-set kinds_r1 [concat [lrepeat 11 unit] [lrepeat 4 short] [lrepeat 11 unit]]
+# R1: loss resistor of each output on a mirrored pair of columns (common centroid), with its
+# output and xp end on every third column (1, 4, .. 22) in the order 1p 2p 3p 4p 4n 3n 2n 1n; the
+# three-quarter Rs (a unit and a short one, at the full pitch) on the columns between. R2: each
+# stage's quarter Rs on two pairs of columns in the order 1 2 3 4 4 3 2 1. R3a over R3b, on R1's
+# columns: each output's 3R segment as a tower of three columns in R3a over the same three in
+# R3b, straight under its xp end, so the eight segments and their xp leads are drawn alike.
+set kinds_r1 [lrepeat 26 unit]
+foreach k {5 11 17 23} { lset kinds_r1 $k wide }
 set kinds_r2 [lrepeat 18 unit]
 set kinds_r3 [lrepeat 26 unit]
 res_row r1 $y_r1 $x_centre $kinds_r1
-res_row r2 $y_r2 $x_centre $kinds_r2
-res_row r3p $y_r3p $x_centre $kinds_r3
-res_row r3n $y_r3n $x_centre $kinds_r3
-foreach {row last} {r1 25 r2 17 r3p 25 r3n 25} {
+# R2 sits half a column over, so no lead from R1 lands on its terminals.
+res_row r2 $y_r2 [expr {$x_centre + $col_pitch / 2.0}] $kinds_r2
+res_row r3a $y_r3a $x_centre $kinds_r3
+res_row r3b $y_r3b $x_centre $kinds_r3
+foreach {row last} {r1 25 r2 17 r3a 25 r3b 25} {
     dummy $row 0 -1
     dummy $row $last 1
 }
 
-# R1 columns: 0 dummy, 1-8 loss, 9 10 three-quarter Rs of stages 1 2, 11-14 short units of stages
-# 1-4, 15 16 three-quarter Rs of stages 3 4, 17-24 loss, 25 dummy
+# R1 columns: 0 and 25 dummies; output t of the list has its end on column 3 t + 1 and its other
+# half on the mirror (25 less the end); stage s's three-quarter Rs on 6 s - 4 and 6 s - 1 (short)
 set loss_res {o1p o2p o3p o4p o4n o3n o2n o1n}
-set rs3_cols {1 {9 11} 2 {10 12} 3 {15 13} 4 {16 14}}
+set rs3_cols {1 {2 5} 2 {8 11} 3 {14 17} 4 {20 23}}
 
-# LOSS RESISTORS, 3R SEGMENTS, Rs
-# The output leaves R1 upwards, the 3R end (xp) downwards to its segment in R3p or R3n.
-proc row_of {net} { return [expr {[string index $net 2] eq "p" ? "r3p" : "r3n"}] }
+# LOSS RESISTORS
+# The output leaves R1 upwards, the loss resistor's far end (xp) downwards to its 3R tower.
 for {set m 0} {$m < 8} {incr m} {
     set net [lindex $loss_res $m]
-    set s [string index $net 1]
-    lassign [chain r1 [list [expr {$m + 1}] [expr {24 - $m}]]] start end
+    set c_end [expr {3 * $m + 1}]
+    lassign [chain r1 [list $c_end [expr {25 - $c_end}]]] start end
     lassign $start x y
     stack $x $y 1 4
     set xr [m4_riser $x $y $track_l($net)]
     via 3 $xr $track_l($net)
 
-    # xp down to the 3R segment's rsil R1, over R3p's channel M
-    set row [row_of $net]
-    set groups [list [expr {$s - 1}] [expr {8 - $s}]]
-    set columns {}
-    foreach g $groups {
-        for {set u 0} {$u < 3} {incr u} { lappend columns [expr {1 + 3 * $g + $u}] }
-    }
-    lassign [chain $row $columns] seg_start seg_end
-    set seg_end_of($net) $seg_end
     lassign $end x y
     stack $x $y 2 4
-    set y_low [expr {[dict get $row_y($row) rsil_top] + 0.6}]
-    set x_xp($net) [m4_riser $x $y $y_low]
-    lassign $seg_start x y
+    set x_xp($net) [m4_riser $x $y [expr {[dict get $row_y(r3a) rsil_top] + 0.6}] 1.5]
+}
+
+# 3R TOWERS
+# rsil through R3a's three columns, over to R3b's and through them, then back through the rhighs
+# of R3b and R3a; the two row changes are Metal4 verticals, the same in every tower
+proc tower {t} {
+    global row_y
+    set c1 [expr {3 * $t + 1}]
+    set c2 [expr {$c1 + 1}]
+    set c3 [expr {$c1 + 2}]
+    foreach row {r3a r3b} {
+        foreach {a b} [list $c1 $c2 $c2 $c3] {
+            lassign [term $row $a R2] xa ya
+            lassign [term $row $b R1] xb yb
+            stack $xa $ya 1 2
+            stack $xb $yb 1 2
+            channel_link $row.m $xa $ya $xb $yb
+        }
+    }
+
+    # R3a's last rsil to R3b's first
+    lassign [term r3a $c3 R2] xa ya
+    lassign [term r3b $c1 R1] xb yb
+    stack $xa $ya 1 4
+    set x [m4_riser $xa $ya [expr {[dict get $row_y(r3b) rsil_top] + 0.6}]]
+    stack $xb $yb 1 2
+    lane_tap r3b.m $xb $yb $x
+
+    # R3b's last rsil down to its rhigh, and the rhighs of R3b back to the first column
+    lassign [term r3b $c3 R2] xa ya
+    lassign [term r3b $c3 top] xb yb
+    set y_jog [dict get $row_y(r3b) jog]
+    stack $xa $ya 1 2
+    vwire m2 $xa $ya $y_jog
+    hwire m2 $y_jog $xb $xa
+    vwire m2 $xb $y_jog $yb
+    lassign [term r3b $c3 bottom] xa ya
+    lassign [term r3b $c2 bottom] xb yb
+    channel_link r3b.b $xa $ya $xb $yb
+    lassign [term r3b $c2 top] xa ya
+    lassign [term r3b $c1 top] xb yb
+    channel_link r3b.j $xa $ya $xb $yb
+
+    # R3b's first rhigh up to R3a's last
+    lassign [term r3b $c1 bottom] xa ya
+    lassign [term r3a $c3 bottom] xb yb
+    stack $xa $ya 2 4
+    set x [m4_riser $xa $ya [expr {[dict get $row_y(r3a) rhigh] - 0.7}]]
+    lane_tap r3a.b $xb $yb $x
+
+    lassign [term r3a $c3 top] xa ya
+    lassign [term r3a $c2 top] xb yb
+    channel_link r3a.j $xa $ya $xb $yb
+    lassign [term r3a $c2 bottom] xa ya
+    lassign [term r3a $c1 bottom] xb yb
+    channel_link r3a.b $xa $ya $xb $yb
+    return [list [term r3a $c1 R1] [term r3a $c1 top]]
+}
+
+# Every xp reaches its tower over a track of the same length: a shorter one runs on past its
+# vertical.
+for {set t 0} {$t < 8} {incr t} {
+    set net [lindex $loss_res $t]
+    lassign [tower $t] seg_start seg_end
+    set seg_start_of($net) $seg_start
+    set seg_end_of($net) $seg_end
+}
+set hop 0
+foreach net $loss_res {
+    set hop [expr {max($hop, abs([lindex $seg_start_of($net) 0] - $x_xp($net)))}]
+}
+foreach net $loss_res {
+    lassign $seg_start_of($net) x y
     stack $x $y 1 2
-    lane_tap $row.m $x $y $x_xp($net)
+    set x_lane $x_xp($net)
+    set x_far [expr {$x_lane < $x ? $x - $hop : $x + $hop}]
+    set y_track [channel_take r3a.m $x $x_far]
+    vwire m2 $x $y $y_track
+    via 2 $x $y_track
+    hwire m3 $y_track [expr {min($x, $x_far) - 0.2}] [expr {max($x, $x_far) + 0.2}]
+    via 3 $x_lane $y_track
 }
 
 # three-quarter Rs of each stage on R1, tp at its start and tn at its end
@@ -565,17 +637,17 @@ set sw_order $loss_res
 channel_new sw.a $y_sw_a0 -$pitch_track $n_a
 channel_new sw.c $y_sw_c0 $pitch_track $n_c
 
-# cm lane of each stage from channel L down to R3n's J channel, beside its 3R ends
-set y_cm_low [expr {[dict get $row_y(r3n) rhigh] + [ch rhigh] + 0.5}]
+# cm lane of each stage from channel L down to R3a's J channel, on the boundary of the p tower's
+# second and third columns, and a track that joins both towers' ends
+set y_cm_low [expr {[dict get $row_y(r3a) rhigh] + [ch rhigh] + 0.5}]
 for {set s 1} {$s <= 4} {incr s} {
-    lassign $seg_end_of(o${s}p) x y
-    set x_cm($s) [m4_lane [expr {$x + 2.4}] $track_l(cm$s) $y_cm_low]
+    lassign $seg_end_of(o${s}p) xa ya
+    lassign $seg_end_of(o${s}n) xb yb
+    set x_cm($s) [m4_lane [expr {$xa + 1.5 * $col_pitch}] $track_l(cm$s) $y_cm_low 1.5]
     via 3 $x_cm($s) $track_l(cm$s)
     track_reach cm$s $x_cm($s)
-    foreach side {p n} {
-        lassign $seg_end_of(o$s$side) x y
-        lane_tap [row_of o$s$side].j $x $y $x_cm($s)
-    }
+    set y [channel_link r3a.j $xa $ya $xb $yb]
+    via 3 $x_cm($s) $y
 }
 
 set k 0
