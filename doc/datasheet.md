@@ -171,7 +171,7 @@ benches/stage_dc.sp, schematic).*
 ## Area
 
 The drawn core (four stages with their loss resistors, 3R range segments, bypass gates and fixed
-MIMs) is 423.3 x 495.6 um (209,790 um2), of which the fixed MIM is 12,106 um2, and passes DRC and
+MIMs) is 423.3 x 501.9 um (212,460 um2), of which the fixed MIM is 12,106 um2, and passes DRC and
 LVS (`signoff run signoff/pr_core.toml`). The bias, the eight trim arrays and the kick are not
 drawn. The trim arrays' MIM alone is 8 x 63 x 31.1 um2 = 15,700 um2.
 
@@ -179,7 +179,7 @@ drawn. The trim arrays' MIM alone is 8 x 63 x 31.1 um2 = 15,700 um2.
 
 *pr_core as drawn by layout/pr_core.tcl (`make layout-png`): the eight fixed MIMs in one row, the
 four stages' transistors, and below them the resistor rows (loss resistors and three-quarter Rs,
-quarter Rs, the bypass gates, then the p and the n outputs' 3R segments).*
+quarter Rs, the bypass gates, then the eight 3R segments as towers over two rows).*
 
 ## Not met
 

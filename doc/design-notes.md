@@ -481,41 +481,45 @@ Each was met while building the first cut; the run that showed it is named.
    centroid, the quarters sit side by side in the middle and a p output has the same neighbours
    as its n output. Tails, pairs, loads and shares each form such a group. The resistors are
    units of 637u rsil over 20.35u rhigh in four rows:
-   - R1, nearest channel L: the loss resistors as before (columns m + 1 and 20 - m of the old
-     row) and each stage's three-quarter Rs (one unit and a short unit of 211u rsil and 6.78u
-     rhigh) in the middle;
+   - R1, nearest channel L: each output's loss resistor on a mirrored pair of columns, with the
+     output and the far end (xp) on every third column in the order 1p 2p 3p 4p 4n 3n 2n 1n, and
+     each stage's three-quarter Rs (a unit and a short unit of 211u rsil and 6.78u rhigh) on the
+     columns between;
    - R2: each stage's quarter Rs, four units in column pairs ordered 1 2 3 4 4 3 2 1;
-   - R3p and R3n: each output's 3R segment, six units in two groups of three in the same order,
-     the p outputs in R3p and the n outputs in R3n.
+   - R3a over R3b: each output's 3R segment as a tower of three columns in R3a over the same
+     three in R3b, straight under its xp end, so the eight segments and their xp leads are alike.
 
-   A bypass row between R2 and R3p holds every output's gates (two 3u NMOS and four 6u PMOS
-   fingers) beside its xp vertical, with rngb and rng strapped along the row. rng, rngb, vtail3
-   and vload3 never run beside an output: channel U is ordered d1 cmo cmo3 rng rngb vload3 vload
-   vdd outn vdd outp vdd, and in channel L rngb sits above the first vss shield. The eight MIMs,
-   their side (38.9 um) and leads are as before. The core is 423.3 x 495.6 um (209,790 um2), the
-   fixed MIM 8 x 38.9 x 38.9 = 12,106 um2.
+   A bypass row between R2 and R3a holds every output's gates (two 3u NMOS and four 6u PMOS
+   fingers) beside its xp lead, with rngb and rng strapped along the row. rng, rngb, vtail3 and
+   vload3 never run beside an output: channel U is ordered d1 cmo cmo3 rng rngb vload3 vload vdd
+   outn vdd outp vdd, and in channel L rngb sits above the first vss shield. The eight MIMs, their
+   side (38.9 um) and leads are as before. The core is 423.3 x 501.9 um (212,460 um2), the fixed
+   MIM 8 x 38.9 x 38.9 = 12,106 um2.
 
-   Results (`signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught):
+   Results (`signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught; the rest
+   extracted unless marked):
 
    | figure | before (f4d3a96) | after |
    |---|---|---|
-   | mean output capacitance, tt (core_cap, extracted) | 2672.4 fF | 2714.6 fF |
+   | mean output capacitance, tt (core_cap) | 2672.4 fF | 2709.4 fF |
    | the same on the schematic (core_cap, `tools/simrun tt`) | 2491.1 fF | 2521.8 fF |
-   | output_cap_match tt / slow / fast / ss_bcs / ff_wcs | 0.64% at tt | 0.76 / 0.79 / 0.72 / 0.88 / 0.65% |
+   | output_cap_match tt / slow / fast / ss_bcs / ff_wcs | 0.64% at tt, 0.80% at ss_bcs | 0.46 / 0.52 / 0.40 / 0.53 / 0.39% |
    | output to vload, n / p outputs (extraction) | 10 / 1.9 fF | 0.84..0.87 fF each |
    | output to vdd, n / p outputs (extraction) | 3.7 / 11.8 fF | 28.0..28.4 fF each |
-   | ring tt rng = 0, no mismatch (`make ring`, extracted) quad_err | 0.588 deg | 0.197 deg |
+   | ring tt rng = 0, no mismatch (`make ring`): quad_err | 0.588 deg | 0.145 deg |
 
-   The wiring's share of the node (extracted less schematic) grew from 181 to 193 fF, 0.4% of the
+   The wiring's share of the node (extracted less schematic) grew from 181 to 188 fF, 0.2% of the
    node, because the stage rows and the full-width output tracks are 52 um longer. The rest of the
-   41 fF is the sliced devices and the new operating point (output common mode 0.92 V at tt in
-   core_cap on the schematic, 0.71 V before). The ring at tt on the extracted core (`make ring`)
-   gives 1.0593 MHz, quad_err 0.197 deg, phase_step_err 0.781 deg, 694.7 mVpp, start-up 5.10 us
-   and 183.3 uW; the schematic ring at tt gives phase_step_err 0.784 deg, so the step error is not
-   the layout's. With rng = 1 (`tools/simrun tt benches/ring.sp build/run/ring_tt_r1
-   view=extracted rng=1 tstop=130u`): 0.2609 MHz (f(rng=0)/4 less 1.5%), quad_err 0.326 deg,
-   phase_step_err 0.727 deg, 683.3 mVpp, start-up 8.82 us, 108.6 uW. `make rules`: LU.b worst
-   8.88 um, every wide-metal rule met.
+   37 fF is the sliced devices and the new operating point (output common mode 0.92 V at tt in
+   core_cap on the schematic, 0.71 V before). The ring at tt with rng = 0 (`make ring`) gives
+   1.0602 MHz, quad_err 0.145 deg, phase_step_err 0.793 deg, 696.1 mVpp, start-up 5.09 us and
+   183.3 uW. The schematic ring at tt (`tools/simrun tt benches/ring.sp`) gives 1.1066 MHz,
+   quad_err 0.069 deg and phase_step_err 0.784 deg, so the step error is not the layout's. With
+   rng = 1 (`tools/simrun tt benches/ring.sp build/run/ring_tt_r1 view=extracted rng=1
+   tstop=130u`): 0.2616 MHz (f(rng = 0)/4 less 1.3%), quad_err 0.199 deg, phase_step_err
+   0.730 deg, 686.0 mVpp, start-up 8.82 us, 108.6 uW; the schematic gives 0.2750 MHz, quad_err
+   0.038 deg and phase_step_err 0.571 deg. `make rules`: LU.b worst 8.88 um, every wide-metal rule
+   met.
 
    Failures met while drawing, each with its fix:
    - LVS shorted vss to vcmb: the ptap rail was placed above the pair's cell height and ran
@@ -529,12 +533,15 @@ Each was met while building the first cut; the run that showed it is named.
    - The first draw loaded outn with 2.4 fF to cmo and outp with 0.8 fF, because outn's link in
      the stage gap ran beside the only cmo link, and the unmirrored finger groups gave outp and
      outn different source neighbours. The right half of every group is mirrored and the links are
-     ordered outp cmo cmo3 d1 cmo3 cmo outn (cmo and cmo3 linked twice). Coupling is now equal
-     within 0.6 fF between each output and the mirror of its partner's nets. The figures did not
-     move measurably: quad_err 0.182 to 0.197 deg, output_cap_match at tt 0.75 to 0.76%.
+     ordered outp cmo cmo3 d1 cmo3 cmo outn (cmo and cmo3 linked twice). The figures did not move
+     measurably (quad_err 0.182 to 0.197 deg, output_cap_match at tt 0.75 to 0.76%).
+   - The first draw put the p outputs' 3R segments in one row and the n outputs' in the row
+     below, with the xp ends of R1 on eight adjacent columns. The xp leads came to 27..35 fF on
+     the p side and 35..47 fF on the n side, and the ring with rng = 1 showed quad_err 0.326 deg
+     against the schematic's 0.038 deg (output_cap_match 0.76% at tt, 0.88% at ss_bcs). Fix: the
+     towers and R1's ends on every third column above. Every xp lead is now 27.0..28.4 fF,
+     quad_err with rng = 1 is 0.199 deg and with rng = 0 0.145 deg.
 
-   Still open: as before, the AC bench reads each stage's p output 10 to 17 fF above its n output
-   beyond the schematic's own 6 fF, although the extraction gives every output's coupling to the
-   mirror of its partner's nets within 0.6 fF. The extracted ring's quad_err (0.197 deg) is
-   0.13 deg above the schematic's (0.069 deg, `tools/simrun tt benches/ring.sp`), and we have not
-   separated which coupling gives it.
+   Still open: the AC bench reads each stage's p output 4 to 6 fF above its n output beyond the
+   schematic's own 6 fF, and the extracted ring's quad_err stays 0.08 deg (rng = 0) and 0.16 deg
+   (rng = 1) above the schematic's; we have not separated which coupling gives them.
