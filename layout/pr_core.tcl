@@ -1,14 +1,14 @@
 # fixed MIM side, as XCp and XCn in spice/pr_stage.spice (change both together)
 set mim_side 38.9
 
-# resistor unit: rsil 637u and rhigh 20.35u, a fifth of a loss resistor's 40 kOhm
+# resistor unit: rsil 637u and rhigh 20.35u, half a loss resistor's 40 kOhm
 set rsil_nx 14
 set rhigh_len 20.35
 
 # Magic reads fourteen 45.29 um segments of the generator's snake as 637 um (bends included)
 set rsil_seg 45.29
 
-# the three-quarter Rs is one unit and a short one (212.3u rsil, 6.78u rhigh) in series
+# the three-quarter Rs is one unit and a short one (212.3u rsil, read as 211.2u, and 6.78u rhigh)
 set rsil_short_nx 6
 set rsil_short_seg 35.05
 set rhigh_short_len 6.78
@@ -246,7 +246,6 @@ proc track_reach {net x} {
 # Rs), channel L, NMOS row, ptap, nwell with ntap and PMOS row, channel U, MIM row
 
 set col_pitch 11.5
-set short_pitch 6.5
 set device_gap 0.5
 
 # RESISTOR ROWS
@@ -260,11 +259,10 @@ proc row_height {} {
     return [expr {($n_b - 1) * $pitch_track + 1.5 + [ch rhigh] + ($n_j + 1) * $pitch_track + 1.5 + [ch rsil] + 1.0 + ($n_m - 1) * $pitch_track + 1.0}]
 }
 
-# columns: list of unit (full) or short; returns nothing, fills col(row,k)
+# a row of unit or short columns at one pitch, kept in col(row,k)
 proc res_row {row y_base x_centre kinds} {
-    global col col_count n_b n_j n_m pitch_track col_pitch short_pitch row_y
-    set width 0
-    foreach kind $kinds { set width [expr {$width + ($kind eq "short" ? $short_pitch : $col_pitch)}] }
+    global col col_count n_b n_j n_m pitch_track col_pitch row_y
+    set width [expr {[llength $kinds] * $col_pitch}]
     set x [expr {$x_centre - $width / 2.0}]
     set y_rhigh [expr {$y_base + ($n_b - 1) * $pitch_track + 1.5}]
     set y_j0 [expr {$y_rhigh + [ch rhigh] + 0.85}]
@@ -277,9 +275,8 @@ proc res_row {row y_base x_centre kinds} {
     set row_y($row) [dict create rhigh $y_rhigh jog $y_jog rsil_top $y_top top [expr {$y_top + 1.0 + $n_m * $pitch_track}] bottom $y_base]
     set k 0
     foreach kind $kinds {
-        set pitch [expr {$kind eq "short" ? $short_pitch : $col_pitch}]
-        set xc [expr {$x + $pitch / 2.0}]
-        if {$kind in {short wide}} {
+        set xc [expr {$x + $col_pitch / 2.0}]
+        if {$kind eq "short"} {
             set ks rsils; set kh rhighs
         } else {
             set ks rsil; set kh rhigh
@@ -292,7 +289,7 @@ proc res_row {row y_base x_centre kinds} {
         rect poly [expr {$px - 0.25}] [expr {$py - 0.20}] [expr {$px + 0.25}] [expr {$py + 0.15}]
 
         set col($row,$k) [dict create x $xc R1 [dict get $rs R1] R2 [dict get $rs R2] top [dict get $rh R1] bottom [dict get $rh R2]]
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + $col_pitch}]
         incr k
     }
     set col_count($row) $k
@@ -481,7 +478,7 @@ set x_mim0 [expr {$x_centre - (8 * [cw mim] + 7 * $mim_gap) / 2.0}]
 # columns: each output's 3R segment as a tower of three columns in R3a over the same three in
 # R3b, straight under its xp end, so the eight segments and their xp leads are drawn alike.
 set kinds_r1 [lrepeat 26 unit]
-foreach k {5 11 17 23} { lset kinds_r1 $k wide }
+foreach k {5 11 17 23} { lset kinds_r1 $k short }
 set kinds_r2 [lrepeat 18 unit]
 set kinds_r3 [lrepeat 26 unit]
 res_row r1 $y_r1 $x_centre $kinds_r1
