@@ -80,13 +80,33 @@ let tv = @rref[temp]
 echo "codes ft=$&ftv gt=$&gtv temp=$&tv vdd=$&vddv rng=$&rngv run=ring" > ring.meta
 
 * DISABLED CURRENT
-* a second transient with en held low, averaged over its last 1 us (idle = 0 skips it for the trim)
+* Two more transients with en held low from power-up, at the run's range and at rng = 1
+* (idle = 0 skips them for the trim). The servo's Cc and the nodes around it settle on leakage
+* alone, in about 100 us at ff, 85 C, so the current is averaged over 190..200 us and printed only
+* if it moved less than 1% (or 0.1 nA) since 140..150 us.
 if idlev > 0.5
   alter @ven[pulse] = [ 0 0 1 5n 5n 1 2 ]
-  tran 20n 30u 0 uic
-  meas tran idis_a avg i(vsup) from=29u to=30u
+  tran 1u 200u 0 2u uic
+  meas tran idis_a avg i(vsup) from=190u to=200u
+  meas tran idis_early_a avg i(vsup) from=140u to=150u
   let idis_na = -idis_a*1e9
-  echo "idis_na = $&idis_na"
+  let idis_move = abs(idis_a - idis_early_a)*1e9
+  if idis_move < 0.01*idis_na + 0.1
+    echo "idis_na = $&idis_na"
+  else
+    echo "idis: not settled, $&idis_move nA from 145 to 195 us"
+  end
+  alter @vrng[dc] = $&vddv
+  tran 1u 200u 0 2u uic
+  meas tran idis1_a avg i(vsup) from=190u to=200u
+  meas tran idis1_early_a avg i(vsup) from=140u to=150u
+  let idis_rng1_na = -idis1_a*1e9
+  let idis1_move = abs(idis1_a - idis1_early_a)*1e9
+  if idis1_move < 0.01*idis_rng1_na + 0.1
+    echo "idis_rng1_na = $&idis_rng1_na"
+  else
+    echo "idis_rng1: not settled, $&idis1_move nA from 145 to 195 us"
+  end
 end
 .endc
 .end

@@ -170,7 +170,10 @@ XMyb2 yb rngi vcmref vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29
 * VLOAD
 * 16u/3u diode in four fingers fed one tail unit, so the stages' 12u/3u loads carry 0.75 of it
 XMld vload vload vdd vdd sg13_lv_pmos w=16u l=3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-XMls vload en vls vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two 4u switches in series: the on resistance of one 2u switch, and off the stack leaks
+* a third as much (3.7 nA at ff, 85 C for the single switch)
+XMls vload en vlx vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMls2 vlx en vls vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 8u/4u at vcmref, the stage pair's size, so XMlt sees the stage tails' Vds
 XMlr vls vcmref ls vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMlt ls vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -186,10 +189,20 @@ XMct cs2 vcmb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 * RANGE LINES
 * rngi and rngb for the core's bypass and share gates. vtail3 and vload3 follow vtail and vload
 * with rng = 0 and hold the three-quarter slices off with rng = 1.
-XMr1 rngb rng vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Both lines are NORs with enb, so en low takes both to vss. No NMOS gate on rngb then sits at
+* vdd (its gate leakage was 24 nA at ff, 85 C), and XMg2 with XMg3 tie the core's share gates to
+* vdd, which turns the shares off instead of leaving them to mirror the CMFB's leakage.
+* rngb = NOR(rng, enb)
+* PMOS at 0.5u: a quarter of the 0.13u device's leakage when off, and these lines are static
+XMr1 rngb rng rp1 vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMr1e rp1 enb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMr2 rngb rng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMr3 rngi rngb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMr2e rngb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* rngi = NOR(rngb, enb)
+XMr3 rngi rngb rp3 vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMr3e rp3 enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMr4 rngi rngb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMr4e rngi enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMt3n vtail3 rngb vtail vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMt3p vtail3 rngi vtail vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMt3z vtail3 rngi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -205,7 +218,8 @@ XMrn rd ng vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1
 XMrz rd enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMq1 rdb rd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMq2 rdb rd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMq3 rdy rdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* XMq3 at 0.5u: it is off with en low, and rdy only drives small gates
+XMq3 rdy rdb vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMq4 rdy rdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * DISABLE
