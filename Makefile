@@ -4,7 +4,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
-.PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
+.PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc stage-noise servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
         mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean
 
@@ -55,6 +55,10 @@ stage-cm: netlists
 	tools/simrun $(CORNER) benches/stage_cm.sp build/run/stage_cm_$(CORNER)
 stage-dc: netlists
 	tools/simrun $(CORNER) benches/stage_dc.sp build/run/stage_dc_$(CORNER)
+# the stage's output noise at 1 MHz by device group (servo closed, gt = 01)
+stage-noise: venv
+	tools/simrun $(CORNER) benches/stage_noise.sp build/run/stage_noise_$(CORNER) > /dev/null
+	$(PY) benches/stage_noise_post.py build/run/stage_noise_$(CORNER)/run.log
 servo: netlists
 	tools/simrun $(CORNER) benches/servo.sp build/run/servo_$(CORNER)
 cmfb: netlists

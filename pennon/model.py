@@ -338,12 +338,23 @@ def table_shift(p: Params, k: float) -> float:
     return float(np.interp(k, p.shift_k, p.shift))
 
 
+def ring_sensitivity(n: int = 4) -> float:
+    """Gamma_rms^2 of one node of a ring of n lossy integrators at pi/n a stage.
+
+    A charge dq on one node moves the phase by (2/n)(dq/q_max) sin(x) at once, and the amplitude
+    that it moves comes back as phase through tan(pi/n) cos(x), so
+    Gamma(x) = (2/n)(sin(x) + tan(pi/n) cos(x)) and Gamma_rms^2 = 2/(n^2 cos^2(pi/n)).
+    """
+    return 2.0 / (n ** 2 * math.cos(math.pi / n) ** 2)
+
+
 def phase_noise_dbc(p: Params, osc: Oscillation, code: int, offset: float) -> float:
     """Estimate of the white-noise phase noise at an offset (dBc/Hz): four nodes alike and
-    uncorrelated, each with the stage's noise current, and a sinusoidal impulse sensitivity
-    (Gamma_rms^2 = 1/2): L = 4 * 0.5 * i_n^2 / (2 q_max^2 (2 pi offset)^2)."""
+    uncorrelated, each with the stage's noise current and the ring's impulse sensitivity:
+    L = 4 * Gamma_rms^2 * i_n^2 / (2 q_max^2 (2 pi offset)^2)."""
     if len(p.noise_freq) == 0:
         raise ParameterError("the parameters have no noise current")
     i_n = float(np.interp(osc.f, p.noise_freq, p.noise_current))
     q_max = p.c_code(code) * osc.amp_pp / 2
-    return 10 * math.log10(4 * 0.5 * i_n ** 2 / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2))
+    gamma2 = ring_sensitivity(4)
+    return 10 * math.log10(4 * gamma2 * i_n ** 2 / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2))

@@ -11,8 +11,8 @@ G = 1.0 / 76e3  # S, differential: 38 kOhm a side
 C0, CU = 2.0e-12, 23.5e-15  # F, differential
 
 
-def params(k=math.sqrt(2.0), shape="linear", **kw):
-    grid = np.round(np.arange(-0.6, 0.6001, 0.04), 6)
+def params(k=math.sqrt(2.0), shape="linear", step=0.04, **kw):
+    grid = np.round(np.arange(-0.6, 0.6001, step), 6)
     v_in, v_out = np.meshgrid(grid, grid, indexing="ij")
     gm = k * G
     if shape == "linear":
@@ -166,3 +166,63 @@ def test_the_nominal_file_loads():
     assert nominal.CU == pytest.approx(47.1e-15, rel=0.02)
     assert nominal.shift(1.4142) == pytest.approx(0.0, abs=5e-4)
     assert nominal.shift(1.59) > nominal.shift(1.5) > 0
+
+
+# PHASE NOISE
+def test_ring_sensitivity_closed_form():
+    assert model.ring_sensitivity(4) == pytest.approx(0.25, rel=1e-12)
+    assert model.ring_sensitivity(3) == pytest.approx(2 / (9 * 0.25), rel=1e-12)
+    assert model.ring_sensitivity(8) < model.ring_sensitivity(4)
+
+
+def kicked_sensitivity(p, code, node, phases, kick_rel=1e-2, periods_after=8, steps=200):
+    """Gamma at each phase from charge kicks on the model's own ring: the phase that a small
+    step dv on one node leaves once the amplitude has settled, times A/dv."""
+    osc = model.steady(p, code)
+    period = 1.0 / osc.f
+    dt = period / steps
+    ring = model.Ring(p, code)
+    start = osc.v[:, 0]
+    amp = osc.amp_pp / 2
+    n_end = (periods_after + 1) * steps
+    window = 4 * steps
+
+    # fundamental phase of node 1 over the last four periods, on the reference's time grid
+    def phase(v0, n_start):
+        _, v = ring.run(v0, (n_end - n_start) * dt, dt)
+        t = (np.arange(n_end - window, n_end + 1)[:-1]) * dt
+        x = v[0, -window - 1:-1]
+        return float(np.angle(np.sum(x * np.exp(-2j * math.pi * osc.f * t))))
+
+    reference = phase(start, 0)
+    gammas = []
+    for j in range(phases):
+        n_kick = j * steps // phases
+        state = ring.run(start, n_kick * dt, dt)[1][:, -1].copy() if n_kick else start.copy()
+        state[node] += kick_rel * amp
+        shift = (phase(state, n_kick) - reference + math.pi) % (2 * math.pi) - math.pi
+        gammas.append(shift / kick_rel)
+    return np.array(gammas)
+
+
+@pytest.mark.parametrize("node", [0, 2])
+def test_kicked_ring_sensitivity_matches_the_equation(node):
+    # A fine table, because the bilinear lookup's kinks on the coarse one move the kicked phase
+    # by a few percent of the small kick.
+    p = params(1.58, shape="tanh", step=0.01)
+    gammas = kicked_sensitivity(p, 26, node, phases=12)
+    assert np.mean(gammas ** 2) == pytest.approx(model.ring_sensitivity(4), rel=0.08)
+    # an LC tank's 1/2 is twice as much, and would fail
+    assert abs(np.mean(gammas ** 2) - 0.5) > 0.15
+    # the sensitivity swings through zero twice a cycle
+    assert gammas.max() > 0.4 and gammas.min() < -0.4
+
+
+def test_phase_noise_uses_the_ring_sensitivity():
+    freq = np.array([1e5, 1e7])
+    p = params(1.58, shape="tanh", noise_freq=freq, noise_current=np.array([1e-12, 1e-12]))
+    osc = model.steady(p, 26)
+    q_max = p.c_code(26) * osc.amp_pp / 2
+    want = 10 * math.log10(4 * 0.25 * 1e-24 / (2 * q_max ** 2 * (2 * math.pi * 1e4) ** 2))
+    assert model.phase_noise_dbc(p, osc, 26, 1e4) == pytest.approx(want, abs=1e-9)
+    assert model.phase_noise_dbc(p, osc, 26, 1e5) == pytest.approx(want - 20, abs=1e-9)
