@@ -493,8 +493,9 @@ def records_section(rec: dict | None) -> list:
 
     lines += ["## Phase noise (estimate)", "",
               "An estimate, from .noise of one stage: the stage's output noise current at the "
-              "oscillation frequency, white, on four alike and uncorrelated nodes with a "
-              "sinusoidal impulse sensitivity. Flicker noise and the bias's own noise are not in "
+              "oscillation frequency, white, on four alike and uncorrelated nodes with the ring's "
+              "impulse sensitivity (Gamma_rms^2 = 1/4 a node). Flicker noise and the bias's own "
+              "noise are not in "
               "it. Model at each corner's trim code, gt = 01, at the corner's own temperature.", "",
               "| corner | code | amplitude (mVpp) | " +
               " | ".join(f"L at {x / 1e3:g} kHz (dBc/Hz)" for x in OFFSETS) + " |",

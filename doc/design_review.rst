@@ -154,3 +154,13 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
        0.2 pF per phase in test and service.
      - The chip interface (pennon/chip.py) and the datasheet; every simulated trim and row run
        connects the same 0.2 pF. No circuit test.
+   * - R24
+     - The phase-noise estimate gave each of the four nodes an LC tank's Gamma_rms^2 = 1/2; for
+       a ring of four lossy integrators it is 2/(N^2 cos^2(pi/N)) = 1/4, so the datasheet's
+       -87.8 dBc/Hz at 10 kHz (tt, gt = 01) was 3 dB pessimistic.
+     - low
+     - The ring's sensitivity in pennon/model.py; a noise budget by device from .noise of one
+       stage (``make stage-noise``).
+     - tests/test_model.py (charge kicks on the model's ring at 12 phases: 0.236 per node
+       against 0.25); -90.8 dBc/Hz at 10 kHz at tt (model, nominal parameters); loads 54% and
+       loss resistors 15% of the stage's noise at 1 MHz (design notes item 34).

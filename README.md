@@ -99,7 +99,7 @@ extraction). `make signoff` runs the whole sign-off of both configurations; `.ci
 runs.
 
 Design runs, one bench at one corner (`CORNER=tt|slow|fast|ss_bcs|ff_wcs`): `make stage-k`,
-`stage-fixed`, `stage-dc`, `stage-cm`, `servo`, `cmfb`, `res-tc`, `trim-cap`, `ring-codes
+`stage-fixed`, `stage-dc`, `stage-cm`, `stage-noise` (the stage's noise at 1 MHz by device group), `servo`, `cmfb`, `res-tc`, `trim-cap`, `ring-codes
 CODES="ftc=0 gtc=3"`, `k-box` (k at gt = 11 and 00 and the output resistance at the nine points of
 -40/27/85 C and 1.08/1.2/1.32 V, with the span), `k-terms` (the factors of k over the same box),
 and the mode changes `make modes` (en ramped over 10 us, re-enable 0.5 us after disable, the kick

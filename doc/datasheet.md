@@ -41,8 +41,10 @@ then build that error into the part. The output common mode is about 0.70 V at t
 
 ## Operation
 
-- **Enable.** With en low only the iref input diode conducts. The supply current is 9.8 nA at tt
-  and 296 nA at fast and ff_wcs (85 C) (sign-off ring bench, en-low transient, extracted core).
+- **Enable.** With en low only the iref input diode conducts. The supply current, iref excluded
+  and read once it has settled, is 5.0 nA at tt, 0.30 nA at slow and ss_bcs, and 104.9 nA at fast
+  and ff_wcs (85 C), with either range (ring bench, en low from power-up, read at 190..200 us,
+  schematic). About half of it at 85 C is the leakage of the four CMFB tails.
 - **Start-up.** With en high the bias comes up and raises an internal ready level 0.8 to 1.6 us
   after en. The start-up kick holds stage 1 slightly unbalanced and releases it 1.0 to 3.3 us
   later, so the ring grows from well below 150 mVpp, where the trim reads its growth. The time from
@@ -127,11 +129,16 @@ against k, the phase error under stage spreads, and an estimate of phase noise. 
 records are in doc/model-records.md.
 
 Phase noise is an estimate only. ngspice has no periodic noise analysis, so it comes from .noise
-of one stage (the white noise current at its output) and an impulse-sensitivity formula for four
-equal, uncorrelated nodes. Flicker noise and the bias's own noise are not in it. After the trim
-(gt = 01) it reads -87.8 dBc/Hz at 10 kHz and -107.8 dBc/Hz at 100 kHz at tt, and -84.0 and
--104.0 dBc/Hz at slow, the worst corner, where the amplitude is smallest (`make model-records`,
-model). At default codes (gt = 11) it reads -90.7 and -110.7 dBc/Hz at tt (sign-off model bench).
+of one stage (the white noise current at its output) and the ring's impulse sensitivity,
+Gamma_rms^2 = 2/(N^2 cos^2(pi/N)) = 1/4 for each of the four nodes, which are taken as equal and
+uncorrelated. Flicker noise and the bias's own noise are not in it. After the trim (gt = 01, code
+25) it reads -90.8 dBc/Hz at 10 kHz and -110.8 dBc/Hz at 100 kHz at tt (model, the nominal
+parameters of pennon/nominal_params.json, which come from the `model` bench at tt on the extracted
+core). The sensitivity is a constant factor, so the slow corner, where the amplitude is smallest,
+moves by the same 3.0 dB from the last `make model-records` figures (-84.0 and -104.0 dBc/Hz with
+an LC tank's 1/2) to -87.0 and -107.0 dBc/Hz. The loads make about half of the stage's noise at
+1 MHz, the loss resistors 15%, and the stage's noise factor over its loss resistors is 6.7 (`make
+stage-noise` at tt, gt = 01, schematic).
 
 ## Curves
 
@@ -183,7 +190,7 @@ four stages' transistors, and the loss resistors with Rs in one row between dumm
 
 These stand in `signoff/pending` with their figures:
 
-- The disabled current is 296 nA at 85 C on fast devices, against the plan's 100 nA. It is not a
+- The disabled current is 104.9 nA at 85 C on fast devices (schematic), against 100 nA. It is not a
   row of the specification.
 - THD at tt after the trim is 1.13% against the 1% of the stretch row.
 - The frequency step is 1.51 to 1.55% at codes 0 to 2 against the plan's 1.5%, and C(63) is 1.414

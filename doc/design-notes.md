@@ -475,3 +475,76 @@ Each was met while building the first cut; the run that showed it is named.
    180 deg plus the unwrapped phase at unity gain, which can start a turn away. Fix: servo.sp and
    cmfb.sp take the phase modulo 360 into (-360, 0] before adding 180 deg (pm unchanged on the
    real design: 67.81 and 90.09 deg at tt, design runs).
+33. **Disabled current over 100 nA at 85 C.** Found: the ring bench's en-low run read 296 nA at
+   fast and ff_wcs (extracted core), and it was still falling when read at 30 us. We printed every
+   device's terminal currents in the en-low operating point at fast (schematic, rng = 0, 225.6 nA)
+   and grouped them. Causes, largest first:
+   - The core, 105 nA. Each CMFB's tail (pr_cmfb XM5, 4u/2u) leaks 13 to 15 nA at Vgs = 0: a long
+     lv NMOS has Vt of only 0.14 V at ff, 85 C. Its diodes then set the share devices' gates, so
+     the shares mirror the same leakage into the outputs and down the pairs' tails (39 nA).
+   - rngb held high, 24 nA. With rng = 0 every NMOS gate on rngb sat at vdd, and their gate
+     leakage flowed through XMr1.
+   - The kick's unbalance PMOS and their twins, 32 nA. The eight 1u/0.13u devices leak 4 nA each
+     from vdd through their rhigh into the outputs.
+   - Short PMOS held off in the logic of pr_kick and pr_bias, 4 nA each.
+   A 1u device at Vgs = 0, Vds = 1.32 V leaks 1.9 nA (NMOS) and 4.2 nA (PMOS) at L = 0.13u,
+   13 nA and 0.32 nA at 0.5u, and 8.4 nA and 0.10 nA at 2u (fast). So the off PMOS get
+   longer, while the off NMOS stay short or are stacked. Fix:
+   - The range lines are NORs with enb (pr_bias), so en low takes rngb and rngi both to vss. No
+     NMOS gate sits at vdd then, and the core's XMg2 with XMg3 tie the share gates to vdd, which
+     turns the shares off.
+   - The PMOS that are off with en low are 0.5u long: XMup and XMtp in pr_kick and
+     pr_kick_load, XMc1, XMd1 and XMn1 in pr_kick, and XMq3 and the range NORs in pr_bias. The
+     hold's first inverter (XMb1, XMb2) goes from 0.5u to 4u long.
+   - XMls becomes two 4u switches in series. They have the on resistance of the old 2u switch
+     and a third of its leakage.
+   After (ring bench, en low from power-up, both ranges, schematic): 104.9 nA at fast and
+   ff_wcs, 5.0 nA at tt, 0.30 nA at slow and ss_bcs. With rng = 1 the figures are 0.3 nA lower.
+   The ring is unchanged (ring bench, schematic, before and after): at tt 1.10663 / 1.10671 MHz,
+   698.9 / 698.8 mVpp, start-up 4.98 / 4.88 us, 183.26 / 183.27 uW; at fast 1.46952 / 1.46947 MHz,
+   820.3 / 820.3 mVpp, 3.03 / 3.01 us; at tt with rng = 1 (80 us record) 0.27499 / 0.27499 MHz,
+   690.4 / 690.4 mVpp, 8.58 / 8.87 us. The start-up moves by the kick's longer first inverter.
+   The slow ring does not oscillate on the schematic at the starting commit (0.0 mVpp) and still
+   does not. That run is outside this change.
+   What is left at fast is about 53 nA in the four CMFBs and 39 nA in the bias and kick. Only the
+   core can cut the CMFB part. On a copy we placed two 4u/0.13u NMOS in parallel under pr_cmfb's
+   XM5, gated by rngb and rngi (pr_cmfb gets rng and rngb ports), with the same pair under
+   pr_bias's XMct. One of the two is on in either range, and with en low both are off. The current
+   then falls to 67.0 nA at fast (66.7 nA with rng = 1), and the ring moves by under 0.01% in f
+   and 0.2 mV in amplitude at tt and fast. This waits for the redrawn core. Until then the row
+   disabled_current stands in signoff/pending.
+   The read also moved. Starting from power-up, the servo's Cc and the nodes around it settle on
+   leakage alone, in about 100 us at fast. So the en-low runs last 200 us with a 2 us maximum
+   step, which takes about 1.5 s of CPU for both. The current is averaged over 190..200 us and
+   printed only if it moved less than 1% (or 0.1 nA) since 140..150 us. An operating point would
+   be quicker, but it fails at -40 C.
+34. **The phase-noise estimate used an LC tank's sensitivity (design-review R24).** The model gave
+   each node Gamma_rms^2 = 1/2. In a ring of N lossy integrators, a charge dq on one node moves
+   the phase at once by (2/N)(dq/q_max) sin(x). The amplitude that it moves relaxes, and while it
+   does the ring runs off frequency, because in the linear ring dw/dsigma = tan(pi/N). That
+   returns (2/N) tan(pi/N) cos(x) as phase, so Gamma_rms^2 = 2/(N^2 cos^2(pi/N)), which is 1/4 for
+   N = 4. pennon/model.py now uses it (ring_sensitivity). The test kicks the model's own ring
+   (tanh stage, k = 1.58, fine table) with steps of 1% of the amplitude at 12 phases and reads the
+   phase 8 periods later. It gives 0.236 on node 1 and node 3 against 0.25. The amplitude-to-phase
+   term is 7% below the linear ring's, because the compression shifts the frequency with amplitude
+   in the other direction. On the nominal tt parameters and their coarse 40 mV table, kicks give
+   0.217 at 20 phases. The table's bilinear kinks move the kicked phase by a few percent, so the
+   test uses a 10 mV table. The estimate at tt after the trim (gt = 01, code 25, nominal
+   parameters) goes from -87.8 to -90.8 dBc/Hz at 10 kHz.
+   Noise budget of one stage at 1 MHz (`make stage-noise`, benches/stage_noise.sp, tt, gt = 01,
+   servo closed, next stage as load, schematic). The differential output noise is
+   51.6 nV/sqrt(Hz), with these shares of the noise power:
+
+   | group | share |
+   |---|---|
+   | PMOS loads (XM5, XM6 and their slices) | 54.1% |
+   | loss resistors | 14.9% |
+   | Rs | 11.6% |
+   | pair | 10.8% |
+   | tails | 8.4% |
+   | CMFB share devices and gates, CMFB amplifier, range gates, bias, next stage | 0.3% |
+
+   The noise factor over the loss resistors is 6.7. The CMFB's noise is common mode and does not
+   reach the differential output. The loads carry 0.75 of the tail current at a short length (3u)
+   and low Vov, so their gm is the largest in the stage. A longer load at the same current would
+   lower the largest term, but it is a change in the core.
