@@ -6,8 +6,9 @@ Iref vdd iref 10u
 Rref vdd iref 10meg
 Ven enp 0 {vdd}
 Ren enp en 1k
-Xb vdd 0 iref en vdd vdd vtail vload vcmb vcmref rdy pr_bias
-
+* range pin, 1 MHz
+Vrng rngpin 0 0
+Xb vdd 0 iref en rngpin vdd vdd vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy pr_bias
 * DUT IN RING LOADING
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5

@@ -23,7 +23,9 @@ Rhold 0 rdyk 1k
 * The macro is built from its blocks as in spice/pennon_ring.spice, with the active kick's rdy on
 * the bench's node rdyk.
 Xcore vdd 0 ph000 ph180 ph045 ph225 ph090 ph270 ph135 ph315 vtail vtail3 vload vload3 vcmb vcmref rngi rngb pr_core
-Xbias vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+* range pin, 1 MHz
+Vrng rngpin 0 0
+Xbias vdd 0 iref en rngpin gt1 gt0 vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy pr_bias
 Xt000 ph000 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
 Xt045 ph045 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
 Xt090 ph090 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim

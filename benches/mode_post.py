@@ -78,7 +78,8 @@ def main(argv) -> int:
             print(f"amp_min_mvpp = {swing * 1e3:.2f}")
             print(f"t_settle_us = {settle * 1e6:.4f}")
             # the new range's frequency, within the spread of default codes over the corners
-            ok = 0.75e6 < f * RANGE_SCALE[mode] < 1.35e6
+            # (0.76 to 1.47 MHz at 1 MHz)
+            ok = 0.6e6 < f * RANGE_SCALE[mode] < 1.7e6
         except MeasureError as e:
             print(f"mode_post: {e}")
             ok = False

@@ -10,7 +10,9 @@ Vg1 g1p 0 {vdd}
 Rg1 g1p gt1 1k
 Vg0 g0p 0 {vdd}
 Rg0 g0p gt0 1k
-Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
+* range pin, 1 MHz
+Vrng rngpin 0 0
+Xb vdd 0 iref en rngpin gt1 gt0 vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy pr_bias
 Vsw vsw 0 dc 0 ac 1
 Eip inp vcmref vsw 0 0.5
 Ein inn vcmref vsw 0 -0.5
@@ -31,7 +33,7 @@ Rrefb vdd irefb 10meg
 Renb enp enb 1k
 Rg1b g1p gt1b 1k
 Rg0b g0p gt0b 1k
-Xbb vdd 0 irefb enb gt1b gt0b vtailb vloadb vcmbb vcmrefb rdyb pr_bias
+Xbb vdd 0 irefb enb rngpin gt1b gt0b vtailb vtailb3 vloadb vloadb3 vcmbb vcmrefb rngi rngb rdyb pr_bias
 Ifx vdd vf 8u
 XMfx vf vf 0 0 sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 Efx vtailb 0 vf 0 1

@@ -11,8 +11,9 @@ Vg1 g1p 0 {g1*vdd}
 Rg1 g1p gt1 1k
 Vg0 g0p 0 {g0*vdd}
 Rg0 g0p gt0 1k
-Xb vdd 0 iref en gt1 gt0 vtail vload vcmb vcmref rdy pr_bias
-
+* range pin, 1 MHz
+Vrng rngpin 0 0
+Xb vdd 0 iref en rngpin gt1 gt0 vtail vtail3 vload vload3 vcmb vcmref rngi rngb rdy pr_bias
 * DUT
 * inputs on vcmref +- vsw/2
 Vsw vsw 0 dc 0 ac 1
