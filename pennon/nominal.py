@@ -18,7 +18,7 @@ TRIM_VDD = 1.2  # V
 PARAMS = model.load(Path(__file__).with_name("nominal_params.json"))
 CU = 2 * PARAMS.c_unit  # F, 47.1 fF
 C0 = 2 * PARAMS.c_zero  # F, 2.99 pF at code 0, wiring, loads and the pair's lag included
-R_LOSS = 0.5 / PARAMS.g_load  # Ohm, 38.0 kOhm, loads and output resistance included
+R_LOSS = 0.5 / PARAMS.g_load  # Ohm, 38.2 kOhm, loads and output resistance included
 FT_CENTRE = 26  # 1 MHz at tt, gt = 11
 C_CENTRE = C0 + FT_CENTRE * CU
 
@@ -29,9 +29,9 @@ FT_DEFAULT = FT_CENTRE  # the trim register's reset
 GT_DEFAULT = 3  # gt = 11, the highest k
 FT_MEASURE = 32  # the trim's first run
 
-# k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic:
-# k = 1.43757, 1.48354, 1.53009, 1.57735 for gt = 00, 01, 10, 11)
-K_RATIO = {0: 1.43757 / 1.57735, 1: 1.48354 / 1.57735, 2: 1.53009 / 1.57735, 3: 1.0}
+# k steps of the gain code, k(gt)/k(11): benches/stage_k.sp at tt (`make stage-k`, schematic,
+# sliced stage: k = 1.46713, 1.52263, 1.57477, 1.62975 for gt = 00, 01, 10, 11)
+K_RATIO = {0: 1.46713 / 1.62975, 1: 1.52263 / 1.62975, 2: 1.57477 / 1.62975, 3: 1.0}
 
 # GAIN WINDOW OVER THE BOX
 # The code is chosen at 27 C, 1.2 V but must hold over -40..85 C and 1.08..1.32 V. At the box's
