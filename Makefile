@@ -6,7 +6,7 @@ PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
 .PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc stage-noise servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
-        mode-gt00 mode-range-low mode-range-high mode-range stack modes ring-codes crossings trim-cap docs-plots clean
+        mode-gt00 mode-range-low mode-range-high mode-range stack modes trim-mismatch ring-codes crossings trim-cap docs-plots clean
 
 all: netlists
 
@@ -109,6 +109,12 @@ mode-kick-off: venv
 	tools/simrun $(CORNER) benches/mode_kick_off.sp build/run/mode_kick_off_$(CORNER)
 	$(PY) benches/mode_post.py kick_off build/run/mode_kick_off_$(CORNER)
 modes: mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp mode-gt00
+
+# the trim on ten fixed-seed mismatch samples at slow, rows at -40 C, 1.08 V (high-k parts trimmed
+# to gt = 00 start slowest there)
+trim-mismatch: venv netlists layout
+	signoff sim signoff/pennon_ring.toml trim --corner slow --samples 10 --at temp=-40 --at vdd=1.08 \
+	  --out build/signoff/trim_mismatch_slow
 
 # MODEL
 model: venv netlists layout

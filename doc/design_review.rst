@@ -191,6 +191,16 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - The core's MIM area from layout/pr_core.tcl (README, Area). The assembled macro's
        configuration that would print the total is not built (signoff/pending,
        pennon_ring_macro).
+   * - R20
+     - The drawn core's fixed quadrature error (0.588 deg at tt, extracted, no mismatch) came from
+       the track order in channel U: n outputs coupled 10 fF to vload, p outputs 11.8 fF to vdd.
+     - medium
+     - The core redrawn once for the range slices with a symmetric track order (vdd shields
+       between vload and each output, every output beside the same tracks) and mirrored finger
+       groups (design notes item 36).
+     - ``make ring`` (tt, rng = 0, extracted, no mismatch): quad_err 0.144 deg. Extraction: every
+       output couples 0.84 to 0.87 fF to vload and 28.0 to 28.4 fF to vdd. Row output_cap_match
+       (pr_core configuration) at five corners.
    * - R21
      - benches/servo.sp broke only the vtail path, one of the servo's three loops (partial
        margin 67.5 deg at tt, 64.7 deg at ss_bcs).
@@ -200,6 +210,13 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - Row servo_stability. Design runs (``make servo``, schematic): 75.7, 82.6, 73.3, 77.3 and
        76.0 deg at tt, slow, fast, ss_bcs and ff_wcs with rng = 0; 91.5, 89.6 and 92.4 deg at
        tt, slow and fast with rng = 1.
+   * - R22
+     - A high-k part at slow trimmed to gt = 00 starts in 14.8 us and settles at 245 mVpp at
+       -40 C, 1.08 V, close to the sustained check's 200 mVpp.
+     - low
+     - Not a failure; the amplitude loop (not built yet) removes the gain window. A make target
+       runs the trim bench on fixed-seed mismatch samples at slow (``make trim-mismatch``).
+     - Not run in this landing (signoff/pending, pennon_ring_r22_record).
    * - Minor
      - A 20 ns low glitch on en collapses the ring, which restarts about 5 us later.
      - low

@@ -6,15 +6,19 @@ front end on a microcontroller. It is a ring of four identical fully differentia
 integrators with one crossover: each stage gives 45 degrees at f = 1/(2 pi R C), and its loop gain
 k = Gm R is held near 1.5 as a resistor and current ratio by a replica servo. Frequency is trimmed
 once at production test by a 6-bit capacitor code, loop gain by a 2-bit bias code; the trim bits,
-enable and reference are pins, and there is no logic.
+enable and reference are pins, and there is no logic. A second range, 250 kHz, is selected by the
+pin rng: it scales every stage's impedance by four at the same shape (a 3R segment in series with
+each loss resistor, bypassed by a transmission gate with rng = 0, and a three-quarter slice of the
+transconductor, loads and CMFB share switched off with rng = 1), with no more capacitance.
 
 ```
-   iref (10 uA)   en    gt1 gt0                         ft5..ft0 (to all eight arrays)
-        |          |     |   |                               |
-   +----v----------v-----v---v------+ vtail vload vcmb vcmref |
-   | pr_bias: iref mirror, replica  |--------------+          |
-   | servo k = (m/n) R/Ra, gain     |              |          |
-   | code on m, vcmref, en gating   |              |          |
+   iref (10 uA)   en  rng   gt1 gt0                       ft5..ft0 (to all eight arrays)
+        |          |   |     |   |                            |
+   +----v----------v---v-----v---v--+ vtail(3) vload(3) vcmb  |
+   | pr_bias: iref mirror, replica  | vcmref rngi rngb        |
+   | servo k = (m/n) R/Ra, gain     |--------------+          |
+   | code on m, vcmref, en gating,  |              |          |
+   | range lines, sliced sub-mirror |              |          |
    +---------------+----------------+              |          |
                    | rdy                           |          |
             +------v------+                        |          |
@@ -27,9 +31,11 @@ enable and reference are pins, and there is no logic.
    |   |    ph000/180    ph045/225    ph090/270    ph135/315 | |             |
    |   +--------------------- crossover (p <-> n) <----------+ |             |
    +-----------------------------------------------------------|-------------+
-     each stage (pr_stage): pr_gm (NMOS pair, split tails, Rs) into PMOS loads,
-     loss R (rsil + rhigh) per output to a midpoint, fixed MIM per output,
-     pr_cmfb; each output also carries a pr_trim array (v) and 0.2 pF of load
+     each stage (pr_stage): pr_gm (NMOS pair, split tails, Rs; a quarter and a
+     three-quarter slice) into PMOS loads (sliced), loss R (rsil + rhigh) and a
+     3R range segment with its bypass gate per output to a midpoint, fixed MIM
+     per output, pr_cmfb with a sliced share; each output also carries a pr_trim
+     array (v), the kick's devices (pr_kick_load on stages 2 to 4) and 0.2 pF
 ```
 
 ## Results
