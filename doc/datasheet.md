@@ -5,7 +5,8 @@ pennon-ring is a hard macro on IHP SG13G2 1.2 V devices that gives a 1 MHz sine 
 crossover. Each stage lags 45 degrees at f = 1/(2 pi R C), and a replica servo holds its loop gain
 k = Gm R near 1.5 as a ratio of resistors and currents. The frequency is trimmed once at
 production test by a 6-bit capacitor code and the loop gain by a 2-bit bias code. The trim bits,
-enable and reference are pins, and the macro contains no logic.
+enable and reference are pins, and the macro contains no logic. The pin rng selects a second
+range, 250 kHz, in which every stage's impedance is four times higher at the same shape.
 
 Every figure names its run and its view. "Sign-off" is the CI run of `signoff run
 signoff/pennon_ring.toml` at the five corners of the specification: tt (27 C, 1.2 V), slow (ss,
@@ -22,13 +23,15 @@ pennon/model.py with its parameters from block runs at the same corner.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | iref | input | 10 uA into the macro, constant over temperature; the pin sits at 0.3 to 0.4 V |
 | en | input | CMOS level, high enables the macro |
+| rng | input | range, CMOS level, static: 0 for 1 MHz (reset value), 1 for 250 kHz |
 | ft5..ft0 | input | frequency code, binary, CMOS levels; reset value 26 (011010) |
 | gt1, gt0 | input | gain code, CMOS levels; reset value 11 |
 | ph000 ... ph315 | output | the eight phases; phNNN lags ph000 by NNN degrees |
 
 Quadrature pairs are (ph000, ph090), (ph045, ph135), (ph180, ph270) and (ph225, ph315). The
-differential pairs are phN against phN+180. The codes are static and are held by the platform's
-trim register, whose reset values are the default codes above.
+differential pairs are phN against phN+180. The codes and rng are static and are held by the
+platform's trim register, whose reset values are the default codes above. The register holds one
+pair of codes for each range, and the platform writes the pair of the range it selects.
 
 ## Outputs and their load
 
@@ -52,6 +55,9 @@ then build that error into the part. The output common mode is about 0.70 V at t
   9.2 us at slow). The macro also starts with en ramped over 10 us, with en high while vdd ramps
   over 10 us, from either output rail, and 0.5 us after a disable (`make modes` at tt, slow and
   fast, schematic).
+- **Enable glitch.** A low pulse on en as short as 20 ns collapses the ring, because en resets
+  the bias and the kick. The ring then restarts as after an enable, about 5 us later at tt (review
+  run of the signed-off macro, extracted core). en must stay high while the phases are in use.
 - **Default codes.** ft = 26 and gt = 11 give 1.0029 MHz at tt (sign-off main_typical, extracted
   core). Untrimmed, the same codes give 0.757 MHz at slow, 1.390 MHz at fast, 1.367 MHz at ss_bcs
   and 0.793 MHz at ff_wcs (sign-off model bench, transistor ring, extracted core).
