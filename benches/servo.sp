@@ -44,6 +44,10 @@ C6 o3n 0 0.2p
 C7 o4p 0 0.2p
 C8 o4n 0 0.2p
 
+* operating point: the ring's outputs start near their common mode, because from zero the
+* extracted core's operating point does not converge at ss_bcs
+.nodeset v(o1p)=0.7 v(o1n)=0.7 v(o2p)=0.7 v(o2n)=0.7 v(o3p)=0.7 v(o3n)=0.7 v(o4p)=0.7 v(o4n)=0.7
+
 .control
 set noaskquit
 ac dec 20 1 1g

@@ -186,7 +186,10 @@ benches/stage_dc.sp, schematic).*
 The drawn core (four stages with their loss resistors, 3R range segments, bypass gates and fixed
 MIMs) is 423.3 x 501.9 um (212,460 um2), of which the fixed MIM is 12,106 um2, and passes DRC and
 LVS (`signoff run signoff/pr_core.toml`). The bias, the eight trim arrays and the kick are not
-drawn. The trim arrays' MIM alone is 8 x 63 x 31.1 um2 = 15,700 um2.
+drawn. The trim arrays' MIM alone is 8 x 63 x 31.1 um2 = 15,700 um2, so the macro holds
+27,806 um2 of MIM in all (layout for the fixed MIM, schematic for the arrays), 15.9% of the kit's
+recommended MIM area per chip (MIM.gR, 174,800 um2). The second range adds no MIM: it scales the
+resistors and the transconductance instead.
 
 ![the drawn core](img/pr_core.png)
 
