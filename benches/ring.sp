@@ -98,7 +98,8 @@ if idlev > 0.5
   else
     echo "idis: not settled, $&idis_move nA from 145 to 195 us"
   end
-  alter @vrng[dc] = $&vddv
+  * Vrng is a PWL source, so its dc value would not reach the transient.
+  alter @vrng[pwl] = [ 0 $&vddv 1 $&vddv ]
   tran 1u 200u 0 2u uic
   meas tran idis1_a avg i(vsup) from=190u to=200u
   meas tran idis1_early_a avg i(vsup) from=140u to=150u

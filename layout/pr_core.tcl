@@ -43,6 +43,7 @@ device_cell pair   sg13g2::sg13_lv_nmos w 2 l 4 nf 1 guard 0 topc 1 botc 0
 device_cell tail   sg13g2::sg13_lv_nmos w 2 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell cmtail sg13g2::sg13_lv_nmos w 4 l 2 nf 1 guard 0 topc 1 botc 0
 device_cell gaten  sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0
+device_cell cmsw   sg13g2::sg13_lv_nmos w 4 l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0
 device_cell load   sg13g2::sg13_lv_pmos w 3 l 3 nf 1 guard 0 topc 0 botc 1
 device_cell share  sg13g2::sg13_lv_pmos w 1.5 l 3 nf 1 guard 0 topc 0 botc 1
 device_cell diode  sg13g2::sg13_lv_pmos w 6 l 3 nf 1 guard 0 topc 0 botc 1
@@ -369,7 +370,7 @@ set group_gap {gap - - - -}
 set nrow [concat \
     [slices tail {tp vtail3 vss} {tn vtail3 vss} {sp vtail vss} {sn vtail vss}] [list $group_gap] \
     [slices pair {outn inp tp} {outp inn tn} {outn inp sp} {outp inn sn}] [list $group_gap] \
-    [list {tail d1 cm cs} {cmtail cs vcmb vss} {tail cmo vcmref cs} {gaten cmo3 rngb cmo}]]
+    [list {tail d1 cm cs} {cmtail cs vcmb ct} {tail cmo vcmref cs} {gaten cmo3 rngb cmo} {cmsw ct vcmref vss}]]
 set prow [concat \
     [slices load {outp vload3 vdd} {outn vload3 vdd} {outp vload vdd} {outn vload vdd}] [list $group_gap] \
     [slices share {outp cmo3 vdd} {outn cmo3 vdd} {outp cmo vdd} {outn cmo vdd}] [list $group_gap] \
@@ -378,7 +379,7 @@ set prow [concat \
 # Short-channel cells have drain and source 0.51 um apart with the gate between them, so their
 # gate is drawn without the generator's via (its Metal2 sits 0.1 um from the drain's) and leaves
 # sideways on Metal2 before it turns to the channel.
-set narrow {gaten gatep gatep2}
+set narrow {gaten gatep gatep2 cmsw}
 set narrow_gap 1.6
 set gap_width 1.5
 proc cell_gap {key} {
@@ -406,7 +407,7 @@ set x_centre [expr {($core_x0 + $core_x1) / 2.0}]
 # Every output runs between two vss shields, so each sees the same neighbours and none couples to
 # another phase or to a bias line.
 set outputs {o1p o1n o2p o2n o3p o3n o4p o4n}
-set l_nets {cmo d1 cmo3 cs rngb shield0}
+set l_nets {cmo d1 cmo3 cs ct rngb shield0}
 set shields {shield0}
 set i 1
 foreach net $outputs {
@@ -450,7 +451,7 @@ foreach net $l_nets {
     incr i
 }
 set y_nrow [expr {$y_chan_l_top + 2.0}]
-set y_ptap [expr {$y_nrow + [ch cmtail] + 1.2}]
+set y_ptap [expr {$y_nrow + max([ch cmtail], [ch cmsw]) + 1.2}]
 set y_nwell [expr {$y_ptap + 1.0 + 1.5}]
 set y_ntap [expr {$y_nwell + 1.0}]
 set y_prow [expr {$y_ntap + 1.0 + 1.2}]
@@ -735,7 +736,7 @@ proc core_net {stage net} {
 }
 
 set local_u {outp outn cmo d1 cmo3}
-set local_l {cmo d1 cmo3 cs}
+set local_l {cmo d1 cmo3 cs ct}
 
 # a pin on Metal2 to its track; a narrow cell's gate first steps aside
 proc pin_to_track {key label px py y_track} {

@@ -186,8 +186,9 @@ XMlt ls vtail vss vss sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=8.72u ps=
 XMcp vcmb vload vdd vdd sg13_lv_pmos w=8u l=3u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * 2u/2u CMFB-pair replica at vcmref, so XMct sees the CMFB tail's Vds
 XMcr vcmb vcmref cs2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 4u/2u: the CMFB tail's size
-XMct cs2 vcmb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 4u/2u over a 4u/0.13u switch on vcmref: the CMFB tail and its switch
+XMct cs2 vcmb ct2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMcs ct2 vcmref vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * RANGE LINES
 * rngi and rngb for the core's bypass and share gates. vtail3 and vload3 follow vtail and vload

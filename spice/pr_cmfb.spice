@@ -16,5 +16,9 @@ XM4 out out vdd vdd sg13_lv_pmos w=6u l=3u ng=1 ad=2.04p as=2.04p pd=12.68u ps=1
 
 * TAIL
 * 4u/2u: half a tail unit (3.3 uA at tt), so the share tracks the servoed tail
-XM5 cs vcmb vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM5 cs vcmb ct vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* tail switch
+* 4u/0.13u gated by vcmref, which pr_bias takes to vss with en low. XM5 alone at Vgs = 0 leaks
+* 13 nA at ff, 85 C, and a short NMOS leaks far less per width. On, it drops 4.6 mV at ss, -40 C.
+XM6 ct ref vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends pr_cmfb
