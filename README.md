@@ -66,7 +66,7 @@ tools/extracted_view checks it in CI (signoff/pending, pennon_ring_extracted_lab
 <!-- results:end -->
 
 The drawn core (pr_core: the four stages with their loss resistors, 3R range segments, bypass gates
-and fixed MIMs, 212,460 um2) passes DRC and LVS and is simulated as extracted (capacitance only)
+and fixed MIMs, 212,750 um2) passes DRC and LVS and is simulated as extracted (capacitance only)
 in every run of the ring, trim, supply, servo and model benches. The bias, trim arrays and kick stay schematic, and so does
 the CMFB bench's single stage. `signoff run signoff/pr_core.toml` signs the core off on its own
 (DRC, LVS, extraction, the output-capacitance match and the planted layout fault).

@@ -42,9 +42,10 @@ then build that error into the part. The output common mode is about 0.70 V at t
 ## Operation
 
 - **Enable.** With en low only the iref input diode conducts. The supply current, iref excluded
-  and read once it has settled, is 5.0 nA at tt, 0.30 nA at slow and ss_bcs, and 104.9 nA at fast
-  and ff_wcs (85 C), with either range (ring bench, en low from power-up, read at 190..200 us,
-  schematic). About half of it at 85 C is the leakage of the four CMFB tails.
+  and read once it has settled, is 3.4 nA at tt, 0.32 nA at slow and ss_bcs, and 60.4 nA at fast
+  and ff_wcs (85 C) with rng = 0, and 0.3 nA less at 85 C with rng = 1 (ring bench, default codes,
+  en low from power-up, read at 190..200 us, extracted core). Each CMFB tail has a short switch on
+  vcmref, which is at vss with en low.
 - **Start-up.** With en high the bias comes up and raises an internal ready level 0.8 to 1.6 us
   after en. The start-up kick holds stage 1 slightly unbalanced and releases it 1.0 to 3.3 us
   later, so the ring grows from well below 150 mVpp, where the trim reads its growth. The time from
@@ -178,7 +179,7 @@ benches/stage_dc.sp, schematic).*
 ## Area
 
 The drawn core (four stages with their loss resistors, 3R range segments, bypass gates and fixed
-MIMs) is 423.3 x 501.9 um (212,460 um2), of which the fixed MIM is 12,106 um2, and passes DRC and
+MIMs) is 423.3 x 502.6 um (212,750 um2), of which the fixed MIM is 12,106 um2, and passes DRC and
 LVS (`signoff run signoff/pr_core.toml`). The bias, the eight trim arrays and the kick are not
 drawn. The trim arrays' MIM alone is 8 x 63 x 31.1 um2 = 15,700 um2.
 
@@ -192,8 +193,6 @@ quarter Rs, the bypass gates, then the eight 3R segments as towers over two rows
 
 These stand in `signoff/pending` with their figures:
 
-- The disabled current is 104.9 nA at 85 C on fast devices (schematic), against 100 nA. It is not a
-  row of the specification.
 - THD at tt after the trim is 1.13% against the 1% of the stretch row.
 - The frequency step is 1.51 to 1.55% at codes 0 to 2 against the plan's 1.5%, and C(63) is 1.414
   of the centre code's C against the plan's 1.43. The trim reaches every corner with five codes to

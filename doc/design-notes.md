@@ -612,18 +612,71 @@ Each was met while building the first cut; the run that showed it is named.
    690.4 / 690.4 mVpp, 8.58 / 8.87 us. The start-up moves by the kick's longer first inverter.
    The slow ring does not oscillate on the schematic at the starting commit (0.0 mVpp) and still
    does not. That run is outside this change.
-   What is left at fast is about 53 nA in the four CMFBs and 39 nA in the bias and kick. Only the
-   core can cut the CMFB part. On a copy we placed two 4u/0.13u NMOS in parallel under pr_cmfb's
-   XM5, gated by rngb and rngi (pr_cmfb gets rng and rngb ports), with the same pair under
-   pr_bias's XMct. One of the two is on in either range, and with en low both are off. The current
-   then falls to 67.0 nA at fast (66.7 nA with rng = 1), and the ring moves by under 0.01% in f
-   and 0.2 mV in amplitude at tt and fast. This waits for the redrawn core. Until then the row
-   disabled_current stands in signoff/pending.
    The read also moved. Starting from power-up, the servo's Cc and the nodes around it settle on
    leakage alone, in about 100 us at fast. So the en-low runs last 200 us with a 2 us maximum
    step, which takes about 1.5 s of CPU for both. The current is averaged over 190..200 us and
    printed only if it moved less than 1% (or 0.1 nA) since 140..150 us. An operating point would
    be quicker, but it fails at -40 C.
+   What was left at fast was about 53 nA in the four CMFBs and 39 nA in the bias and kick. In the
+   en-low state both CMFB pair gates already sit near vss (cm at 6 mV, vcmref at 0.1 mV, fast,
+   schematic), so taking vcmref to vss buys nothing. The 13 nA of each CMFB flows through the pair
+   and XM5 in series, both at Vgs = 0 with cs at 33 mV, and only a switch in the core's tail cuts
+   it. We compared two switches on schematic copies, each with a 200 us en-low transient like
+   the ring bench's (fast, rng = 0):
+   - two 4u/0.13u NMOS in parallel under XM5, gated by rngb and rngi (new ports on pr_cmfb),
+     with the same pair under pr_bias's XMct: 66.8 nA;
+   - one 4u/0.13u NMOS under XM5 gated by vcmref, with the same under XMct: 61.0 nA.
+   We built the second (pr_cmfb XM6, pr_bias XMcs). vcmref is at vss with en low, because XMaz
+   holds ra there, and 0.65 V in operation at ss_bcs, where the switch drops 4.6 mV and XMcs gives
+   the replica the same drop (schematic, en high). It has half the off width of the pair, needs no
+   new port or line, and stays on through a range change, where rngb falls before rngi rises and
+   the pair would open the tail for a moment.
+   In the layout every stage's NMOS row ends with the switch, drawn as a narrow cell, and ct has a
+   local track in channel L between cs and rngb, above the first vss shield, so no output runs
+   beside it. The core grows by one track to 423.3 x 502.6 um (212,750 um2). `signoff run
+   signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, output_cap_match 0.47 / 0.53 /
+   0.40 / 0.55 / 0.40% at tt / slow / fast / ss_bcs / ff_wcs (0.46 / 0.52 / 0.40 / 0.53 / 0.39%
+   before), mean output capacitance at tt 2709.2 fF (2709.4 fF before). `make rules` passes.
+   Each output couples 0.13 to 0.18 fF to a ct track.
+
+   Disabled current, ring bench, extracted core, default codes (`tools/simrun CORNER
+   benches/ring.sp DIR view=extracted`). Before the switch the rng = 1 figures come from the runs
+   with rng=1 set, because the bench's own rng = 1 read did not set the range (see below).
+
+   | corner | idis_na before (927c819) | idis_na after | idis_rng1_na before | idis_rng1_na after |
+   |---|---|---|---|---|
+   | tt | 5.12 nA | 3.39 nA | 5.11 nA | 3.39 nA |
+   | slow | 0.32 nA | 0.32 nA | not run | 0.32 nA |
+   | fast | 104.17 nA | 60.44 nA | 103.87 nA | 60.14 nA |
+   | ss_bcs | 0.32 nA | 0.32 nA | not run | 0.32 nA |
+   | ff_wcs | 104.20 nA | 60.46 nA | not run | 60.16 nA |
+
+   The ring, ring bench, extracted core, default codes, before / after:
+
+   | run | f | amplitude | start-up | power |
+   |---|---|---|---|---|
+   | tt, rng = 0 | 1.002641 / 1.002398 MHz | 731.77 / 731.63 mVpp | 4.880 / 4.881 us | 163.02 / 162.97 uW |
+   | fast, rng = 0 | 1.387093 / 1.386712 MHz | 759.98 / 759.71 mVpp | 3.239 / 3.238 us | 292.71 / 292.59 uW |
+   | tt, rng = 1 | 0.247218 / 0.247165 MHz | 719.40 / 719.18 mVpp | 9.925 / 9.928 us | 91.67 / 91.62 uW |
+   | fast, rng = 1 | 0.342352 / 0.342260 MHz | 670.11 / 669.65 mVpp | 12.360 / 12.373 us | 144.59 / 144.49 uW |
+
+   quad_err is unchanged to 0.001 deg in every row. f falls by 0.02 to 0.03% on the extracted
+   core, a sixtieth of a trim step, and by 0.003% on the schematic at tt (1.046699 / 1.046672 MHz,
+   734.15 / 734.05 mVpp), so most of the shift is the layout; we have not separated which coupling
+   gives it. After the change the ring also runs at slow (0.7644 MHz, 579.9 mVpp, start-up
+   7.07 us), ss_bcs (1.3387 MHz, 683.6 mVpp, 4.08 us) and ff_wcs (0.7944 MHz, 671.1 mVpp, 5.65 us),
+   extracted.
+   Two failures met on the way, each with its fix:
+   - The ring bench's second en-low run never set rng = 1. It altered the dc value of Vrng, a PWL
+     source, which a transient does not read, so idis_rng1_na repeated idis_na to the last digit
+     in every run at rng = 0 (104.173 nA twice at fast, extracted, before the switch). The run now
+     alters the PWL itself, and at fast the two figures differ by 0.3 nA.
+   - The pr_core sign-off's core_cap timed out at tt, slow and ss_bcs after the change. The
+     operating point that ngspice repeats before each AC run met a singular matrix at an internal
+     resistor node and stalled in gmin stepping (tt, the sign-off's own deck, more than
+     5 minutes). Run by hand, the same deck with the base commit's netlist also ran past
+     2 minutes. The pr_core configuration now runs with the ring's rshunt = 1e12, as tools/simrun
+     and signoff/pennon_ring.toml do, and core_cap finishes in 7 s at tt.
 38. **The phase-noise estimate used an LC tank's sensitivity (design-review R24).** The model gave
    each node Gamma_rms^2 = 1/2. In a ring of N lossy integrators, a charge dq on one node moves
    the phase at once by (2/N)(dq/q_max) sin(x). The amplitude that it moves relaxes, and while it
