@@ -665,7 +665,10 @@ Each was met while building the first cut; the run that showed it is named.
    734.15 / 734.05 mVpp), so most of the shift is the layout; we have not separated which coupling
    gives it. After the change the ring also runs at slow (0.7644 MHz, 579.9 mVpp, start-up
    7.07 us), ss_bcs (1.3387 MHz, 683.6 mVpp, 4.08 us) and ff_wcs (0.7944 MHz, 671.1 mVpp, 5.65 us),
-   extracted.
+   extracted. The CMFB loop keeps its margin (`make cmfb CORNER=fast`, schematic): 86.94 deg at
+   0.657 MHz before and after. A range change from 0 to 1 while running (`make mode-range-low`,
+   tt, schematic) settles in 10.84 us before and after, at 0.25994 / 0.25993 MHz and 723.5 /
+   723.4 mVpp.
    Two failures met on the way, each with its fix:
    - The ring bench's second en-low run never set rng = 1. It altered the dc value of Vrng, a PWL
      source, which a transient does not read, so idis_rng1_na repeated idis_na to the last digit
