@@ -172,8 +172,11 @@ XMyb2 yb rngi vcmref vdd sg13_lv_pmos w=28u l=0.13u ng=4 ad=5.32p as=7.42p pd=29
 XMld vload vload vdd vdd sg13_lv_pmos w=16u l=3u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 XMls vload en vls vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 8u/4u at vcmref, the stage pair's size, so XMlt sees the stage tails' Vds
-XMlr vls vcmref ls vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMlt ls vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Both are drawn in 2u fingers as the sliced pair and tails are. A single 8u finger carries 46%
+* more than four 2u fingers at the same Vgs (narrow-width Vt), the loads then outran the tails and
+* the output common mode sat at 0.9 V, past the CMFB's authority.
+XMlr vls vcmref ls vss sg13_lv_nmos w=8u l=4u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XMlt ls vtail vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * VCMB
 * 8u/3u from vload: half a tail unit
