@@ -12,14 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pennon.measure import MeasureError, check_sustained  # noqa: E402
 from pennon.record import RecordError, read_record  # noqa: E402
 
-USAGE = """usage: python3 benches/supply_push.py [--terms] CORNER [NAME=VALUE ...]
+USAGE = """usage: python3 benches/supply_push.py [--terms] [--cells DIR] CORNER [NAME=VALUE ...]
 Runs the ring bench at 27 C and VDD = 1.08, 1.2 and 1.32 V and prints the frequency and the
 smallest differential amplitude at each, then df/dVDD and dA/dVDD in %/V of the 1.2 V figure.
 --terms also runs the ring at 1.08 and 1.32 V with one group of devices at a time held on a
 clean 1.2 V supply, and prints each group's share of df/dVDD (the slope less the slope held).
 The codes are the corner's trimmed codes unless ftc= and gtc= are given; NAME=VALUE settings go
 to tools/simrun (view=extracted, rng=1, tstop=...). A run that fails or does not oscillate fails
-the bench."""
+the bench. --cells DIR takes the netlists from DIR in place of spice/, to try a change on a copy."""
 
 ROOT = Path(__file__).resolve().parents[1]
 VDDS = (1.08, 1.2, 1.32)
@@ -43,14 +43,17 @@ GROUPS = {
                "pr_bias": ("XMya2", "XMyb2", "XMr1", "XMr3", "XMt3p")},
     "kick": {"pr_kick": "*", "pr_kick_load": "*"},
     "pins": {},
+    "none": {},
 }
+CELLS = ROOT / "spice"
+TAG = ""
 
 
 def held_netlists(folder: Path, group: str) -> None:
     """Copies of spice/ in folder/spice with the group's vdd terminals on the global vhold."""
     members = GROUPS[group]
     (folder / "spice").mkdir(parents=True, exist_ok=True)
-    for source in sorted((ROOT / "spice").glob("*.spice")):
+    for source in sorted(CELLS.glob("*.spice")):
         cell = source.stem
         chosen = members.get(cell, ())
         lines = []
@@ -66,7 +69,7 @@ def held_netlists(folder: Path, group: str) -> None:
 def held_deck(folder: Path, group: str) -> Path:
     """The ring deck on the held netlists, with vhold at 1.2 V (and the pins on it for 'pins')."""
     text = (ROOT / "benches" / "ring.sp").read_text().splitlines()
-    includes = [f".include spice/{path.name}" for path in sorted((ROOT / "spice").glob("*.spice"))]
+    includes = [f".include spice/{path.name}" for path in sorted(CELLS.glob("*.spice"))]
     deck = [text[0], *includes, ".global vhold", f"Vhold vhold 0 pwl(0 0 100n {HOLD_VDD})"]
     for line in text[1:]:
         if line.startswith(".include spice/"):
@@ -81,13 +84,11 @@ def held_deck(folder: Path, group: str) -> Path:
 
 
 def run_point(corner: str, vdd: float, extra: list[str], group: str | None) -> tuple[float, float]:
-    name = f"push_{corner}" + (f"_{group}" if group else "")
+    name = f"push_{corner}" + (f"_{group}" if group else "") + TAG
     run = ROOT / "build" / "run" / name / f"v{vdd}"
-    deck = ROOT / "benches" / "ring.sp"
-    if group:
-        run.mkdir(parents=True, exist_ok=True)
-        held_netlists(run, group)
-        deck = held_deck(run, group)
+    run.mkdir(parents=True, exist_ok=True)
+    held_netlists(run, group or "none")
+    deck = held_deck(run, group or "none")
     record = run / "ring.txt"
     record.unlink(missing_ok=True)
     command = [str(ROOT / "tools" / "simrun"), corner, str(deck), str(run), f"temp={TEMP}",
@@ -110,6 +111,10 @@ def main(argv) -> int:
     terms = bool(args) and args[0] == "--terms"
     if terms:
         args = args[1:]
+    if len(args) > 1 and args[0] == "--cells":
+        global CELLS, TAG
+        CELLS, TAG = Path(args[1]).resolve(), "_" + Path(args[1]).name
+        args = args[2:]
     if not args or args[0] not in TRIMMED:
         print(USAGE)
         return 2
@@ -138,6 +143,11 @@ def main(argv) -> int:
     print(f"f_mhz = {f_centre / 1e6:.6f}")
     print(f"dfdv_pct_per_v = {df:.4f}")
     print(f"dadv_pct_per_v = {da:.3f}")
+    # the two halves, since the slope steepens at low supply
+    low = (f_centre - figures[(VDDS[0], None)][0]) / f_centre / (VDDS[1] - VDDS[0]) * 100
+    high = (figures[(VDDS[-1], None)][0] - f_centre) / f_centre / (VDDS[-1] - VDDS[1]) * 100
+    print(f"dfdv_low_pct_per_v = {low:.4f}")
+    print(f"dfdv_high_pct_per_v = {high:.4f}")
 
     # SHARES
     if terms:
