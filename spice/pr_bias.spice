@@ -135,11 +135,16 @@ XMft vtail xs vdr vdd sg13_lv_pmos w=64u l=4u ng=8 ad=12.16p as=14.56p pd=67.04u
 XMt vtail vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * VCMREF AND Vx
-* vcmref is the Vgs of XMr (a pair replica) plus XMfc's current in Rm. XMfc is a fixed copy of
-* Iref so that vcmref cannot run away with the loop.
-* 13.6u/3u: 9.9 uA at tt
-XMfc ra vp vdd vdd sg13_lv_pmos w=13.6u l=3u ng=4 ad=2.584p as=3.604p pd=15.12u ps=22.52u
-* XMup's slices, so n*Iu enters ra on its own copy and XMr carries XMfc's current alone
+* vcmref is the Vgs of XMr (a pair replica) plus its current in Rm. XMfc is a fixed copy of Iref
+* so that vcmref cannot run away with the loop.
+* 6.8u/3u: 4.9 uA at tt
+XMfc ra vp vdd vdd sg13_lv_pmos w=6.8u l=3u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
+* Rc from the header's rail, 3.6 Rm of the same mix: about 5 uA more into XMr, so that vcmref
+* rises ~0.2 V for every volt of vdd. Fixed against vss the output common mode took the loads'
+* headroom at low supply, and f moved -1.6%/V at tt and -2.6%/V at slow (27 C).
+XRc1 vdr rcm vss rsil w=0.5u l=2719u b=0
+XRc2 rcm ra vss rhigh w=2.5u l=89.2u b=0
+* XMup's slices, so n*Iu enters ra on its own copy and XMr carries only XMfc's and Rc's current
 XMua ra xs vdr vdd sg13_lv_pmos w=4.975u l=4u ng=1 ad=1.692p as=1.692p pd=10.63u ps=10.63u
 XMuat rat xs vdr vdd sg13_lv_pmos w=14.925u l=4u ng=3 ad=3.582p as=3.582p pd=21.73u ps=21.73u
 XSua ra rngi rat vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
