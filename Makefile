@@ -6,7 +6,8 @@ PIPS    := numpy==2.2.6 pytest==8.3.5 matplotlib==3.10.3 klayout==0.30.12
 
 .PHONY: all netlists venv ring test signoff model model-nominal res-tc stage-k stage-fixed stage-cm stage-dc servo cmfb k-box k-terms \
         mode-en-ramp mode-reenable mode-kick-off mode-rail-high mode-rail-low mode-vdd-ramp \
-        mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean
+        mode-gt00 stack modes ring-codes crossings trim-cap docs-plots clean \
+        supply-push supply-terms supply-lf supply-lf-long
 
 all: netlists
 
@@ -65,6 +66,23 @@ k-box: venv
 	$(PY) benches/k_box.py $(CORNER)
 k-terms: venv
 	$(PY) benches/k_box.py --terms $(CORNER)
+
+# SUPPLY PUSHING AND THE 20 kHz TONE
+# f and amplitude at 1.08/1.2/1.32 V, 27 C, trimmed codes; supply-terms adds each block's share
+VIEW ?= schematic
+supply-push: venv netlists
+	$(PY) benches/supply_push.py $(CORNER) view=$(VIEW)
+supply-terms: venv netlists
+	$(PY) benches/supply_push.py --terms $(CORNER) view=$(VIEW)
+# the sign-off's short record (70 us), and the long one (620 us) whose spectrum checks it
+supply-lf: venv netlists
+	tools/simrun $(CORNER) benches/supply_lf.sp build/run/supply_lf_$(CORNER) view=$(VIEW) > /dev/null
+	SIGNOFF_DIR=build/run/supply_lf_$(CORNER) SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' build/run/supply_lf_$(CORNER)/header.spice) \
+	  SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' build/run/supply_lf_$(CORNER)/header.spice) $(PY) benches/supply_lf_post.py
+supply-lf-long: venv netlists
+	tools/simrun $(CORNER) benches/supply_lf.sp build/run/supply_lf_long_$(CORNER) view=$(VIEW) tstop=620u > /dev/null
+	SIGNOFF_DIR=build/run/supply_lf_long_$(CORNER) SIGNOFF_TEMP=$$(sed -n 's/^.temp //p' build/run/supply_lf_long_$(CORNER)/header.spice) \
+	  SIGNOFF_VDD=$$(sed -n 's/^.param vdd=//p' build/run/supply_lf_long_$(CORNER)/header.spice) $(PY) benches/supply_lf_post.py
 
 # MODE CHANGES
 mode-en-ramp: venv

@@ -16,7 +16,7 @@ from pennon.record import RecordError, check_meta, read_record  # noqa: E402
 from pennon.sideband import worst_pair  # noqa: E402
 
 F_TONE = 20e3  # Hz, the deck's tone on VDD
-LONG = 400e-6  # s, a record at least this long also gets the windowed spectrum
+LONG = 600e-6  # s, a record at least this long also gets the windowed spectrum
 
 
 def blackman_harris(n: int) -> np.ndarray:

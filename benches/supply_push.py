@@ -47,6 +47,7 @@ GROUPS = {
 }
 CELLS = ROOT / "spice"
 TAG = ""
+EXTRACTED = False
 
 
 def held_netlists(folder: Path, group: str) -> None:
@@ -55,6 +56,10 @@ def held_netlists(folder: Path, group: str) -> None:
     (folder / "spice").mkdir(parents=True, exist_ok=True)
     for source in sorted(CELLS.glob("*.spice")):
         cell = source.stem
+        if cell == "pr_core" and EXTRACTED:
+            source = ROOT / "build" / "extracted" / "pr_core.spice"
+            if not source.is_file():
+                raise RuntimeError(f"no {source} (make extract)")
         chosen = members.get(cell, ())
         lines = []
         for line in source.read_text().splitlines():
@@ -107,18 +112,30 @@ def slope(low: float, high: float, centre: float) -> float:
 
 
 def main(argv) -> int:
+    global CELLS, TAG, EXTRACTED
     args = argv[1:]
     terms = bool(args) and args[0] == "--terms"
     if terms:
         args = args[1:]
     if len(args) > 1 and args[0] == "--cells":
-        global CELLS, TAG
         CELLS, TAG = Path(args[1]).resolve(), "_" + Path(args[1]).name
         args = args[2:]
     if not args or args[0] not in TRIMMED:
         print(USAGE)
         return 2
     corner, extra = args[0], args[1:]
+    # The netlists are copied into each run folder, so the view is chosen here and not by simrun.
+    views = [setting.split("=", 1)[1] for setting in extra if setting.startswith("view=")]
+    extra = [setting for setting in extra if not setting.startswith("view=")]
+    if views and views[-1] not in ("schematic", "extracted"):
+        print(f"supply_push: view is schematic or extracted, not {views[-1]}")
+        return 2
+    EXTRACTED = bool(views) and views[-1] == "extracted"
+    if EXTRACTED and terms:
+        print("supply_push: --terms moves devices inside pr_stage, so it needs view=schematic")
+        return 2
+    if EXTRACTED:
+        TAG += "_extracted"
     ft, gt = TRIMMED[corner]
     if not any(setting.startswith("ftc=") for setting in extra):
         extra.append(f"ftc={ft}")
@@ -133,7 +150,8 @@ def main(argv) -> int:
     figures = dict(zip(jobs, results))
 
     # SLOPES
-    print(f"supply pushing at {corner}, {TEMP} C, {' '.join(extra)}")
+    view = "extracted core" if EXTRACTED else "schematic"
+    print(f"supply pushing at {corner}, {TEMP} C, {' '.join(extra)} ({view})")
     for vdd in VDDS:
         f, amp = figures[(vdd, None)]
         print(f"  {vdd:.2f} V: f {f / 1e6:.6f} MHz, amplitude {amp * 1e3:.1f} mVpp")
