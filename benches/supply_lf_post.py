@@ -16,6 +16,7 @@ from pennon.record import RecordError, check_meta, read_record  # noqa: E402
 from pennon.sideband import worst_pair  # noqa: E402
 
 F_TONE = 20e3  # Hz, the deck's tone on VDD
+V_TONE = 20e-3  # V peak
 LONG = 600e-6  # s, a record at least this long also gets the windowed spectrum
 
 
@@ -61,6 +62,10 @@ def main(argv) -> int:
         for name, s in every.items():
             print(f"supply_lf: {name}: lower {s.lower_dbc:.2f} dBc, upper {s.upper_dbc:.2f} dBc, "
                   f"phase {s.phase_dev_rad * 1e3:.3f} mrad, amplitude {s.amp_dev * 1e2:.4f} %")
+
+        # the pushing that the tone shows, signed: the FM in phase with the tone over its amplitude
+        pushing = sidebands.freq_in_phase_hz / sidebands.f0 / V_TONE * 100
+        print(f"supply_lf: {worst}: df/dVDD at the tone {pushing:+.3f} %/V")
 
         # SPECTRUM OF A LONG RECORD
         if rec.t_end - LONG >= rec.t_start:

@@ -19,6 +19,7 @@ class Sidebands:
     phase_dev_rad: float  # peak phase deviation at the tone
     amp_dev: float  # peak relative amplitude deviation at the tone
     f0: float  # Hz, mean carrier frequency over the window
+    freq_in_phase_hz: float  # frequency deviation in phase with sin(2 pi f_tone t), signed
 
     @property
     def worst_dbc(self) -> float:
@@ -79,7 +80,8 @@ def tone_sidebands(t: np.ndarray, x: np.ndarray, f_tone: float, t0: float, t1: f
     lower = abs(amp - 1j * phase) / 2
     if min(upper, lower) <= 0:
         raise MeasureError("no tone in the phase or amplitude")
-    return Sidebands(20 * math.log10(lower), 20 * math.log10(upper), abs(phase), abs(amp), f0)
+    return Sidebands(20 * math.log10(lower), 20 * math.log10(upper), abs(phase), abs(amp), f0,
+                     -f_tone * phase.real)
 
 
 def worst_pair(rec: Record, f_tone: float, t0: float, t1: float) -> tuple[str, Sidebands, dict]:

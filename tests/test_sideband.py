@@ -50,6 +50,13 @@ def test_fm_alone_gives_beta_over_two(t):
     assert s.f0 == pytest.approx(F0, rel=1e-6)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_deviation_keeps_its_sign(t, sign):
+    # f rising with the tone's sine is a phase of -cos: beta sin(wm t - pi/2)
+    s = read(modulated(t, beta=0.02, theta_p=-sign * math.pi / 2), t)
+    assert s.freq_in_phase_hz == pytest.approx(sign * 0.02 * F_TONE, rel=0.01)
+
+
 def test_am_alone_gives_m_over_two(t):
     s = read(modulated(t, m=0.01), t)
     assert s.lower_dbc == pytest.approx(-46.02, abs=DB_TOL)
