@@ -13,7 +13,7 @@ from pennon.measure import MeasureError, check_sustained  # noqa: E402
 from pennon.record import RecordError, read_record  # noqa: E402
 
 USAGE = """usage: python3 benches/supply_push.py [--terms] [--cells DIR] CORNER [NAME=VALUE ...]
-Runs the ring bench at 27 C and VDD = 1.08, 1.2 and 1.32 V and prints the frequency and the
+Runs the ring bench at 27 C (or temp=T) and VDD = 1.08, 1.2 and 1.32 V and prints the frequency and the
 smallest differential amplitude at each, then df/dVDD and dA/dVDD in %/V of the 1.2 V figure.
 --terms also runs the ring at 1.08 and 1.32 V with one group of devices at a time held on a
 clean 1.2 V supply, and prints each group's share of df/dVDD (the slope less the slope held).
@@ -151,7 +151,8 @@ def main(argv) -> int:
 
     # SLOPES
     view = "extracted core" if EXTRACTED else "schematic"
-    print(f"supply pushing at {corner}, {TEMP} C, {' '.join(extra)} ({view})")
+    temps = [setting.split("=", 1)[1] for setting in extra if setting.startswith("temp=")]
+    print(f"supply pushing at {corner}, {temps[-1] if temps else TEMP} C, {' '.join(extra)} ({view})")
     for vdd in VDDS:
         f, amp = figures[(vdd, None)]
         print(f"  {vdd:.2f} V: f {f / 1e6:.6f} MHz, amplitude {amp * 1e3:.1f} mVpp")
