@@ -144,7 +144,7 @@ def main(argv) -> int:
 
     jobs = [(vdd, None) for vdd in VDDS]
     if terms:
-        jobs += [(vdd, group) for group in GROUPS for vdd in (VDDS[0], VDDS[-1])]
+        jobs += [(vdd, group) for group in GROUPS if group != "none" for vdd in (VDDS[0], VDDS[-1])]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: run_point(corner, job[0], extra, job[1]), jobs))
     figures = dict(zip(jobs, results))
@@ -170,7 +170,7 @@ def main(argv) -> int:
 
     # SHARES
     if terms:
-        for group in GROUPS:
+        for group in (group for group in GROUPS if group != "none"):
             held = slope(figures[(VDDS[0], group)][0], figures[(VDDS[-1], group)][0], f_centre)
             print(f"{group:8s}: df/dVDD {held:+.4f} %/V held, share {df - held:+.4f} %/V")
             print(f"share_{group}_pct_per_v = {df - held:.4f}")
