@@ -103,7 +103,11 @@ Design runs, one bench at one corner (`CORNER=tt|slow|fast|ss_bcs|ff_wcs`): `mak
 CODES="ftc=0 gtc=3"`, `k-box` (k at gt = 11 and 00 and the output resistance at the nine points of
 -40/27/85 C and 1.08/1.2/1.32 V, with the span), `k-terms` (the factors of k over the same box),
 and the mode changes `make modes` (en ramped over 10 us, re-enable 0.5 us after disable, the kick
-held off). `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
+held off). Supply pushing: `make supply-push` (f and amplitude at 1.08, 1.2 and 1.32 V, 27 C,
+trimmed codes), `make supply-terms` (each device group's share, with the group on a clean 1.2 V),
+`make supply-lf` (the sign-off's 20 kHz tone bench, 70 us, about a CPU-minute a run) and `make
+supply-lf-long` (the same tone over 620 us, whose spectrum checks the short bench); `VIEW=extracted`
+takes the drawn core. `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
 Layout: `make layout` (the GDS), `make extract`, `make rules` (LU.b and wide-metal spacing),
 `make layout-png` (doc/img/pr_core.png). `make crossings` runs each block's shortest bench at the
 four crossings of process and passives against the box that the corners leave out.

@@ -475,3 +475,95 @@ Each was met while building the first cut; the run that showed it is named.
    180 deg plus the unwrapped phase at unity gain, which can start a turn away. Fix: servo.sp and
    cmfb.sp take the phase modulo 360 into (-360, 0] before adding 180 deg (pm unchanged on the
    real design: 67.81 and 90.09 deg at tt, design runs).
+33. **Output common mode at 0.9 V after the range slices.** Failed (`tools/simrun tt
+   benches/ring.sp`, 27 C, 1.08 V, ft = 25, gt = 01, schematic): no oscillation, 1.9 mVpp. The
+   outputs sat at 0.897 V against vcmref 0.678 V, with the CMFB's share almost off (cmo 0.74 V).
+   Cause: the sliced pair and tails are built of 2u fingers, while the load reference in pr_bias
+   (XMlt 8u/2u, XMlr 8u/4u) stayed single 8u fingers. At the tail's Vgs one 8u finger carries
+   7.83 uA against 5.35 uA for four 2u fingers (tt, 27 C, operating point), so the loads outran
+   the tails by more than the CMFB's authority. Fix: XMlt and XMlr as four 2u fingers. The common
+   mode is then 0.695 V at 1.08 V and the ring runs at every supply.
+34. **Supply pushing (design-review R23).** Bench: `make supply-push CORNER=C` (benches/
+   supply_push.py: the ring bench at 27 C and 1.08, 1.2 and 1.32 V, f over the last ten cycles
+   of a 34 us record, df/dVDD as the chord in % of f(1.2 V) per volt) and `make supply-terms`,
+   which repeats the two ends with one group of devices at a time moved to a clean 1.2 V supply.
+   Schematic, trimmed codes of the sign-off trim bench (ft = 25 at tt, 5 at slow and ff_wcs, 58
+   at fast and ss_bcs, gt = 01), rng = 0. Shares of df/dVDD in %/V, at tt and slow before the fix
+   below, at fast after it (85 C and default codes, where the 20 kHz row is missed):
+
+   | group | devices | tt | slow | fast |
+   |---|---|---|---|---|
+   | loads | the stages' PMOS loads and the vload, vcmb and rdy mirrors | -1.77 | -2.60 | -3.01 |
+   | CMFB | pr_cmfb's diodes and the stages' share devices | -0.51 | -0.72 | -0.65 |
+   | servo | the replica header, mirror, feed, sub-mirror feeds, XMfc and the vp line | +0.27 | +0.70 | +1.54 |
+   | bypass | the range drivers and the bodies of the bypass PMOS | -0.04 | -0.45 | +0.93 |
+   | pins | the CMOS levels of en, rng, ft and gt | +0.32 | +0.59 | +0.19 |
+   | kick | pr_kick and its three load copies | +0.02 | +0.03 | +0.03 |
+   | all | | -1.56 | -2.59 | -2.29 |
+
+   The loads dominate. vcmref, and with it the output common mode, is fixed against vss, so
+   every volt of vdd lands on the loads' Vsd. At 1.08 V the positive peaks take the loads near
+   triode, the compression hardens and f rises, since the ring's frequency moves with the shape
+   of its compression. The amplitude grows 7.3%/V at tt for the same reason.
+   Holding the loads alone leaves +0.21%/V at tt and 0.00%/V at slow.
+
+   With vcmref made to follow vdd in a scratch copy (vcmref + b(vdd - 1.2 V), ideal source in
+   series with Rm), df/dVDD at tt was -1.56, +2.14 and +6.94%/V for b = 0, 0.5 and 1, and +7.73%/V
+   at slow for b = 1: the common mode has a strong effect of its own, so b about 0.2 cancels the
+   loads.
+
+   - Attempt 1, kept: Rc (XRc1, XRc2, 87 kOhm of Rm's mix) from the header rail vdr into ra, with
+     XMfc halved (13.6u to 6.8u). XMr then carries about 5 uA of each, vcmref rises about 0.2 V
+     for every volt, and the rail is off with en low. 27 C, trimmed codes:
+
+     | corner | df/dVDD before | after | 1.08-1.2 V after | 1.2-1.32 V after | dA/A per V after |
+     |---|---|---|---|---|---|
+     | tt | -1.56%/V | -0.04%/V | -0.18 | +0.11 | +3.1% |
+     | slow | -2.59%/V | +0.28%/V | +0.30 | +0.26 | -0.5% |
+     | fast | -0.45%/V | -0.44%/V | -0.55 | -0.32 | +8.3% |
+     | ss_bcs | -0.19%/V | +1.62%/V | +1.89 | +1.35 | +8.0% |
+     | ff_wcs | not run | -0.56%/V | -0.75 | -0.38 | +1.8% |
+
+     At tt with the default codes (gt = 11, 737 mVpp) the chord is still -0.95%/V. ss_bcs was
+     curved before (-1.84 and +1.45%/V on the two halves) and Rc moves its low half to +1.89.
+     Because Rc's share of vcmref is a resistor ratio, vcmref no longer scales with R as XMfc's
+     current in Rm did: it rises at the bcs corners and falls at the wcs corners.
+   - Attempt 2, not kept: Rc of rsil alone (6300u), so that b falls when hot and at bcs. 20 kHz
+     tone, default codes: tt -1.11%/V, slow -1.19%/V, fast -1.29%/V (-43.97, -43.04 and
+     -39.46 dBc).
+   - Attempt 3, not kept: attempt 1 with vcmref about 30 mV lower (XMfc 5.1u). tt +0.15%/V and
+     -53.7 dBc, fast -1.31%/V and -39.2 dBc, but at slow the tails ran short: +4.38%/V, -34.6 dBc
+     and THD 4.09% at default codes.
+
+   The ring otherwise (ring bench, default codes, schematic, before and after attempt 1): tt
+   1.047449 and 1.046835 MHz, 736.7 and 736.7 mVpp, THD 2.79 and 2.80%, start-up 4.85 and
+   4.82 us, 165.6 and 165.2 uW; slow 0.796498 and 0.790073 MHz (-0.81%, which the trim takes),
+   582.9 and 595.6 mVpp, THD 3.76 and 3.98%, start-up 7.23 and 6.95 us. Servo phase margin
+   (`make servo`, broken at xs) 72.4 deg at tt and 73.9 deg at ss_bcs.
+
+   The 20 kHz tone (`make supply-lf`, benches/supply_lf.sp: 20 mV peak on vdd through 1 Ohm,
+   default codes, the corner's own temperature and supply, 70 us; the post script fits phase and
+   amplitude over the last tone period, 50 us, and prints the larger sideband of the four pairs
+   and the pushing that the tone shows, signed). Schematic:
+
+   | corner | before | after attempt 1 | pushing at the tone, after |
+   |---|---|---|---|
+   | tt | -36.76 dBc | -44.53 dBc | -1.03%/V |
+   | slow | -31.75 dBc | -49.67 dBc | +0.20%/V |
+   | fast | -41.85 dBc | -37.28 dBc | -1.69%/V |
+
+   Before the fix the tone showed -2.69%/V at tt, -6.39%/V at slow (-40 C, 1.08 V) and -1.03%/V
+   at fast (85 C, 1.32 V). At fast the default codes run at 760 mVpp and the amplitude moves
+   21%/V (`make supply-terms CORNER=fast` at 85 C, default codes), so the loads still clip and
+   attempt 1, which raises vcmref at the bcs corners, makes it worse. The sideband_20k row at
+   fast is pending.
+
+   At rng = 1 (tt, 27 C, ft = 25, gt = 01, 140 us records) df/dVDD is -2.05%/V before and
+   -1.30%/V after attempt 1, over the budget; the range's own shares were not split.
+
+   The short record against a long one (`make supply-lf-long`, 620 us, the spectrum over the
+   last 600 us with a Blackman-Harris window, after attempt 1, schematic): tt -44.61 dBc in the
+   spectrum, -44.53 dBc from the short bench; slow -49.73 and -49.67 dBc. The short bench costs
+   48 to 70 CPU-seconds a run on the schematic (one thread, the machine shared), three runs a
+   sign-off; `signoff sim signoff/pennon_ring.toml supply_lf --corner tt --schematic` gave
+   -44.529 dBc in 55 CPU-seconds.
