@@ -140,8 +140,8 @@ XMt vtail vtail vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u 
 * 6.8u/3u: 4.9 uA at tt
 XMfc ra vp vdd vdd sg13_lv_pmos w=6.8u l=3u ng=2 ad=1.292p as=2.312p pd=7.56u ps=14.96u
 * Rc from the header's rail, 3.6 Rm of the same mix: about 5 uA more into XMr, so that vcmref
-* rises ~0.2 V for every volt of vdd. Fixed against vss the output common mode took the loads'
-* headroom at low supply, and f moved -1.6%/V at tt and -2.6%/V at slow (27 C).
+* rises 0.37 V for every volt of vdd at tt (0.16 V without it). With less, the output common mode
+* took the loads' headroom at low supply, and f moved -1.6%/V at tt and -2.6%/V at slow (27 C).
 XRc1 vdr rcm vss rsil w=0.5u l=2719u b=0
 XRc2 rcm ra vss rhigh w=2.5u l=89.2u b=0
 * XMup's slices, so n*Iu enters ra on its own copy and XMr carries only XMfc's and Rc's current

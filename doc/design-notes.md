@@ -513,8 +513,10 @@ Each was met while building the first cut; the run that showed it is named.
    loads.
 
    - Attempt 1, kept: Rc (XRc1, XRc2, 87 kOhm of Rm's mix) from the header rail vdr into ra, with
-     XMfc halved (13.6u to 6.8u). XMr then carries about 5 uA of each, vcmref rises about 0.2 V
-     for every volt, and the rail is off with en low. 27 C, trimmed codes:
+     XMfc halved (13.6u to 6.8u). XMr then carries about 5 uA of each, and the rail is off with
+     en low. At tt vcmref rises 0.371 V for every volt of vdd against 0.162 V before (0.640,
+     0.685 and 0.729 V at 1.08, 1.2 and 1.32 V), and the output common mode 0.41 against
+     0.20 V/V. 27 C, trimmed codes:
 
      | corner | df/dVDD before | after | 1.08-1.2 V after | 1.2-1.32 V after | dA/A per V after |
      |---|---|---|---|---|---|
@@ -527,7 +529,10 @@ Each was met while building the first cut; the run that showed it is named.
      At tt with the default codes (gt = 11, 737 mVpp) the chord is still -0.95%/V. ss_bcs was
      curved before (-1.84 and +1.45%/V on the two halves) and Rc moves its low half to +1.89.
      Because Rc's share of vcmref is a resistor ratio, vcmref no longer scales with R as XMfc's
-     current in Rm did: it rises at the bcs corners and falls at the wcs corners.
+     current in Rm did: it rises at the bcs corners and falls at the wcs corners. At each corner's
+     own temperature and supply (default codes) vcmref moved from 0.697 to 0.685 V at tt, 0.740
+     to 0.676 V at slow, 0.644 to 0.693 V at fast, 0.648 to 0.652 V at ss_bcs and 0.751 to
+     0.719 V at ff_wcs.
    - Attempt 2, not kept: Rc of rsil alone (6300u), so that b falls when hot and at bcs. 20 kHz
      tone, default codes: tt -1.11%/V, slow -1.19%/V, fast -1.29%/V (-43.97, -43.04 and
      -39.46 dBc).
