@@ -544,7 +544,10 @@ Each was met while building the first cut; the run that showed it is named.
    1.047449 and 1.046835 MHz, 736.7 and 736.7 mVpp, THD 2.79 and 2.80%, start-up 4.85 and
    4.82 us, 165.6 and 165.2 uW; slow 0.796498 and 0.790073 MHz (-0.81%, which the trim takes),
    582.9 and 595.6 mVpp, THD 3.76 and 3.98%, start-up 7.23 and 6.95 us. Servo phase margin
-   (`make servo`, broken at xs) 72.4 deg at tt and 73.9 deg at ss_bcs.
+   (`make servo`, broken at xs) 72.4 deg at tt and 73.9 deg at ss_bcs. The stack at peak swing
+   (`make stack`, default codes): at slow the tails' least Vds goes from 0.307 to 0.250 V and the
+   loads' least Vsd from 0.189 to 0.250 V; at fast 0.232 to 0.277 V and 0.446 to 0.394 V, with
+   the pair's least Vds 0.150 V.
 
    The 20 kHz tone (`make supply-lf`, benches/supply_lf.sp: 20 mV peak on vdd through 1 Ohm,
    default codes, the corner's own temperature and supply, 70 us; the post script fits phase and
