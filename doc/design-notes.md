@@ -566,6 +566,12 @@ Each was met while building the first cut; the run that showed it is named.
    attempt 1, which raises vcmref at the bcs corners, makes it worse. The sideband_20k row at
    fast is pending.
 
+   A core change was tried on a copy and not kept: the stages' loads at twice W and L (6u/6u and
+   18u/6u, their mirrors in pr_bias alike, junction areas left as drawn), for a lower output
+   conductance. 20 kHz tone with attempt 1: tt -0.58%/V (-49.09 dBc), slow +0.85%/V
+   (-45.31 dBc), fast -1.34%/V (-39.19 dBc). Fast barely moves, so its term is not the loads'
+   output conductance alone.
+
    At rng = 1 (tt, 27 C, ft = 25, gt = 01, 140 us records) df/dVDD is -2.05%/V before and
    -1.30%/V after attempt 1, over the budget; the range's own shares were not split.
 
