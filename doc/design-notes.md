@@ -562,9 +562,10 @@ Each was met while building the first cut; the run that showed it is named.
 
    Before the fix the tone showed -2.69%/V at tt, -6.39%/V at slow (-40 C, 1.08 V) and -1.03%/V
    at fast (85 C, 1.32 V). At fast the default codes run at 760 mVpp and the amplitude moves
-   21%/V (`make supply-terms CORNER=fast` at 85 C, default codes), so the loads still clip and
-   attempt 1, which raises vcmref at the bcs corners, makes it worse. The sideband_20k row at
-   fast is pending.
+   21%/V (`make supply-terms CORNER=fast` at 85 C, default codes). The loads keep 0.39 V of Vsd
+   at the peak there, so they do not clip, yet holding them on a clean supply still removes
+   -3.01%/V of the -2.29%/V. Attempt 1 raises vcmref at the bcs corners and makes fast worse.
+   The sideband_20k row at fast is pending.
 
    A core change was tried on a copy and not kept: the stages' loads at twice W and L (6u/6u and
    18u/6u, their mirrors in pr_bias alike, junction areas left as drawn), for a lower output
