@@ -710,3 +710,102 @@ Each was met while building the first cut; the run that showed it is named.
    reach the differential output. The loads carry 0.75 of the tail current at a short length (3u)
    and low Vov, so their gm is the largest in the stage. A longer load at the same current would
    lower the largest term, but it is a change in the core.
+39. **Supply pushing (design-review R23).** Bench: `make supply-push CORNER=C` (benches/
+   supply_push.py: the ring bench at 27 C and 1.08, 1.2 and 1.32 V, f over the last ten cycles
+   of a 34 us record, df/dVDD as the chord in % of f(1.2 V) per volt) and `make supply-terms`,
+   which repeats the two ends with one group of devices at a time moved to a clean 1.2 V supply.
+   Schematic, trimmed codes of the sign-off trim bench (ft = 25 at tt, 5 at slow and ff_wcs, 58
+   at fast and ss_bcs, gt = 01), rng = 0. Shares of df/dVDD in %/V, at tt and slow before the fix
+   below, at fast after it (85 C and default codes, where the 20 kHz row is missed):
+
+   | group | devices | tt | slow | fast |
+   |---|---|---|---|---|
+   | loads | the stages' PMOS loads and the vload, vcmb and rdy mirrors | -1.77 | -2.60 | -3.01 |
+   | CMFB | pr_cmfb's diodes and the stages' share devices | -0.51 | -0.72 | -0.65 |
+   | servo | the replica header, mirror, feed, sub-mirror feeds, XMfc and the vp line | +0.27 | +0.70 | +1.54 |
+   | bypass | the range drivers and the bodies of the bypass PMOS | -0.04 | -0.45 | +0.93 |
+   | pins | the CMOS levels of en, rng, ft and gt | +0.32 | +0.59 | +0.19 |
+   | kick | pr_kick and its three load copies | +0.02 | +0.03 | +0.03 |
+   | all | | -1.56 | -2.59 | -2.29 |
+
+   The loads dominate. vcmref, and with it the output common mode, is fixed against vss, so
+   every volt of vdd lands on the loads' Vsd. At 1.08 V the positive peaks take the loads near
+   triode, the compression hardens and f rises, since the ring's frequency moves with the shape
+   of its compression. The amplitude grows 7.3%/V at tt for the same reason.
+   Holding the loads alone leaves +0.21%/V at tt and 0.00%/V at slow.
+
+   With vcmref made to follow vdd in a scratch copy (vcmref + b(vdd - 1.2 V), ideal source in
+   series with Rm), df/dVDD at tt was -1.56, +2.14 and +6.94%/V for b = 0, 0.5 and 1, and +7.73%/V
+   at slow for b = 1: the common mode has a strong effect of its own, so b about 0.2 cancels the
+   loads.
+
+   - Attempt 1, kept: Rc (XRc1, XRc2, 87 kOhm of Rm's mix) from the header rail vdr into ra, with
+     XMfc halved (13.6u to 6.8u). XMr then carries about 5 uA of each, and the rail is off with
+     en low. At tt vcmref rises 0.371 V for every volt of vdd against 0.162 V before (0.640,
+     0.685 and 0.729 V at 1.08, 1.2 and 1.32 V), and the output common mode 0.41 against
+     0.20 V/V. 27 C, trimmed codes:
+
+     | corner | df/dVDD before | after | 1.08-1.2 V after | 1.2-1.32 V after | dA/A per V after |
+     |---|---|---|---|---|---|
+     | tt | -1.56%/V | -0.04%/V | -0.18 | +0.11 | +3.1% |
+     | slow | -2.59%/V | +0.28%/V | +0.30 | +0.26 | -0.5% |
+     | fast | -0.45%/V | -0.44%/V | -0.55 | -0.32 | +8.3% |
+     | ss_bcs | -0.19%/V | +1.62%/V | +1.89 | +1.35 | +8.0% |
+     | ff_wcs | not run | -0.56%/V | -0.75 | -0.38 | +1.8% |
+
+     At tt with the default codes (gt = 11, 737 mVpp) the chord is still -0.95%/V. ss_bcs was
+     curved before (-1.84 and +1.45%/V on the two halves) and Rc moves its low half to +1.89.
+     Because Rc's share of vcmref is a resistor ratio, vcmref no longer scales with R as XMfc's
+     current in Rm did: it rises at the bcs corners and falls at the wcs corners. At each corner's
+     own temperature and supply (default codes) vcmref moved from 0.697 to 0.685 V at tt, 0.740
+     to 0.676 V at slow, 0.644 to 0.693 V at fast, 0.648 to 0.652 V at ss_bcs and 0.751 to
+     0.719 V at ff_wcs.
+   - Attempt 2, not kept: Rc of rsil alone (6300u), so that b falls when hot and at bcs. 20 kHz
+     tone, default codes: tt -1.11%/V, slow -1.19%/V, fast -1.29%/V (-43.97, -43.04 and
+     -39.46 dBc).
+   - Attempt 3, not kept: attempt 1 with vcmref about 30 mV lower (XMfc 5.1u). tt +0.15%/V and
+     -53.7 dBc, fast -1.31%/V and -39.2 dBc, but at slow the tails ran short: +4.38%/V, -34.6 dBc
+     and THD 4.09% at default codes.
+
+   The ring otherwise (ring bench, default codes, schematic, before and after attempt 1): tt
+   1.047449 and 1.046835 MHz, 736.7 and 736.7 mVpp, THD 2.79 and 2.80%, start-up 4.85 and
+   4.82 us, 165.6 and 165.2 uW; slow 0.796498 and 0.790073 MHz (-0.81%, which the trim takes),
+   582.9 and 595.6 mVpp, THD 3.76 and 3.98%, start-up 7.23 and 6.95 us. Servo phase margin
+   (`make servo`, broken at xs) 72.4 deg at tt and 73.9 deg at ss_bcs. The stack at peak swing
+   (`make stack`, default codes): at slow the tails' least Vds goes from 0.307 to 0.250 V and the
+   loads' least Vsd from 0.189 to 0.250 V; at fast 0.232 to 0.277 V and 0.446 to 0.394 V, with
+   the pair's least Vds 0.150 V.
+
+   The 20 kHz tone (`make supply-lf`, benches/supply_lf.sp: 20 mV peak on vdd through 1 Ohm,
+   default codes, the corner's own temperature and supply, 70 us; the post script fits phase and
+   amplitude over the last tone period, 50 us, and prints the larger sideband of the four pairs
+   and the pushing that the tone shows, signed). Schematic:
+
+   | corner | before | after attempt 1 | pushing at the tone, after |
+   |---|---|---|---|
+   | tt | -36.76 dBc | -44.53 dBc | -1.03%/V |
+   | slow | -31.75 dBc | -49.67 dBc | +0.20%/V |
+   | fast | -41.85 dBc | -37.28 dBc | -1.69%/V |
+
+   Before the fix the tone showed -2.69%/V at tt, -6.39%/V at slow (-40 C, 1.08 V) and -1.03%/V
+   at fast (85 C, 1.32 V). At fast the default codes run at 760 mVpp and the amplitude moves
+   21%/V (`make supply-terms CORNER=fast` at 85 C, default codes). The loads keep 0.39 V of Vsd
+   at the peak there, so they do not clip, yet holding them on a clean supply still removes
+   -3.01%/V of the -2.29%/V. Attempt 1 raises vcmref at the bcs corners and makes fast worse.
+   The sideband_20k row at fast is pending.
+
+   A core change was tried on a copy and not kept: the stages' loads at twice W and L (6u/6u and
+   18u/6u, their mirrors in pr_bias alike, junction areas left as drawn), for a lower output
+   conductance. 20 kHz tone with attempt 1: tt -0.58%/V (-49.09 dBc), slow +0.85%/V
+   (-45.31 dBc), fast -1.34%/V (-39.19 dBc). Fast barely moves, so its term is not the loads'
+   output conductance alone.
+
+   At rng = 1 (tt, 27 C, ft = 25, gt = 01, 140 us records) df/dVDD is -2.05%/V before and
+   -1.30%/V after attempt 1, over the budget; the range's own shares were not split.
+
+   The short record against a long one (`make supply-lf-long`, 620 us, the spectrum over the
+   last 600 us with a Blackman-Harris window, after attempt 1, schematic): tt -44.61 dBc in the
+   spectrum, -44.53 dBc from the short bench; slow -49.73 and -49.67 dBc. The short bench costs
+   48 to 70 CPU-seconds a run on the schematic (one thread, the machine shared), three runs a
+   sign-off; `signoff sim signoff/pennon_ring.toml supply_lf --corner tt --schematic` gave
+   -44.529 dBc in 55 CPU-seconds.
