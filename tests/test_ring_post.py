@@ -47,6 +47,14 @@ def test_decaying_ring_prints_no_ring_figure(tmp_path):
     assert not set(figures) & set(FIGURES)
 
 
+def test_dead_ring_prints_the_record_as_a_start_up_bound(tmp_path):
+    done, figures, _ = run_post(tmp_path, "dead", Meta(26, 3, 27.0, 1.2, "r1", {"rng": "0"}))
+    assert done.returncode == 0, done.stdout
+    assert "lower bound" in done.stdout
+    assert set(figures) == {"t_start_us"}
+    assert figures["t_start_us"] > 20
+
+
 def test_stale_sidecar_refused(tmp_path):
     done, figures, _ = run_post(tmp_path, "startup", Meta(26, 3, 85.0, 1.2, "r1", {"rng": "0"}))
     assert done.returncode != 0
