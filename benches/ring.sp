@@ -18,8 +18,9 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 .param b2={floor(ftc/4)-2*floor(ftc/8)} b1={floor(ftc/2)-2*floor(ftc/4)} b0={ftc-2*floor(ftc/2)}
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle} rngv={rng}
-* print and maximum step from the period, 1 us or 4 us
-.csparam tstepv={2n*(1+3*rng)} tmaxv={5n*(1+3*rng)}
+* print and maximum step from the period (1 us or 4 us). A hundredth of it for the maximum step
+* halves the run time against a two-hundredth and moves f by 0.1% (tt, extracted).
+.csparam tstepv={2n*(1+3*rng)} tmaxv={10n*(1+3*rng)}
 
 * SUPPLY AND RAIL PULLS
 vsup vdd 0 pwl(0 0 {tvdd} {vdd})

@@ -9,7 +9,7 @@ pennon-ring supply bench: a 20 mV peak, 200 kHz tone on VDD, the sidebands it ma
 .param g1={floor(gtc/2)} g0={gtc-2*floor(gtc/2)}
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} rngv={rng}
 * print step, record and maximum step from the period, four times as long at 250 kHz
-.csparam tstepv={2n*(1+3*rng)} tstopv={56u*(1+3*rng)} tmaxv={5n*(1+3*rng)}
+.csparam tstepv={2n*(1+3*rng)} tstopv={56u*(1+3*rng)} tmaxv={10n*(1+3*rng)}
 
 * SUPPLY WITH TONE
 * the tone in series with the power-up ramp, into vdd through 1 Ohm

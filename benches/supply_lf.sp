@@ -11,7 +11,7 @@ pennon-ring low-frequency supply bench: a 20 mV peak, 20 kHz tone on VDD, the si
 * start-up at slow; the long check runs tstop=620u.
 .param ftone=20k tstop=70u
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} ftonev={ftone} rngv={rng}
-.csparam tstepv={2n*(1+3*rng)} tmaxv={5n*(1+3*rng)}
+.csparam tstepv={2n*(1+3*rng)} tmaxv={10n*(1+3*rng)}
 
 * SUPPLY WITH TONE
 * the tone in series with the power-up ramp, into vdd through 1 Ohm
