@@ -45,7 +45,10 @@ signoff: venv netlists layout
 	signoff run signoff/pr_core.toml
 
 # DESIGN RUNS (one bench, one corner)
+# VIEW=schematic runs the supply and model records without the drawn core; RNG=1 the 250 kHz range
 CORNER ?= tt
+VIEW   ?= extracted
+RNG    ?= 0
 res-tc:
 	tools/simrun $(CORNER) benches/res_tc.sp build/run/res_tc_$(CORNER)
 stage-k: netlists
@@ -73,7 +76,6 @@ k-terms: venv
 
 # SUPPLY PUSHING AND THE 20 kHz TONE
 # f and amplitude at 1.08/1.2/1.32 V, 27 C, trimmed codes; supply-terms adds each block's share
-VIEW ?= schematic
 supply-push: venv netlists
 	$(PY) benches/supply_push.py $(CORNER) view=$(VIEW)
 supply-terms: venv netlists
@@ -193,9 +195,6 @@ build/extracted/pr_core.spice: build/layout/pr_core.gds spice/pr_core.spice spic
 	signoff extract signoff/pr_core.toml pr_core
 
 # MODEL RECORDS (outside CI, results in doc/model-records.md and doc/model-records-250k.md)
-# VIEW=schematic runs them before the core is drawn and extracted
-RNG  ?= 0
-VIEW ?= extracted
 RTAG := $(if $(filter 1,$(RNG)),_r1,)
 # Parameters from the `model` bench at each corner, then the model's sweeps. The mismatch
 # runs take the extracted core at slow and fast, 30 fixed seeds each. Two runs at a time.
