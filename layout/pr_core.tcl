@@ -8,10 +8,10 @@ set rhigh_len 20.35
 # Magic reads fourteen 45.29 um segments of the generator's snake as 637 um (bends included)
 set rsil_seg 45.29
 
-# the three-quarter Rs is one unit and a short one (212.3u rsil, read as 211.2u, and 6.78u rhigh)
-set rsil_short_nx 6
-set rsil_short_seg 35.05
-set rhigh_short_len 6.78
+# the three-quarter Rs is two half units, each 424.65u rsil and 13.565u rhigh
+set rsil_half_nx 10
+set rsil_half_seg 42.30
+set rhigh_half_len 13.565
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -52,8 +52,8 @@ device_cell bypn   sg13g2::sg13_lv_nmos w 3 l 0.13 nf 1 guard 0 topc 1 botc 0
 device_cell bypp   sg13g2::sg13_lv_pmos w 6 l 0.13 nf 1 guard 0 topc 0 botc 1
 device_cell rsil   sg13g2::rsil w 0.5 l $rsil_seg nx $rsil_nx snake 1 guard 0 bar 0
 device_cell rhigh  sg13g2::rhigh w 2.5 l $rhigh_len guard 0 bar 0
-device_cell rsils  sg13g2::rsil w 0.5 l $rsil_short_seg nx $rsil_short_nx snake 1 guard 0 bar 0
-device_cell rhighs sg13g2::rhigh w 2.5 l $rhigh_short_len guard 0 bar 0
+device_cell rsilh  sg13g2::rsil w 0.5 l $rsil_half_seg nx $rsil_half_nx snake 1 guard 0 bar 0
+device_cell rhighh sg13g2::rhigh w 2.5 l $rhigh_half_len guard 0 bar 0
 device_cell mim    sg13g2::cap_cmim w $mim_side l $mim_side
 
 cellname create pr_core
@@ -259,7 +259,7 @@ proc row_height {} {
     return [expr {($n_b - 1) * $pitch_track + 1.5 + [ch rhigh] + ($n_j + 1) * $pitch_track + 1.5 + [ch rsil] + 1.0 + ($n_m - 1) * $pitch_track + 1.0}]
 }
 
-# a row of unit or short columns at one pitch, kept in col(row,k)
+# a row of unit or half columns at one pitch, kept in col(row,k)
 proc res_row {row y_base x_centre kinds} {
     global col col_count n_b n_j n_m pitch_track col_pitch row_y
     set width [expr {[llength $kinds] * $col_pitch}]
@@ -276,8 +276,8 @@ proc res_row {row y_base x_centre kinds} {
     set k 0
     foreach kind $kinds {
         set xc [expr {$x + $col_pitch / 2.0}]
-        if {$kind eq "short"} {
-            set ks rsils; set kh rhighs
+        if {$kind eq "half"} {
+            set ks rsilh; set kh rhighh
         } else {
             set ks rsil; set kh rhigh
         }
@@ -330,6 +330,17 @@ proc chain {row columns} {
     }
     set end_side [expr {$side eq "bottom" ? "bottom" : "top"}]
     return [list [term $row [lindex $columns 0] R1] [term $row [lindex $columns 0] $end_side] [expr {$end_side eq "top" ? "$row.j" : "$row.b"}]]
+}
+
+# An Rs is two chains of as many columns, joined at their rhigh ends, so each source sees rsil
+# and the rhighs sit in the middle. Returns both rsil starts (Metal1).
+proc split_chain {row first second} {
+    lassign [chain $row $first] start_a end_a channel
+    lassign [chain $row $second] start_b end_b
+    lassign $end_a xa ya
+    lassign $end_b xb yb
+    channel_link $channel $xa $ya $xb $yb
+    return [list $start_a $start_b]
 }
 
 # dummy columns, every end on a ptap strip outside the row
@@ -473,12 +484,12 @@ set x_mim0 [expr {$x_centre - (8 * [cw mim] + 7 * $mim_gap) / 2.0}]
 # RESISTOR ARRAY
 # R1: loss resistor of each output on a mirrored pair of columns (common centroid), with its
 # output and xp end on every third column (1, 4, .. 22) in the order 1p 2p 3p 4p 4n 3n 2n 1n; the
-# three-quarter Rs (a unit and a short one, at the full pitch) on the columns between. R2: each
-# stage's quarter Rs on two pairs of columns in the order 1 2 3 4 4 3 2 1. R3a over R3b, on R1's
+# three-quarter Rs (two half units, at the full pitch) on the columns between. R2: each stage's
+# quarter Rs on two pairs of columns in the order 1 2 3 4 4 3 2 1. R3a over R3b, on R1's
 # columns: each output's 3R segment as a tower of three columns in R3a over the same three in
 # R3b, straight under its xp end, so the eight segments and their xp leads are drawn alike.
 set kinds_r1 [lrepeat 26 unit]
-foreach k {5 11 17 23} { lset kinds_r1 $k short }
+foreach k {2 5 8 11 14 17 20 23} { lset kinds_r1 $k half }
 set kinds_r2 [lrepeat 18 unit]
 set kinds_r3 [lrepeat 26 unit]
 res_row r1 $y_r1 $x_centre $kinds_r1
@@ -492,7 +503,7 @@ foreach {row last} {r1 25 r2 17 r3a 25 r3b 25} {
 }
 
 # R1 columns: 0 and 25 dummies; output t of the list has its end on column 3 t + 1 and its other
-# half on the mirror (25 less the end); stage s's three-quarter Rs on 6 s - 4 and 6 s - 1 (short)
+# half on the mirror (25 less the end); stage s's three-quarter Rs on 6 s - 4 (tp) and 6 s - 1 (tn)
 set loss_res {o1p o2p o3p o4p o4n o3n o2n o1n}
 set rs3_cols {1 {2 5} 2 {8 11} 3 {14 17} 4 {20 23}}
 
@@ -593,37 +604,30 @@ foreach net $loss_res {
     via 3 $x_lane $y_track
 }
 
-# three-quarter Rs of each stage on R1, tp at its start and tn at its end
-foreach {s cols} $rs3_cols {
-    lassign [chain r1 $cols] start end
+# a source's rsil start up to its channel L track
+proc rs_riser {net start} {
+    global track_l
     lassign $start x y
     stack $x $y 1 4
-    via 3 [m4_riser $x $y $track_l(tp$s)] $track_l(tp$s)
-    track_reach tp$s $x
-    lassign $end x y
-    stack $x $y 2 4
-    set xr [m4_riser $x $y $track_l(tn$s)]
-    via 3 $xr $track_l(tn$s)
-    track_reach tn$s $xr
+    set xr [m4_riser $x $y $track_l($net)]
+    via 3 $xr $track_l($net)
+    track_reach $net $xr
 }
 
-# quarter Rs of each stage on R2
+# three-quarter Rs of each stage on R1, one half unit from each source
+foreach {s cols} $rs3_cols {
+    lassign [split_chain r1 [lindex $cols 0] [lindex $cols 1]] start_p start_n
+    rs_riser tp$s $start_p
+    rs_riser tn$s $start_n
+}
+
+# quarter Rs of each stage on R2: sp's rsil on columns 2 s - 1 and its mirror, sn's on 2 s and
+# its mirror, so each side is a common-centroid pair and the two risers stand side by side
 for {set s 1} {$s <= 4} {incr s} {
-    set columns {}
-    foreach g [list [expr {$s - 1}] [expr {8 - $s}]] {
-        lappend columns [expr {1 + 2 * $g}] [expr {2 + 2 * $g}]
-    }
-    lassign [chain r2 $columns] start end
-    lassign $start x y
-    stack $x $y 1 4
-    set xr [m4_riser $x $y $track_l(sp$s)]
-    via 3 $xr $track_l(sp$s)
-    track_reach sp$s $xr
-    lassign $end x y
-    stack $x $y 2 4
-    set xr [m4_riser $x $y $track_l(sn$s)]
-    via 3 $xr $track_l(sn$s)
-    track_reach sn$s $xr
+    set a [expr {2 * $s - 1}]
+    lassign [split_chain r2 [list $a [expr {17 - $a}]] [list [expr {$a + 1}] [expr {16 - $a}]]] start_p start_n
+    rs_riser sp$s $start_p
+    rs_riser sn$s $start_n
 }
 
 # BYPASS ROW
