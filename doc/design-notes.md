@@ -519,9 +519,11 @@ Each was met while building the first cut; the run that showed it is named.
    units of 637u rsil over 20.35u rhigh in four rows:
    - R1, nearest channel L: each output's loss resistor on a mirrored pair of columns, with the
      output and the far end (xp) on every third column in the order 1p 2p 3p 4p 4n 3n 2n 1n, and
-     each stage's three-quarter Rs (a unit and a short unit of 211u rsil and 6.78u rhigh) on the
-     columns between;
-   - R2: each stage's quarter Rs, four units in column pairs ordered 1 2 3 4 4 3 2 1;
+     each stage's three-quarter Rs on two of the columns between, as two half units of 424.6u
+     rsil over 13.57u rhigh, one from each source and joined at their rhigh ends (item 39);
+   - R2: each stage's quarter Rs, four units in column pairs ordered 1 2 3 4 4 3 2 1. The rsil of
+     sp is the left column of the stage's pair and its mirror, that of sn the right column and its
+     mirror, and the four rhighs are joined in series between them (item 39);
    - R3a over R3b: each output's 3R segment as a tower of three columns in R3a over the same
      three in R3b, straight under its xp end, so the eight segments and their xp leads are alike.
 
@@ -654,3 +656,42 @@ Each was met while building the first cut; the run that showed it is named.
    reach the differential output. The loads carry 0.75 of the tail current at a short length (3u)
    and low Vov, so their gm is the largest in the stage. A longer load at the same current would
    lower the largest term, but it is a change in the core.
+39. **Every n output lagged its p output by 0.75 deg less than 180 deg (fixed).** Found after the
+   stage was sliced: the ring at tt with default codes gave phase_step_err 0.72 deg on the
+   schematic and 0.75 deg extracted, against 0.14 and 0.39 deg before the slicing. Cause: each Rs
+   in pr_gm was its rsil on the sp (tp) side and its rhigh on the sn (tn) side, so the rsil body's
+   capacitance loaded one source only. The quarter slice's rsil is 2548u long, four times the
+   old one, so the imbalance grew with it. Fix: the rsil of every Rs is split into two equal
+   halves, one at each source, with the rhigh in the middle (quarter: 1274u, 81.4u, 1274u;
+   three-quarter: 424.65u, 27.13u, 424.65u). The replica in pr_bias uses the same cell. The
+   layout draws it the same way (item 36). The three-quarter Rs is now two half units of ten
+   42.30 um segments (read as 424.62u) over 13.57u rhigh instead of a unit and a short unit. The
+   quarter Rs keeps its four unit columns, with sp's rsil on the stage's left column and its
+   mirror and sn's on the right column and its mirror, so each side is a common-centroid pair and
+   both risers to channel L stand one column apart.
+
+   Results at tt, default codes (ring: `make ring` for rng = 0; `tools/simrun tt benches/ring.sp
+   build/run/ring_tt_r1 view=extracted rng=1` and benches/ring_post.py for rng = 1; extracted
+   core from `make netlists layout extract`):
+
+   | figure | before (1b040a2) | after |
+   |---|---|---|
+   | rng = 0: phase_step_err / quad_err | 0.753 / 0.144 deg | 0.102 / 0.101 deg |
+   | rng = 0: f, amplitude | 1.0026 MHz, 731.8 mVpp | 1.0051 MHz, 729.9 mVpp |
+   | rng = 0: start-up, power | 4.88 us, 163.0 uW | 4.88 us, 163.1 uW |
+   | rng = 1: phase_step_err / quad_err | 0.677 / 0.192 deg | 0.182 / 0.148 deg |
+   | rng = 1: f, amplitude | 0.2472 MHz, 719.4 mVpp | 0.2477 MHz, 717.7 mVpp |
+   | rng = 1: start-up, power | 9.92 us, 91.7 uW | 10.76 us, 91.7 uW |
+   | k at gt = 00 / 01 / 10 / 11 (`make stage-k`, schematic) | 1.46713 / 1.52263 / 1.57477 / 1.62975 | 1.46708 / 1.52258 / 1.57472 / 1.62969 |
+   | output_cap_match at tt (core_cap, `tools/simrun tt benches/core_cap.sp ... view=extracted`) | 0.467% | 0.326% |
+   | wiring on sn less sp, stages 1 to 4 (extraction) | 4.2 / 2.8 / 4.3 / 3.7 fF | 1.0 / -0.9 / 0.2 / -1.3 fF |
+   | wiring on tn less tp, stages 1 to 4 (extraction) | 4.6 / 3.8 / 4.6 / 5.1 fF | 3.0 / 1.6 / 0.7 / -0.5 fF |
+
+   The schematic ring at tt (`tools/simrun tt benches/ring.sp build/run/ring_sch_tt`) now gives
+   1.0478 MHz, phase_step_err 0.0000 deg, quad_err 0.0000 deg, 733.6 mVpp and start-up 4.77 us.
+   The "before" core_cap figure was taken on the extracted core of 1b040a2 with the new pr_gm in
+   pr_bias's replica. Each stage's p output now reads 3.5 to 4.7 fF above its n output in
+   core_cap (11 to 12 fF before). The extracted ring's remaining step error (0.10 deg at
+   rng = 0, 0.18 deg at rng = 1) and quad_err come from the output wiring that item 36 leaves
+   open. `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
+   passes (LU.b worst 8.88 um).
