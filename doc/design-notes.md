@@ -684,6 +684,7 @@ Each was met while building the first cut; the run that showed it is named.
    | rng = 1: start-up, power | 9.92 us, 91.7 uW | 10.76 us, 91.7 uW |
    | k at gt = 00 / 01 / 10 / 11 (`make stage-k`, schematic) | 1.46713 / 1.52263 / 1.57477 / 1.62975 | 1.46708 / 1.52258 / 1.57472 / 1.62969 |
    | output_cap_match at tt (core_cap, `tools/simrun tt benches/core_cap.sp ... view=extracted`) | 0.467% | 0.326% |
+   | output_cap_match at slow / ss_bcs / fast / ff_wcs (the same, at each corner) | - | 0.357 / 0.396 / 0.296 / 0.266% |
    | wiring on sn less sp, stages 1 to 4 (extraction) | 4.2 / 2.8 / 4.3 / 3.7 fF | 1.0 / -0.9 / 0.2 / -1.3 fF |
    | wiring on tn less tp, stages 1 to 4 (extraction) | 4.6 / 3.8 / 4.6 / 5.1 fF | 3.0 / 1.6 / 0.7 / -0.5 fF |
 
@@ -694,4 +695,9 @@ Each was met while building the first cut; the run that showed it is named.
    core_cap (11 to 12 fF before). The extracted ring's remaining step error (0.10 deg at
    rng = 0, 0.18 deg at rng = 1) and quad_err come from the output wiring that item 36 leaves
    open. `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
-   passes (LU.b worst 8.88 um).
+   passes (LU.b worst 8.88 um). Its core_cap runs gave 0.296% at fast and 0.266% at ff_wcs, the
+   same figures as tools/simrun to six digits, but timed out at tt, slow and ss_bcs (5 minutes).
+   There every operating point of the deck ends in a singular matrix at a resistor node of the
+   extracted core and takes gmin stepping, about two minutes each, and the deck solves nine.
+   The core of 1b040a2 does the same (its first operating point at tt needs true gmin and source
+   stepping). tools/simrun adds rshunt = 1e12 and solves each in a second.
