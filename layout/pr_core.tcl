@@ -8,7 +8,8 @@ set rhigh_len 20.35
 # Magic reads fourteen 45.29 um segments of the generator's snake as 637 um (bends included)
 set rsil_seg 45.29
 
-# the three-quarter Rs is two half units, each 424.65u rsil and 13.565u rhigh
+# the three-quarter Rs is two half units, each 424.65u rsil (ten segments, read as 424.62u) and
+# 13.565u rhigh
 set rsil_half_nx 10
 set rsil_half_seg 42.30
 set rhigh_half_len 13.565
