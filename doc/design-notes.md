@@ -688,6 +688,10 @@ Each was met while building the first cut; the run that showed it is named.
    | wiring on sn less sp, stages 1 to 4 (extraction) | 4.2 / 2.8 / 4.3 / 3.7 fF | 1.0 / -0.9 / 0.2 / -1.3 fF |
    | wiring on tn less tp, stages 1 to 4 (extraction) | 4.6 / 3.8 / 4.6 / 5.1 fF | 3.0 / 1.6 / 0.7 / -0.5 fF |
 
+   At the other corners with rng = 0 (`tools/simrun C benches/ring.sp ... view=extracted`, the
+   "before" core with the new pr_gm in pr_bias's replica), phase_step_err and quad_err went from
+   0.937 and 0.186 deg to 0.101 and 0.106 deg at slow (0.7646 to 0.7665 MHz), and from 0.610 and
+   0.123 deg to 0.102 and 0.096 deg at fast (1.3874 to 1.3902 MHz).
    The schematic ring at tt (`tools/simrun tt benches/ring.sp build/run/ring_sch_tt`) now gives
    1.0478 MHz, phase_step_err 0.0000 deg, quad_err 0.0000 deg, 733.6 mVpp and start-up 4.77 us.
    The "before" core_cap figure was taken on the extracted core of 1b040a2 with the new pr_gm in
