@@ -702,6 +702,7 @@ Each was met while building the first cut; the run that showed it is named.
    passes (LU.b worst 8.88 um). Its core_cap runs gave 0.296% at fast and 0.266% at ff_wcs, the
    same figures as tools/simrun to six digits, but timed out at tt, slow and ss_bcs (5 minutes).
    There every operating point of the deck ends in a singular matrix at a resistor node of the
-   extracted core and takes gmin stepping, about two minutes each, and the deck solves nine.
+   extracted core and takes gmin stepping, and the deck solves nine. Its tt deck, run outside the
+   sign-off on a copy of the same run folder, gave the same 0.326% after 951 s.
    The core of 1b040a2 does the same (its first operating point at tt needs true gmin and source
    stepping). tools/simrun adds rshunt = 1e12 and solves each in a second.
