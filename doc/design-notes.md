@@ -695,10 +695,10 @@ Each was met while building the first cut; the run that showed it is named.
    The schematic ring at tt (`tools/simrun tt benches/ring.sp build/run/ring_sch_tt`) now gives
    1.0478 MHz, phase_step_err 0.0000 deg, quad_err 0.0000 deg, 733.6 mVpp and start-up 4.77 us.
    The "before" core_cap figure was taken on the extracted core of 1b040a2 with the new pr_gm in
-   pr_bias's replica. Each stage's p output now reads 3.5 to 4.7 fF above its n output in
-   core_cap (11 to 12 fF before). The extracted ring's remaining step error (0.10 deg at
-   rng = 0, 0.18 deg at rng = 1) and quad_err come from the output wiring that item 36 leaves
-   open. `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
+   pr_bias's replica. In core_cap every stage's p output now reads 3.5 to 4.7 fF above its n
+   output. Before, stages 1 to 3 read 10.6 to 12.1 fF and stage 4 read -3.3 fF. We have not traced
+   the extracted ring's remaining step error (0.10 deg at rng = 0, 0.18 deg at rng = 1) against
+   the schematic's 0.0000 deg; the output wiring imbalance of item 36 is still open. `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
    passes (LU.b worst 8.88 um). Its core_cap runs gave 0.296% at fast and 0.266% at ff_wcs, the
    same figures as tools/simrun to six digits, but timed out at tt, slow and ss_bcs (5 minutes).
    There every operating point of the deck ends in a singular matrix at a resistor node of the
