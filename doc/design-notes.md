@@ -698,7 +698,8 @@ Each was met while building the first cut; the run that showed it is named.
    pr_bias's replica. In core_cap every stage's p output now reads 3.5 to 4.7 fF above its n
    output. Before, stages 1 to 3 read 10.6 to 12.1 fF and stage 4 read -3.3 fF. We have not traced
    the extracted ring's remaining step error (0.10 deg at rng = 0, 0.18 deg at rng = 1) against
-   the schematic's 0.0000 deg. The output wiring imbalance of item 36 is still open. `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
+   the schematic's 0.0000 deg. The output wiring imbalance of item 36 is still open.
+   `signoff run signoff/pr_core.toml`: DRC 0, LVS match, planted fault caught, `make rules`
    passes (LU.b worst 8.88 um). Its core_cap runs gave 0.296% at fast and 0.266% at ff_wcs, the
    same figures as tools/simrun to six digits, but timed out at tt, slow and ss_bcs (5 minutes).
    There every operating point of the deck ends in a singular matrix at a resistor node of the
