@@ -222,6 +222,19 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - low
      - By design (en resets the bias and the kick); the datasheet says so.
      - Datasheet, Operation.
+   * - R23
+     - Supply pushing made low-frequency supply tones the worst: f moved -2.3%/V at slow and
+       -1.7%/V at fast, and a 20 mV, 20 kHz tone gave -37.5 dBc at tt and -35.6 dBc at slow.
+     - high
+     - The loads' Vsd took every volt of vdd because vcmref was fixed against vss. Rc from the
+       header rail into ra makes vcmref rise 0.37 V per volt of vdd at tt (design notes item 39),
+       so df/dVDD is -0.04, +0.28 and -0.44%/V at tt, slow and fast (schematic, trimmed codes).
+       ss_bcs (+1.62%/V) and ff_wcs (-0.56%/V) stay over the plan's 0.5%/V, and the 20 kHz tone
+       at fast still misses (signoff/pending, three attempts recorded).
+     - Rows sideband_20k at tt, slow and fast (benches/supply_lf.sp, 70 us, the phase and
+       amplitude over one tone period), checked against 600 us records at tt and slow
+       (``make supply-lf-long``: -44.61 against -44.53 dBc and -49.73 against -49.67 dBc,
+       schematic); ``make supply-push`` and ``make supply-terms`` at every corner.
    * - R24
      - The phase-noise estimate gave each of the four nodes an LC tank's Gamma_rms^2 = 1/2; for
        a ring of four lossy integrators it is 2/(N^2 cos^2(pi/N)) = 1/4, so the datasheet's

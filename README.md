@@ -93,13 +93,23 @@ Codes after the production trim at 27 C, 1.2 V (ft, gt1 gt0, and the trimmed fre
 The model (pennon/model.py) integrates the ring's equation, C dv/dt = i(v_prev, v), with the
 stage's current as a table of its input and output voltage and C(code) as a line through codes 0
 and 63, both from stage 2 characterised in place at the corner (the `model` bench). It agrees
-with the transistor ring within 0.4% at every corner (model_agreement). The production trim uses
-its nominal parameters (pennon/nominal_params.json, the model at tt). Two planted circuit faults
-are caught at every corner: the servo's Cc entered at a tenth of its area (servo_stability) and
-four of bit 3's trim units wired to bit 2 (model_agreement).
+with the transistor ring within 1% at every corner (model_agreement). The production trim uses
+its nominal parameters (pennon/nominal_params.json, the model at tt) in both ranges, with times
+scaled by the period and a 250 kHz target for rng = 1, and the platform's register keeps a pair
+of codes for each range. Three planted circuit faults are caught at every corner of their rows:
+the servo's Cc entered at a tenth of its area (servo_stability), four of bit 3's trim units wired
+to bit 2 (model_agreement), and the m sink's slice switches entered on the wrong range line, which
+leaves the ring without gain at 1 MHz (startup).
+
+The 250 kHz range is judged at tt, slow and fast on the ring, trim and supply benches (the rows
+under the second table above). Its trim rows share one trim a corner: the trim_box bench trims
+once and then runs the box's four corners. Its phase error under mismatch comes from the model
+(`make model-mismatch RNG=1`) and its model agreement from `make model-low-range`, both outside CI
+(doc/model-records-250k.md). The disabled current is under 100 nA at every corner in both ranges
+(disabled_current rows).
 
 What is not met, and why, is listed in `signoff/pending` (CI prints it). Design runs and their
-figures are in `doc/design-notes.md`, the model's long records in `doc/model-records.md`, the
+figures are in `doc/design-notes.md`, the model's long records in `doc/model-records.md` and `doc/model-records-250k.md`, the
 review table in `doc/design_review.rst` and the datasheet in `doc/datasheet.md`.
 
 ## Set-up and the two main commands
@@ -122,11 +132,13 @@ Design runs, one bench at one corner (`CORNER=tt|slow|fast|ss_bcs|ff_wcs`): `mak
 CODES="ftc=0 gtc=3"`, `k-box` (k at gt = 11 and 00 and the output resistance at the nine points of
 -40/27/85 C and 1.08/1.2/1.32 V, with the span), `k-terms` (the factors of k over the same box),
 and the mode changes `make modes` (en ramped over 10 us, re-enable 0.5 us after disable, the kick
-held off). Supply pushing: `make supply-push` (f and amplitude at 1.08, 1.2 and 1.32 V, 27 C,
+held off) and `make mode-range` (rng toggled while the ring runs, at tt, slow and fast). Supply pushing: `make supply-push` (f and amplitude at 1.08, 1.2 and 1.32 V, 27 C,
 trimmed codes), `make supply-terms` (each device group's share, with the group on a clean 1.2 V),
 `make supply-lf` (the sign-off's 20 kHz tone bench, 70 us, about a CPU-minute a run) and `make
-supply-lf-long` (the same tone over 620 us, whose spectrum checks the short bench); `VIEW=extracted`
-takes the drawn core. `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
+supply-lf-long` (the same tone over 620 us, whose spectrum checks the short bench). These and the
+model records take the drawn core as extracted; `VIEW=schematic` runs them without it, and
+`RNG=1` runs the records in the 250 kHz range. `make trim-mismatch` trims ten fixed-seed mismatch
+samples at slow. `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
 Layout: `make layout` (the GDS), `make extract`, `make rules` (LU.b and wide-metal spacing),
 `make layout-png` (doc/img/pr_core.png). `make crossings` runs each block's shortest bench at the
 four crossings of process and passives against the box that the corners leave out.
@@ -144,13 +156,13 @@ datasheet's PNGs.
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: pr_gm, pr_cmfb, pr_stage, pr_core, pr_bias, pr_trim, pr_kick, pennon_ring |
+| `spice/` | one block a file: pr_gm, pr_cmfb, pr_stage, pr_core, pr_bias, pr_trim, pr_kick, pr_kick_load, pennon_ring |
 | `layout/` | `pr_core.tcl`, the drawn core in Magic Tcl from the kit's device generators; the GDS fix-up and the PNG command |
-| `benches/` | ngspice decks (ring, supply, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py` and `model.py`, the command benches |
+| `benches/` | ngspice decks (ring, supply at 200 and 20 kHz, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py` (with `--box`, the trim_box bench) and `model.py`, the command benches |
 | `pennon/` | measurement (record, measure), the ring's model and its nominal parameters, the trim procedure, the chip interface (simulated and synthetic), plots |
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py`; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`pennon_ring.toml`, kind models, the whole macro; `pr_core.toml`, kind analog, the drawn core), the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
-| `tools/` | `simrun` (one design run with the sign-off's models), `crossings` (each block's shortest bench at the crossings of the box), `layout_rules` (LU.b and the wide-metal spacing rules measured on a GDS), `breakloop` (loop-gain copies), `results_md` (writes the results table above), `datasheet_table` (writes the datasheet's electrical table) |
+| `tools/` | `simrun` (one design run with the sign-off's models), `crossings` (each block's shortest bench at the crossings of the box), `layout_rules` (LU.b and the wide-metal spacing rules measured on a GDS), `breakloop` (loop-gain copies), `results_md` (writes the results table above), `datasheet_table` (writes the datasheet's electrical table), `trim_codes` (the trimmed codes of both ranges), `run_times` (seconds of every bench run of a sign-off, by range) |
 | `doc/` | design notes, review table, datasheet, plots |
 
 ## CI

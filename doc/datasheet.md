@@ -59,6 +59,18 @@ then build that error into the part. The output common mode is about 0.70 V at t
 - **Enable glitch.** A low pulse on en as short as 20 ns collapses the ring, because en resets
   the bias and the kick. The ring then restarts as after an enable, about 5 us later at tt (review
   run of the signed-off macro, extracted core). en must stay high while the phases are in use.
+- **Range.** With rng = 1 every loss resistor takes its 3R segment in series, and the
+  three-quarter slices of the transconductors, loads and CMFB shares are switched off, so each
+  stage's R rises four times and its Gm falls four times at the same shape and loop gain. At tt
+  the default codes give 0.2477 MHz with rng = 1 against 1.0051 MHz with rng = 0 (0.246 of it),
+  and the supply power falls from 163 to 92 uW, because the core's current falls to a quarter
+  while the bias and the reference stay (ring bench at tt, extracted core). rng is static. After a
+  change the ring runs on without a restart and is steady again within the times of the table
+  below (`make mode-range`, schematic).
+
+<!-- mode-range:begin -->
+<!-- mode-range:end -->
+
 - **Default codes.** ft = 26 and gt = 11 give 1.0029 MHz at tt (sign-off main_typical, extracted
   core). Untrimmed, the same codes give 0.757 MHz at slow, 1.390 MHz at fast, 1.367 MHz at ss_bcs
   and 0.793 MHz at ff_wcs (sign-off model bench, transistor ring, extracted core).
@@ -218,10 +230,19 @@ quarter Rs, the bypass gates, then the eight 3R segments as towers over two rows
 
 These stand in `signoff/pending` with their figures:
 
-- THD at tt after the trim is 1.13% against the 1% of the stretch row.
+- The 20 kHz, 20 mV supply tone gives -38.5 dBc at fast against -40 dBc (tt and slow are met),
+  and df/dVDD at the trimmed codes is +1.62%/V at ss_bcs and -0.56%/V at ff_wcs against the
+  plan's 0.5%/V (design notes item 39).
+- With rng = 1 at slow the ring runs at 0.189 MHz at default codes, so the lower sideband of the
+  200 kHz tone falls at 11 kHz, where the supply bench cannot separate it from the record's
+  low-frequency content (-37.4 dBc read).
+- With rng = 1 the slow corner trims to code 3, one code short of the plan's reach of four codes
+  at each end.
+- THD at tt after the trim stands against the 1% of the stretch row (table above).
 - The frequency step is 1.51 to 1.55% at codes 0 to 2 against the plan's 1.5%, and C(63) is 1.414
-  of the centre code's C against the plan's 1.43. The trim reaches every corner with five codes to
-  spare.
+  of the centre code's C against the plan's 1.43.
+- The amplitude-control loop (pin agc) is not built, and the bias, trim arrays and kick have no
+  layout, so the macro is not assembled and has no LEF.
 - signoff labels every row "on the schematic" because the bias, the trim arrays and the kick have
   no layout. The view column above says what was simulated, and tools/extracted_view checks it in
   CI.
