@@ -8,8 +8,9 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 .param rng=0 trng=1
 * en timing, for the mode runs that take en low pwen after its rise and high again at ten + peren
 .param tren=5n pwen=1 peren=2 idle=1
-* record length, four times as long at 250 kHz
-.param tstop={34u*(1+3*rng)}
+* record length, four times as long at 250 kHz: start-up takes at most 10 us at default codes,
+* which leaves the sustained check two spans of 5 us and more
+.param tstop={30u*(1+3*rng)}
 * With pull = 1 every output is pulled through 1 kOhm to prail (0, or 1 for vdd) until 0.9 us, so
 * the mode runs can start from either rail.
 .param tvdd=100n pull=0 prail=0

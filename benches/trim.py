@@ -44,9 +44,9 @@ def main(argv) -> int:
     where = "the box's four corners" if box else f"{temp:g} C {vdd:g} V"
     print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, rng = {rng}, trim at "
           f"{nominal.TRIM_TEMP:g} C {nominal.TRIM_VDD:g} V, rows at {where}")
-    # 26 us a trim run at 1 MHz: the reading at ft = 32 and the verify runs start near k11 or at
-    # 1 MHz (the chip scales record lengths by the range)
-    chip.t_stop = 26e-6
+    # 24 us a trim run at 1 MHz: the reading at ft = 32 and the verify runs start within 10 us
+    # (the chip scales record lengths by the range)
+    chip.t_stop = 24e-6
     try:
         res = trim(chip, prefix="trim")
     except TrimError as e:

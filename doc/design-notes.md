@@ -499,7 +499,15 @@ Each was met while building the first cut; the run that showed it is named.
      fast with rng = 1 0.3616 MHz and 12.9 us.
    - Trim at rng = 1, tt, schematic (`signoff sim ... trim_box --at rng=1`): k read 1.644, gt = 00,
      ft = 28, 0.2496 MHz; over the box's four corners drift 1.37%, THD 1.66%, start-up at most
-     45.8 us.
+     45.8 us. The same bench with rng = 0 read k = 1.641, so k holds within 0.2% between the
+     ranges (the plan allows 1%).
+   - The sliced stage's k is 3.3% higher than the unsliced one's at every gain code (`make
+     stage-k`, tt, schematic: 1.630 against 1.577 at gt = 11), so the trim now picks gt = 00 at
+     most corners. pennon/nominal.py takes the new steps, and the nominal parameters were made
+     again from the drawn, sliced core (`make model-nominal`).
+   - Extracted core at tt, default codes, after the symmetric Rs of item 40 (`make ring`, and the
+     ring bench with rng = 1): 1.0051 MHz, 729.9 mVpp, start-up 4.88 us, 163.1 uW with rng = 0;
+     0.2477 MHz (0.2464 of rng = 0), 717.7 mVpp, 10.76 us, 91.7 uW with rng = 1.
 34. **The servo bench breaks the whole loop (design-review R21).** benches/servo.sp used to break
    only the vtail path, one of the servo's three loops, and gave 67.5 deg at tt and 64.7 deg at
    ss_bcs (the sign-off before this change, extracted core): a partial return ratio. It now breaks
