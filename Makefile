@@ -110,10 +110,10 @@ mode-gt00: venv
 	tools/simrun $(CORNER) benches/ring.sp build/run/mode_gt00_$(CORNER) gtc=0 idle=0 > /dev/null
 	$(PY) benches/mode_post.py gt00 build/run/mode_gt00_$(CORNER)
 mode-range-low: venv
-	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_low_$(CORNER) rng=0 trng=30u tstop=150u idle=0 > /dev/null
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_low_$(CORNER) view=$(VIEW) rng=0 trng=30u tstop=150u idle=0 > /dev/null
 	$(PY) benches/mode_post.py range_low build/run/mode_range_low_$(CORNER)
 mode-range-high: venv
-	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_high_$(CORNER) rng=1 trng=100u tstop=140u idle=0 > /dev/null
+	tools/simrun $(CORNER) benches/ring.sp build/run/mode_range_high_$(CORNER) view=$(VIEW) rng=1 trng=100u tstop=140u tmaxp=10n idle=0 > /dev/null
 	$(PY) benches/mode_post.py range_high build/run/mode_range_high_$(CORNER)
 # both range changes at tt, slow and fast, two runs at a time (results in doc/design-notes.md)
 RANGE_CORNERS := tt slow fast

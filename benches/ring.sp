@@ -21,7 +21,9 @@ pennon-ring ring bench: the whole macro at default codes, enable rising at 1 us
 .csparam vddv={vdd} ftv={ftc} gtv={gtc} tstopv={tstop} idlev={idle} rngv={rng}
 * print and maximum step from the period (1 us or 4 us). A hundredth of it for the maximum step
 * halves the run time against a two-hundredth and moves f by 0.1% (tt, extracted).
-.csparam tstepv={2n*(1+3*rng)} tmaxv={10n*(1+3*rng)}
+* The range-change runs set tmaxp for the faster range.
+.param tmaxp={10n*(1+3*rng)}
+.csparam tstepv={2n*(1+3*rng)} tmaxv={tmaxp}
 
 * SUPPLY AND RAIL PULLS
 vsup vdd 0 pwl(0 0 {tvdd} {vdd})
