@@ -66,10 +66,13 @@ then build that error into the part. The output common mode is about 0.70 V at t
   and the supply power falls from 163 to 92 uW, because the core's current falls to a quarter
   while the bias and the reference stay (ring bench at tt, extracted core). rng is static. After a
   change the ring runs on without a restart and is steady again within the times of the table
-  below (`make mode-range`, schematic).
+  below (`make mode-range`, extracted core, default codes).
 
-<!-- mode-range:begin -->
-<!-- mode-range:end -->
+| corner | rng 0 to 1: steady after | rng 1 to 0: steady after |
+|---|---|---|
+| tt | 7.9 us | 5.9 us |
+| slow | 13.6 us | 7.1 us |
+| fast | 7.5 us | 4.8 us |
 
 - **Default codes.** ft = 26 and gt = 11 give 1.0029 MHz at tt (sign-off main_typical, extracted
   core). Untrimmed, the same codes give 0.757 MHz at slow, 1.390 MHz at fast, 1.367 MHz at ss_bcs

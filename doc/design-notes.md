@@ -516,9 +516,23 @@ Each was met while building the first cut; the run that showed it is named.
    gives 75.6 deg at tt and 77.5 deg at ss_bcs (unity gain 0.42 and 0.59 MHz, loop gain 28 and
    30 dB), and 82.6, 73.3 and 76.0 deg at slow, fast and ff_wcs; with rng = 1 91.5, 89.6 and
    92.4 deg at tt, slow and fast (the last five before the load-reference fix of item 33).
-35. **Range changes while running (`make mode-range`, schematic).** rng is toggled with the ring
-   running at default codes; the run is judged sustained again from the last cycle whose period
-   is more than 1% or whose smallest pair swing is more than 5% off the final ten cycles.
+35. **Range changes while running (`make mode-range`, extracted core).** rng is toggled with the
+   ring running at default codes, and the ring is taken as steady again after the last cycle whose
+   period is more than 1% or whose smallest pair swing is more than 5% off the final ten cycles.
+   The ring never stops: the range lines move the slices' gates and the bypass gates, and the
+   servo follows.
+
+   | corner | rng 0 to 1 at 30 us: steady after | f after | rng 1 to 0 at 100 us: steady after | f after |
+   |---|---|---|---|---|
+   | tt | 7.88 us | 0.2477 MHz | 5.87 us | 1.0033 MHz |
+   | slow | 13.63 us | 0.1891 MHz | 7.10 us | 0.7594 MHz |
+   | fast | 7.51 us | 0.3425 MHz | 4.79 us | 1.3876 MHz |
+
+   - Failed at first (1 to 0): f read 1.4% low at tt after the change. Cause: the run kept the
+     250 kHz range's maximum step (40 ns) after switching to 1 MHz. Fix: the runs that start at
+     rng = 1 set the 1 MHz step (tmaxp = 10 ns).
+   - The check's own window first read "not ok" at fast, where default codes run at 1.39 MHz;
+     it now accepts the spread of default codes over the corners (0.6 to 1.7 MHz at 1 MHz).
 36. **The core redrawn for the range slices (layout/pr_core.tcl).** Every MOS is drawn as single
    fingers of the schematic's unit. In each stage the four fingers of a side (one quarter, three
    three-quarter) are ordered A B B a b A A B with the right half mirrored, so both sides share a
