@@ -55,7 +55,7 @@ option numdgt=9
 * DC: current into node 2 against its input and output
 * The inner sweep runs downward: from -0.6 V up, its restart at each new input lost the operating
 * point at ss_bcs on the extracted core.
-dc Vout2 0.6 -0.6 -0.04 Vin2 -0.6 0.6 0.04
+dc Vout2 0.6 -0.6 -0.05 Vin2 -0.6 0.6 0.05
 let v_in = v(ph000) - v(ph180)
 let v_out = v(ph045) - v(ph225)
 let i_node = i(Vout2)

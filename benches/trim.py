@@ -58,8 +58,9 @@ def main(argv) -> int:
     print("trim_flags = 0")
 
     # ROW RUNS
-    # 40 us: at the box's low end k may be near K_START, and the ring grows slowly to its level
-    chip.t_stop = 40e-6
+    # 34 us: at the box's low end k may be near K_START, and the ring takes up to 13 us to
+    # 200 mVpp, which leaves the sustained check two spans of 5 us and more
+    chip.t_stop = 34e-6
     points = list(itertools.product(BOX_TEMPS, BOX_VDDS)) if box else [(temp, vdd)]
     rows = []
     for i, (t, v) in enumerate(points):
