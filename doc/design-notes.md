@@ -884,3 +884,20 @@ Each was met while building the first cut; the run that showed it is named.
    sign-off on a copy of the same run folder, gave the same 0.326% after 951 s.
    The core of 1b040a2 does the same (its first operating point at tt needs true gmin and source
    stepping). tools/simrun adds rshunt = 1e12 and solves each in a second.
+41. **CI time with the second range (design-review R18).** The first clean-clone run with the
+   sliced core, the 250 kHz rows and the 20 kHz bench took 55 min and 288 CPU-minutes, while other
+   simulations ran beside it. The extracted, sliced core has about twice the devices of the old
+   one, and the trim bench (35 runs of four ring records) and the 65 ring runs of phase_error
+   carry most of the time. Changes, each measured on the extracted core at tt:
+   - The maximum time step is a hundredth of the period (10 ns at 1 MHz, 40 ns at 250 kHz), not a
+     two-hundredth: a ring run takes 29 against 53 CPU-seconds, f moves by -0.1%, and step error,
+     quadrature error and THD by less than 0.03 (deg or %).
+   - The ring record is 30 us, the trim runs 24 us and the trim's row runs 34 us at 1 MHz (start-up
+     takes at most 13 us at the box's low end), and the model bench's DC table has 50 mV steps.
+   - The 250 kHz trim rows share one trim a corner (trim_box), and the kick's dummies hold only the
+     output devices.
+   - Failed: with the ring record at 30 us the model bench's transistor ring ends before its
+     amplitude, and with it f, has settled at fast, and model_agreement there rose from 0.66% to
+     0.99% against the row's 1% (clean-clone CI runs before and after). The model bench should give
+     its ring a longer record; not done in this landing (signoff/pending).
+   The clean-clone figures are in the README's CI section.
