@@ -899,5 +899,5 @@ Each was met while building the first cut; the run that showed it is named.
    - Failed: with the ring record at 30 us the model bench's transistor ring ends before its
      amplitude, and with it f, has settled at fast, and model_agreement there rose from 0.66% to
      0.99% against the row's 1% (clean-clone CI runs before and after). The model bench should give
-     its ring a longer record; not done in this landing (signoff/pending).
+     its ring a longer record; not done in this landing.
    The clean-clone figures are in the README's CI section.
