@@ -167,11 +167,12 @@ def differential_quad_err(h: dict) -> float:
     return max(abs((steps[0] + steps[1]) % 360.0 - 90.0), abs((steps[1] + steps[2]) % 360.0 - 90.0))
 
 
-def ring_quad_errors(path: Path) -> tuple:
-    """(f, single-ended quad error, differential quad error, differential steps) of a ring record."""
+def ring_quad_errors(path: Path, rng: int = 0) -> tuple:
+    """(f, single-ended quad error, differential quad error, differential steps) of a ring record;
+    the sustained span scales with the period, four times as long at rng = 1."""
     try:
         rec = read_record(path)
-        f = measure.check_sustained(rec).freq.f
+        f = measure.check_sustained(rec, span=measure.SUSTAIN_SPAN * (1 + 3 * rng)).freq.f
         h = measure.harmonics(rec, measure.PHASES, f)
         return f, measure.phases_from(h).quad_err_deg, differential_quad_err(h), differential_steps(h)
     except (RecordError, measure.MeasureError) as e:
@@ -340,7 +341,7 @@ def corner_mismatch(corner: str, pool, rng: int = 0) -> dict:
     rings = {}
     for seed in RING_SEEDS:
         try:
-            rings[seed] = ring_quad_errors(ring_dir(corner, seed, rng) / "ring.txt")
+            rings[seed] = ring_quad_errors(ring_dir(corner, seed, rng) / "ring.txt", rng)
         except RecordsError as e:
             out["failures"].append(f"{corner}: ring, seed {seed}: {e}")
     out["ring"] = {str(seed): list(v) for seed, v in rings.items()}

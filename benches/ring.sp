@@ -41,16 +41,19 @@ Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
 Ren end en 1k
-Vrng rngd 0 pwl(0 {rng*vdd} {trng} {rng*vdd} {trng+5n} {(1-rng)*vdd})
+* The code and range pins rise with the supply, as a register on the same vdd drives them: held at 1.2 V
+* while vdd ramps from 0 V, a mismatch sample at slow (seed 5, ft = 4) stopped the run at 52 ns
+* with 'timestep too small'.
+Vrng rngd 0 pwl(0 0 {tvdd} {rng*vdd} {trng} {rng*vdd} {trng+5n} {(1-rng)*vdd})
 Rrng rngd rng 1k
-Vf5 f5d 0 {b5*vdd}
-Vf4 f4d 0 {b4*vdd}
-Vf3 f3d 0 {b3*vdd}
-Vf2 f2d 0 {b2*vdd}
-Vf1 f1d 0 {b1*vdd}
-Vf0 f0d 0 {b0*vdd}
-Vg1 g1d 0 {g1*vdd}
-Vg0 g0d 0 {g0*vdd}
+Vf5 f5d 0 pwl(0 0 {tvdd} {b5*vdd})
+Vf4 f4d 0 pwl(0 0 {tvdd} {b4*vdd})
+Vf3 f3d 0 pwl(0 0 {tvdd} {b3*vdd})
+Vf2 f2d 0 pwl(0 0 {tvdd} {b2*vdd})
+Vf1 f1d 0 pwl(0 0 {tvdd} {b1*vdd})
+Vf0 f0d 0 pwl(0 0 {tvdd} {b0*vdd})
+Vg1 g1d 0 pwl(0 0 {tvdd} {g1*vdd})
+Vg0 g0d 0 pwl(0 0 {tvdd} {g0*vdd})
 Rf5 f5d ft5 1k
 Rf4 f4d ft4 1k
 Rf3 f3d ft3 1k

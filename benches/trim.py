@@ -44,11 +44,12 @@ def main(argv) -> int:
     where = "the box's four corners" if box else f"{temp:g} C {vdd:g} V"
     print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, rng = {rng}, trim at "
           f"{nominal.TRIM_TEMP:g} C {nominal.TRIM_VDD:g} V, rows at {where}")
-    # 24 us a trim run at 1 MHz: the reading at ft = 32 and the verify runs start within 10 us
-    # (the chip scales record lengths by the range)
+    # 24 us a verify run at 1 MHz: it starts within 10 us (the chip scales record lengths by the
+    # range). 32 us the reading at ft = 32: a slow part runs at 0.72 MHz there and is steady only
+    # from 14 us, and the frequency check wants ten steady cycles after that
     chip.t_stop = 24e-6
     try:
-        res = trim(chip, prefix="trim")
+        res = trim(chip, prefix="trim", t_read=32e-6)
     except TrimError as e:
         print(f"trim: refused: {e}")
         print("trim_flags = 1")

@@ -215,8 +215,11 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
        -40 C, 1.08 V, close to the sustained check's 200 mVpp.
      - low
      - Not a failure; the amplitude loop (not built yet) removes the gain window. A make target
-       runs the trim bench on fixed-seed mismatch samples at slow (``make trim-mismatch``).
-     - Not run in this landing (signoff/pending, pennon_ring_r22_record).
+       runs the trim bench on fixed-seed mismatch samples at slow (``make trim-mismatch``). Its
+       first run found a fault: the trim refused three of ten parts, whose reading at ft = 32 was
+       too short; the reading now runs 32 us (design notes item 42).
+     - ``make trim-mismatch`` (extracted core): all ten trimmed, start-up at -40 C, 1.08 V 7.66 to
+       9.94 us (design notes item 42).
    * - Minor
      - A 20 ns low glitch on en collapses the ring, which restarts about 5 us later.
      - low

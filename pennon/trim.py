@@ -137,12 +137,18 @@ class _Runs:
         self.chip, self.temp, self.vdd, self.prefix = chip, temp, vdd, prefix
         self.readings = []
 
-    def run(self, ft: int, gt: int):
+    def run(self, ft: int, gt: int, t_stop: float | None = None):
         if len(self.readings) >= MAX_RUNS:
             raise AssertionError("the trim takes at most three runs")  # a bug, not a part
         run_id = f"{self.prefix}r{len(self.readings) + 1}"
         self.chip.set_codes(ft, gt)
-        rec = self.chip.run(run_id)
+        keep = self.chip.t_stop
+        if t_stop:
+            self.chip.t_stop = t_stop
+        try:
+            rec = self.chip.run(run_id)
+        finally:
+            self.chip.t_stop = keep
         check_meta(rec, ft, gt, self.temp, self.vdd, run_id, self.chip.rng)  # StaleRecord
         rd = Reading(run_id, ft, gt, sustained=False)
         self.readings.append(rd)
@@ -164,9 +170,11 @@ def _refuse(chip: Chip, reason: str, message: str, result: TrimResult):
 
 
 def trim(chip: Chip, f_target: float | None = None, temp: float = nominal.TRIM_TEMP,
-         vdd: float = nominal.TRIM_VDD, prefix: str | None = None) -> TrimResult:
+         vdd: float = nominal.TRIM_VDD, prefix: str | None = None,
+         t_read: float | None = None) -> TrimResult:
     """Trim one part in the range its rng pin selects; returns a TrimResult, or raises TrimError
-    with the default codes set. f_target defaults to the range's own (1 MHz or 250 kHz)."""
+    with the default codes set. f_target defaults to the range's own (1 MHz or 250 kHz). t_read is
+    the record length at 1 MHz of the reading at ft = 32; None keeps the chip's own."""
     if f_target is None:
         f_target = nominal.f_target(chip.rng)
     if prefix is None:
@@ -177,7 +185,7 @@ def trim(chip: Chip, f_target: float | None = None, temp: float = nominal.TRIM_T
                      readings=ses.readings, f_target=f_target)
     try:
         # MEASURE AT FT = 32, GT = 11
-        rec, rd = ses.run(nominal.FT_MEASURE, nominal.GT_MAX)
+        rec, rd = ses.run(nominal.FT_MEASURE, nominal.GT_MAX, t_stop=t_read)
         if not rd.sustained:
             _refuse(chip, "no_oscillation", f"no oscillation at gt = 11: {rd.note}", res)
         f32 = rd.f_hz

@@ -93,7 +93,7 @@ Codes after the production trim at 27 C, 1.2 V (ft, gt1 gt0, and the trimmed fre
 The model (pennon/model.py) integrates the ring's equation, C dv/dt = i(v_prev, v), with the
 stage's current as a table of its input and output voltage and C(code) as a line through codes 0
 and 63, both from stage 2 characterised in place at the corner (the `model` bench). It agrees
-with the transistor ring within 1% at every corner (model_agreement). The production trim uses
+with the transistor ring within 1% at every corner (model_agreement) at 1 MHz. The production trim uses
 its nominal parameters (pennon/nominal_params.json, the model at tt) in both ranges, with times
 scaled by the period and a 250 kHz target for rng = 1, and the platform's register keeps a pair
 of codes for each range. Three planted circuit faults are caught at every corner of their rows:
@@ -103,9 +103,12 @@ leaves the ring without gain at 1 MHz (startup).
 
 The 250 kHz range is judged at tt, slow and fast on the ring, trim and supply benches (the rows
 under the second table above). Its trim rows share one trim a corner: the trim_box bench trims
-once and then runs the box's four corners. Its phase error under mismatch comes from the model
-(`make model-mismatch RNG=1`) and its model agreement from `make model-low-range`, both outside CI
-(doc/model-records-250k.md). The disabled current is under 100 nA at every corner in both ranges
+once and then runs the box's four corners. Its phase error under mismatch is recorded by `make
+model-mismatch RNG=1`: ten fixed-seed mismatch samples of the ring give mean + 3 sigma of 0.445
+deg at slow and 1.171 deg at fast (ring bench, extracted core, single-ended outputs), and the
+model's draws 0.357 deg at fast. Its model agreement comes from `make model-low-range`. Both run
+outside CI (doc/model-records-250k.md). The model misses its 1% at 250 kHz (2.10% at fast), and
+at tt and slow its DC table finds no operating point, so both records are incomplete (pending). The disabled current is under 100 nA at every corner in both ranges
 (disabled_current rows).
 
 What is not met, and why, is listed in `signoff/pending` (CI prints it). Design runs and their
@@ -138,7 +141,7 @@ trimmed codes), `make supply-terms` (each device group's share, with the group o
 supply-lf-long` (the same tone over 620 us, whose spectrum checks the short bench). These and the
 model records take the drawn core as extracted; `VIEW=schematic` runs them without it, and
 `RNG=1` runs the records in the 250 kHz range. `make trim-mismatch` trims ten fixed-seed mismatch
-samples at slow. `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
+samples at slow (all ten trimmed, design notes item 42). `tools/simrun CORNER DECK RUNDIR view=extracted` runs a deck on the extracted core.
 Layout: `make layout` (the GDS), `make extract`, `make rules` (LU.b and wide-metal spacing),
 `make layout-png` (doc/img/pr_core.png). `make crossings` runs each block's shortest bench at the
 four crossings of process and passives against the box that the corners leave out.

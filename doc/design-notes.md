@@ -896,8 +896,56 @@ Each was met while building the first cut; the run that showed it is named.
      takes at most 13 us at the box's low end), and the model bench's DC table has 50 mV steps.
    - The 250 kHz trim rows share one trim a corner (trim_box), and the kick's dummies hold only the
      output devices.
-   - Failed: with the ring record at 30 us the model bench's transistor ring ends before its
-     amplitude, and with it f, has settled at fast, and model_agreement there rose from 0.66% to
-     0.99% against the row's 1% (clean-clone CI runs before and after). The model bench should give
-     its ring a longer record; not done in this landing.
+   - Thin margin: model_agreement at fast read 0.66% in the clean-clone run at 77188e4 and 0.999%
+     in the next one, against the row's 1%. We took the shorter ring record for the cause. It is
+     not: on this code the model bench at fast (`make model CORNER=fast`, extracted core) gives
+     f_ring 1.3873 MHz with the ring run to 30 us and to 40 us, and 0.9922 and 0.9931%. The DC
+     table's step moves the figure by about as much (0.9921% at 50 mV, 1.0001% at 40 mV); its
+     direction does not (upward and downward tables differ by 5e-11 A). We have not reproduced the
+     0.66%. The model over-estimates the large-signal frequency shift at fast: f_linear 1.3336,
+     f_model 1.4011 and f_ring 1.3874 MHz, so the model's shift is 5.1% and the ring's 4.0%, and
+     the model's amplitude is 790 against the ring's 767 mVpp. The row is met with 0.008% to spare;
+     the model's large-signal shift is open (item 43).
    The clean-clone figures are in the README's CI section.
+42. **The trim refused three of ten slow parts (design-review R22 run).** `make trim-mismatch`
+   (the trim bench on ten fixed-seed mismatch samples at slow, rows at -40 C, 1.08 V, extracted
+   core) refused samples 5, 6 and 10 with "no oscillation at gt = 11: irregular cycles, periods
+   spread 5.2 to 6.7% over the last 10 cycles". Cause: the reading at ft = 32 ran 24 us (item 41).
+   A slow part runs at 0.72 MHz there, 1.39 us a cycle, and is steady only from about 14 us (its
+   last seven periods read 1393.0 to 1393.1 ns, the three before them 1233 to 1378 ns), so the
+   frequency check's ten cycles took in the growth. Fix: the trim takes the reading's record
+   length apart from the verify runs' (pennon/trim.py, t_read), and the trim bench reads 32 us at
+   ft = 32 and keeps 24 us for the verify runs. The second run then stopped sample 5's verify run
+   at ft = 4 with "timestep too small" at 52 ns, during the supply's 100 ns ramp. Cause: the code
+   pins were held at 1.2 V from t = 0 while vdd rose from 0 V. Fix: the ring bench's code and
+   range pins rise with the supply, as a register on the same vdd drives them. The model bench at
+   fast then reads f_ring 1.3874 against 1.3873 MHz before. The third run trimmed all ten: ft = 4
+   or 5, gt = 00 (sample 8 gt = 01), 0.9970 to 1.0070 MHz at 27 C, 1.2 V; at -40 C, 1.08 V the
+   trimmed parts run at 0.9754 to 0.9903 MHz (drift 1.47 to 2.16%), THD 1.69 to 2.49%, start-up
+   7.66 to 9.94 us. The part without mismatch trims to ft = 5, gt = 00 at 0.9940 MHz, starts in
+   9.13 us and drifts 1.90% there. The start-up margin of the review's high-k part (14.8 us, 245
+   mVpp) was not seen in these ten; the trim bench does not print the amplitude.
+43. **The model at 250 kHz misses its 1% and does not run at tt and slow (open).** `make
+   model-low-range VIEW=extracted` and `make model-mismatch RNG=1 VIEW=extracted`
+   (doc/model-records-250k.md). At fast the model gives 0.3487 MHz against the transistor ring's
+   0.3415 MHz, 2.10% against the plan's 1%. As at 1 MHz (item 41) the model over-estimates the
+   large-signal shift, and more so: f_linear is 0.3329 MHz, so the model's shift is 4.7% and the
+   ring's 2.6%, and the model's amplitude is 734 against the ring's 674 mVpp (9% high; 3% at
+   1 MHz). The stage's DC table and small-signal C hold no dynamics of the CMFB or of the
+   off slices' nodes, and either could be the missing loss; we have not separated them.
+   At tt and slow the model bench stops in its DC table: at the extreme points of the sweep, and
+   at each restart of its inner sweep, ngspice finds no operating point with rng = 1 (gmin
+   stepping, source stepping and the transient op fail; vmax warnings on the bias replica's
+   resistors). For the same reason the mismatch record at slow read 10 of 30 stage samples. What
+   we tried, on copies of the decks:
+   - A transient op with a 10 us supply ramp (`optran 1 1 1 10n 20u 10u`) finds the first point,
+     but ngspice then leaves the sources at zero: 599 of 625 table points and the AC transfers
+     read zero. Not usable.
+   - The transient op without a ramp (`optran 1 1 1 10n 20u 0`, and 40u) runs through the restarts
+     but took more than 15 minutes a table at tt and did not finish.
+   - rshunt 1e10 in place of 1e12 runs the whole slow deck in 2 minutes, but at tt it still fails
+     at restarts; with itl1 and itl2 at 500 the restarts still need the transient op, and the
+     fourth of them failed at tt.
+   The decks are unchanged. The ring itself runs at rng = 1 at every corner (it starts from a
+   supply ramp, not from an operating point). Pending: pennon_ring_model_low_range.
+

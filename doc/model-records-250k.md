@@ -10,13 +10,57 @@ The `model` bench at rng = 1 (`make model-low-range`) takes the parameters from 
 
 | corner | k of the stage | model (MHz) | transistors (MHz) | difference (%) |
 |---|---|---|---|---|
-| fast | 1.6646 | 0.367889 | 0.360002 | 2.191 |
+| fast | 1.6619 | 0.348658 | 0.341499 | 2.096 |
 
 ## Phase error against mismatch at 250 kHz (rng = 1)
 
-Not run (`make model-mismatch RNG=1`).
+benches/model_mismatch.sp holds node 1 and reads the transfers of stages 2, 3 and 4 at default codes, extracted core, on 30 fixed-seed mismatch samples at each corner (`make model-mismatch RNG=1`). Each stage gives k (its gain at 1 kHz) and tau (from its 45-degree frequency). The spread is taken about each stage's own mean and pooled.
+
+| corner | seeds read | sigma of k (%) | sigma of tau (%) | correlation | k, stages 2, 3, 4 | f45, stages 2, 3, 4 (MHz) |
+|---|---|---|---|---|---|---|
+| slow | 10 | 2.989 | 0.265 | -0.88 | 1.7509, 1.7497, 1.7553 | 0.1838, 0.1838, 0.1836 |
+| fast | 30 | 1.420 | 0.413 | -0.17 | 1.6825, 1.6827, 1.6808 | 0.3340, 0.3337, 0.3338 |
+
+The model then runs the ring at default codes with all four stages scaled by independent Gaussian draws of those sigmas (200 draws, numpy seed 7). Its phases are those of the differential nodes. Beside it stands the sign-off phase_error figure (ring bench, 30 fixed-seed samples, transistors, extracted core, 1 MHz only), which is taken on the single-ended outputs. Both are the mean plus 3 sigma.
+
+| corner | draws | quad error, model (deg) | step error, model (deg) | largest quad error, model (deg) | quad error, transistors, extracted core (deg) |
+|---|---|---|---|---|---|
+| slow | 0 | failed | failed | failed | - |
+| fast | 200 | 0.357 | 0.331 | 0.416 | - |
+
+To see where the two part, the ring bench ran at default codes on the extracted core without mismatch and on seeds 1 to 10 at each corner (transistors, extracted core), and both quadrature errors were read from the same records.
+
+| corner | no mismatch, single-ended (deg) | no mismatch, differential (deg) | seeds 1..10, single-ended, mean + 3 sigma (deg) | differential, mean + 3 sigma (deg) | differential, largest (deg) |
+|---|---|---|---|---|---|
+| slow | 0.143 | 0.128 | 0.445 | 0.342 | 0.247 |
+| fast | 0.145 | 0.130 | 1.171 | 1.098 | 0.782 |
+
+The model has no single-ended outputs, so it cannot hold the error that the extracted core shows on every output even without mismatch. Its figure is to be read against the differential column. It draws only k and tau of each stage, from small-signal transfers, so offsets and other large-signal terms of the mismatch are not in it. Stage 1 carries the kick and is not read by this bench, so its spread is taken as that of the other three.
+
+- fast: the model gives 0.357 deg against 1.098 deg differential on the transistors. The largest, 0.782 deg on seed 6, has stage steps of 45.38, 44.32, 44.90, 45.40 deg (stages 2, 3, 4 and 1).
 
 ## Failures
 
 - tt: model at 250 kHz: /work/main/build/signoff/model_r1_tt/spec/model/tt_rng_1.0/command.log: 0 lines of f_model_mhz, not one
 - slow: model at 250 kHz: /work/main/build/signoff/model_r1_slow/spec/model/slow_rng_1.0/command.log: 0 lines of f_model_mhz, not one
+- slow: stages, seed 1: /work/main/build/run/model_mismatch_slow_s1_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 2: /work/main/build/run/model_mismatch_slow_s2_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 3: /work/main/build/run/model_mismatch_slow_s3_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 5: /work/main/build/run/model_mismatch_slow_s5_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 7: /work/main/build/run/model_mismatch_slow_s7_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 9: /work/main/build/run/model_mismatch_slow_s9_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 10: /work/main/build/run/model_mismatch_slow_s10_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 11: /work/main/build/run/model_mismatch_slow_s11_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 15: /work/main/build/run/model_mismatch_slow_s15_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 17: /work/main/build/run/model_mismatch_slow_s17_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 18: /work/main/build/run/model_mismatch_slow_s18_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 19: /work/main/build/run/model_mismatch_slow_s19_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 20: /work/main/build/run/model_mismatch_slow_s20_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 21: /work/main/build/run/model_mismatch_slow_s21_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 23: /work/main/build/run/model_mismatch_slow_s23_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 25: /work/main/build/run/model_mismatch_slow_s25_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 26: /work/main/build/run/model_mismatch_slow_s26_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 27: /work/main/build/run/model_mismatch_slow_s27_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 29: /work/main/build/run/model_mismatch_slow_s29_r1/model_mismatch.txt: no transfer file
+- slow: stages, seed 30: /work/main/build/run/model_mismatch_slow_s30_r1/model_mismatch.txt: no transfer file
+- slow: parameters: /work/main/build/signoff/model_r1_slow/spec/model/slow_rng_1.0/model_params.json: no parameter file
