@@ -190,7 +190,7 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
        resistor, a switched three-quarter slice of Gm, loads and share), with no new MIM.
      - The core's MIM area from layout/pr_core.tcl (README, Area). The assembled macro's
        configuration that would print the total is not built (signoff/pending,
-       pennon_ring_macro).
+       pennon_ring_leaf_layouts).
    * - R20
      - The drawn core's fixed quadrature error (0.588 deg at tt, extracted, no mismatch) came from
        the track order in channel U: n outputs coupled 10 fF to vload, p outputs 11.8 fF to vdd.
