@@ -152,7 +152,7 @@ crossings: venv netlists
 # RING AT CHOSEN CODES
 CODES ?= ftc=26 gtc=3
 ring-codes: venv
-	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) $(CODES) tstop=50u idle=0 > /dev/null
+	tools/simrun $(CORNER) benches/ring.sp build/run/ring_codes_$(CORNER) view=$(VIEW) $(CODES) tstop=50u idle=0 > /dev/null
 	$(PY) -c "from pennon.record import read_record; from pennon import measure as m; \
 	r = read_record('build/run/ring_codes_$(CORNER)/ring.txt', sidecar=False); s = m.check_sustained(r); \
 	print('f_mhz =', s.freq.f / 1e6); print('amp_min_mvpp =', s.amp_min_pp * 1e3)"

@@ -27,16 +27,18 @@ CODES = tuple(sorted(set(range(0, 64, 3)) | {nominal.FT_DEFAULT, 63}))
 TEMPS = (-40.0, -27.5, -15.0, -2.5, 10.0, 22.5, 27.0, 35.0, 47.5, 60.0, 72.5, 85.0)
 T_REF = 27.0
 OFFSETS = (1e4, 1e5, 1e6)  # Hz
-GT_TRIMMED = 1  # the gain code the sign-off trim chose at every corner
 WORKERS = 2
 
 # TRANSISTOR FIGURES BESIDE THE MODEL
-# ring bench at tt, gt = 11, extracted core (the datasheet's reach and step)
-TRANSISTOR_F_CODE_TT = {0: 1.4143e6, 24: 1.0258e6, 63: 0.7091e6}
-# sign-off trim bench, extracted core: the codes chosen, and the largest drift from the trimmed
-# value over -40..85 C and 1.08..1.32 V (slow, -40 C, 1.32 V)
-TRANSISTOR_TRIM_CODE = {"tt": 25, "slow": 5, "fast": 58, "ss_bcs": 58, "ff_wcs": 5}
-TRANSISTOR_DRIFT_PCT = 2.09
+# ring bench at tt, gt = 11, extracted core (`make ring-codes`, the datasheet's reach and step)
+TRANSISTOR_F_CODE_TT = {0: 1.4136e6, 24: 1.0262e6, 63: 0.7097e6}
+# sign-off trim bench, extracted core (CI on a clean clone of 41c968c): the codes chosen, and the
+# largest drift from the trimmed value over -40..85 C and 1.08..1.32 V (slow, -40 C, 1.08 V)
+TRANSISTOR_TRIM_CODE = {"tt": 24, "slow": 5, "fast": 57, "ss_bcs": 56, "ff_wcs": 5}
+TRIM_GT = {"tt": 0, "slow": 0, "fast": 1, "ss_bcs": 0, "ff_wcs": 1}  # gain code chosen
+TRANSISTOR_DRIFT_PCT = 1.90
+# sign-off thd row after trim (the same run): worst and tt
+TRANSISTOR_THD_PCT = (1.99, 1.29)
 
 # MISMATCH
 MISMATCH_CORNERS = ("slow", "fast")
@@ -48,7 +50,8 @@ DRAW_SEED = 7
 LOW_FREQ_FACTOR = 20  # the lowest AC point must lie this far below the 45-degree frequency
 RING_SEEDS = tuple(range(0, 11))  # the ring at default codes, 0 without mismatch
 # sign-off phase_error, ring bench, 30 fixed-seed samples, 3 sigma about the mean, extracted core
-TRANSISTOR_QUAD_3SIGMA = {"slow": 0.890, "fast": 1.169}
+# (the same run)
+TRANSISTOR_QUAD_3SIGMA = {"slow": 0.369, "fast": 0.636}
 
 BUILD = ROOT / "build"
 OUT = BUILD / "model-records"
@@ -254,9 +257,10 @@ def corner_records(corner: str) -> dict:
             failed(f"f at code {code}", e)
     out["f_code"] = {"codes": list(CODES), "f": f_code}
 
-    # TRIM CODE AT GT = 01, 27 C
+    # TRIM CODE AT THE SIGN-OFF TRIM'S GAIN CODE, 27 C
     # The code is stepped from the linear estimate until 1 MHz is bracketed, as f falls with code.
-    k_trim = p.k * nominal.K_RATIO[GT_TRIMMED]
+    gt_trim = TRIM_GT[corner]
+    k_trim = p.k * nominal.K_RATIO[gt_trim]
     p_ref = p.at_temperature(T_REF)
     try:
         guess = (1 + model.table_shift(p, k_trim)) * np.array([p_ref.f_linear(c) for c in range(64)])
@@ -273,7 +277,7 @@ def corner_records(corner: str) -> dict:
     except (model.ModelError, model.ParameterError, RecordsError) as e:
         failed("trim code", e)
         return out
-    out["trim"] = {"code": code, "gt": GT_TRIMMED, "k": k_trim, "f": oscs[code].f}
+    out["trim"] = {"code": code, "gt": gt_trim, "k": k_trim, "f": oscs[code].f}
 
     # DRIFT AGAINST TEMPERATURE
     f_temp = []
@@ -294,7 +298,7 @@ def corner_records(corner: str) -> dict:
         try:
             o = model.steady(p, code, k)
             gain.append({"gt": gt, "k": k, "f": o.f, "amp_pp": o.amp_pp, "thd_pct": o.thd_pct})
-            osc = o if gt == GT_TRIMMED else osc
+            osc = o if gt == gt_trim else osc
         except model.ModelError as e:
             gain.append({"gt": gt, "k": k})
             failed(f"gain code {gt:02b}", e)
@@ -304,7 +308,7 @@ def corner_records(corner: str) -> dict:
 
     # PHASE NOISE ESTIMATE
     try:
-        out["noise"] = {"code": code, "gt": GT_TRIMMED, "amp_pp": osc.amp_pp,
+        out["noise"] = {"code": code, "gt": gt_trim, "amp_pp": osc.amp_pp,
                         "dbc_hz": [model.phase_noise_dbc(p, osc, code, x) for x in OFFSETS]}
     except model.ParameterError as e:
         failed("phase noise", e)
@@ -448,8 +452,9 @@ def records_section(rec: dict | None) -> list:
 
     trimmed = [c for c in ok if "trim" in c]
     lines += ["## Drift against temperature", "",
-              "Each corner is trimmed in the model at 27 C to the code nearest 1 MHz at gt = 01 "
-              "(the gain code the sign-off trim chose at every corner), and the drift is read "
+              "Each corner is trimmed in the model at 27 C to the code nearest 1 MHz at the gain "
+              "code the sign-off trim chose there (00 at tt, slow and ss_bcs, 01 at fast and "
+              "ff_wcs), and the drift is read "
               "against that frequency. The model moves R by both resistors' TC1 and holds k and "
               "C, so supply and the devices' own temperature terms are not in this record. The "
               "sign-off trim's code (transistors, extracted core) stands beside the model's.", "",
@@ -500,8 +505,9 @@ def records_section(rec: dict | None) -> list:
               "Model at each corner's trim code, at the corner's own temperature. The four k are "
               "the corner's k at gt = 11 times the steps of the gain code at tt (schematic). THD "
               "and amplitude are those of the differential node 1, so even harmonics are not "
-              "in it. The specification's THD row is read per output (after trim, worst 1.19%, "
-              "1.13% at tt, sign-off trim bench, transistors, extracted core).", "",
+              "in it. The specification's THD row is read per output (after trim, worst "
+              f"{TRANSISTOR_THD_PCT[0]}%, {TRANSISTOR_THD_PCT[1]}% at tt, sign-off trim bench, "
+              "transistors, extracted core).", "",
               "| corner | code | gt | k | f (MHz) | amplitude (mVpp) | THD (%) |",
               "|---|---|---|---|---|---|---|"]
     for c in trimmed:
@@ -517,7 +523,7 @@ def records_section(rec: dict | None) -> list:
               "oscillation frequency, white, on four alike and uncorrelated nodes with the ring's "
               "impulse sensitivity (Gamma_rms^2 = 1/4 a node). Flicker noise and the bias's own "
               "noise are not in "
-              "it. Model at each corner's trim code, gt = 01, at the corner's own temperature.", "",
+              "it. Model at each corner's trim codes, at the corner's own temperature.", "",
               "| corner | code | amplitude (mVpp) | " +
               " | ".join(f"L at {x / 1e3:g} kHz (dBc/Hz)" for x in OFFSETS) + " |",
               "|---|---|---|" + "---|" * len(OFFSETS)]

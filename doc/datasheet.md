@@ -193,12 +193,10 @@ records are in doc/model-records.md.
 Phase noise is an estimate only. ngspice has no periodic noise analysis, so it comes from .noise
 of one stage (the white noise current at its output) and the ring's impulse sensitivity,
 Gamma_rms^2 = 2/(N^2 cos^2(pi/N)) = 1/4 for each of the four nodes, which are taken as equal and
-uncorrelated. Flicker noise and the bias's own noise are not in it. After the trim (gt = 01, code
-25) it reads -90.8 dBc/Hz at 10 kHz and -110.8 dBc/Hz at 100 kHz at tt (model, the nominal
-parameters of pennon/nominal_params.json, which come from the `model` bench at tt on the extracted
-core). The sensitivity is a constant factor, so the slow corner, where the amplitude is smallest,
-moves by the same 3.0 dB from the last `make model-records` figures (-84.0 and -104.0 dBc/Hz with
-an LC tank's 1/2) to -87.0 and -107.0 dBc/Hz. The loads make about half of the stage's noise at
+uncorrelated. Flicker noise and the bias's own noise are not in it. At the trimmed codes (gt = 00,
+code 25 in the model) it reads -90.1 dBc/Hz at 10 kHz and -110.1 dBc/Hz at 100 kHz at tt, and
+-90.0 and -110.0 dBc/Hz at slow, where the amplitude is smallest (`make model-records`, the
+parameters of the `model` bench at each corner on the extracted core). The loads make about half of the stage's noise at
 1 MHz, the loss resistors 15%, and the stage's noise factor over its loss resistors is 6.7 (`make
 stage-noise` at tt, gt = 01, schematic).
 
@@ -218,11 +216,12 @@ reached 4.86 us after en, as the sign-off's startup row at tt.*
 ![frequency against trim code](img/f_code.png)
 
 *Frequency against the trim code at gt = 11 at the five corners (`make datasheet-plots`, model).
-The model is within 0.5% of the transistor ring at codes 0, 24 and 63 at tt (extracted core).*
+The model is within 0.5% of the transistor ring at codes 0, 24 and 63 at tt (`make ring-codes`,
+extracted core: 1.4136, 1.0262 and 0.7097 MHz).*
 
 ![drift against temperature](img/drift_temp.png)
 
-*Frequency against temperature after the model's trim to 1 MHz at gt = 01 (`make
+*Frequency against temperature after the model's trim to 1 MHz at each corner's trimmed gain code (`make
 datasheet-plots`, model). The model moves only the loss resistor by both resistors' TC1 and holds
 k and C, so supply and the devices' own temperature terms are not in this curve. The drift row
 above is the transistor figure over temperature and supply.*

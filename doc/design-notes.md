@@ -948,4 +948,14 @@ Each was met while building the first cut; the run that showed it is named.
      fourth of them failed at tt.
    The decks are unchanged. The ring itself runs at rng = 1 at every corner (it starts from a
    supply ramp, not from an operating point). Pending: pennon_ring_model_low_range.
+44. **Stale and mislabelled figures in the model's records.** `make ring-codes` ran the schematic,
+   because tools/simrun defaults to it and the target passed no view: at tt, gt = 11 it gave
+   1.4989, 1.0709 and 0.7312 MHz at codes 0, 24 and 63, 3 to 6% above the model, where the
+   extracted core gives 1.4136, 1.0262 and 0.7097 MHz. The target now passes view=$(VIEW)
+   (extracted by default). The transistor figures typed into benches/model_records.py (trim
+   codes, drift, phase error, THD) were from a sign-off before the sliced core; they now come from
+   the clean-clone CI run of 41c968c, and the model's trim takes each corner's own trimmed gain
+   code (00 at tt, slow and ss_bcs, 01 at fast and ff_wcs) in place of 01 at every corner.
+   `make model-corners`, `make model-records` and `make model-mismatch` were rerun on the
+   extracted core (doc/model-records.md).
 

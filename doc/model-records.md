@@ -10,11 +10,11 @@ The parameters come from the `model` bench at each corner (`make model-corners`)
 
 | corner | temp (C) | vdd (V) | k, gt = 11 | R (kOhm) | C0 (pF) | Cu (fF) | f, model (MHz) | f, transistors, extracted core (MHz) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.2 | 1.5796 | 38.00 | 2.9927 | 47.12 | 0.9991 | 1.0029 | 0.375 |
-| slow | -40 | 1.08 | 1.5699 | 46.41 | 3.2082 | 51.74 | 0.7552 | 0.7573 | 0.275 |
-| fast | 85 | 1.32 | 1.5865 | 30.70 | 2.7659 | 42.69 | 1.3950 | 1.3896 | 0.388 |
-| ss_bcs | -40 | 1.08 | 1.5812 | 30.25 | 2.7693 | 42.45 | 1.3644 | 1.3673 | 0.213 |
-| ff_wcs | 85 | 1.32 | 1.5786 | 45.32 | 3.1992 | 52.13 | 0.7935 | 0.7926 | 0.107 |
+| tt | 27 | 1.2 | 1.6295 | 38.27 | 2.9844 | 47.12 | 1.0005 | 1.0033 | 0.278 |
+| slow | -40 | 1.08 | 1.7051 | 46.97 | 3.1934 | 51.73 | 0.7567 | 0.7594 | 0.365 |
+| fast | 85 | 1.32 | 1.6126 | 30.82 | 2.7619 | 42.69 | 1.4011 | 1.3874 | 0.992 |
+| ss_bcs | -40 | 1.08 | 1.6699 | 31.06 | 2.7596 | 42.45 | 1.3423 | 1.3425 | 0.017 |
+| ff_wcs | 85 | 1.32 | 1.6129 | 45.49 | 3.1928 | 52.13 | 0.7992 | 0.7958 | 0.423 |
 
 ## Frequency against trim code
 
@@ -22,43 +22,43 @@ Model at gt = 11, in MHz. The last column is the ring bench at tt on the extract
 
 | code | tt | slow | fast | ss_bcs | ff_wcs | tt, transistors, extracted core |
 |---|---|---|---|---|---|---|
-| 0 | 1.4081 | 1.0719 | 1.9549 | 1.9081 | 1.1296 | 1.4143 |
-| 3 | 1.3446 | 1.0224 | 1.8684 | 1.8242 | 1.0770 |  |
-| 6 | 1.2866 | 0.9773 | 1.7892 | 1.7474 | 1.0290 |  |
-| 9 | 1.2333 | 0.9360 | 1.7164 | 1.6768 | 0.9851 |  |
-| 12 | 1.1843 | 0.8981 | 1.6494 | 1.6117 | 0.9449 |  |
-| 15 | 1.1391 | 0.8631 | 1.5874 | 1.5514 | 0.9077 |  |
-| 18 | 1.0972 | 0.8307 | 1.5298 | 1.4955 | 0.8734 |  |
-| 21 | 1.0582 | 0.8007 | 1.4763 | 1.4435 | 0.8416 |  |
-| 24 | 1.0219 | 0.7728 | 1.4265 | 1.3949 | 0.8120 | 1.0258 |
-| 26 | 0.9991 | 0.7552 | 1.3950 | 1.3644 | 0.7935 |  |
-| 27 | 0.9881 | 0.7467 | 1.3798 | 1.3496 | 0.7845 |  |
-| 30 | 0.9564 | 0.7224 | 1.3362 | 1.3071 | 0.7587 |  |
-| 33 | 0.9266 | 0.6996 | 1.2952 | 1.2671 | 0.7346 |  |
-| 36 | 0.8987 | 0.6782 | 1.2566 | 1.2296 | 0.7120 |  |
-| 39 | 0.8724 | 0.6580 | 1.2203 | 1.1942 | 0.6907 |  |
-| 42 | 0.8476 | 0.6391 | 1.1860 | 1.1608 | 0.6706 |  |
-| 45 | 0.8242 | 0.6211 | 1.1536 | 1.1292 | 0.6517 |  |
-| 48 | 0.8020 | 0.6042 | 1.1229 | 1.0993 | 0.6338 |  |
-| 51 | 0.7810 | 0.5882 | 1.0938 | 1.0709 | 0.6169 |  |
-| 54 | 0.7610 | 0.5730 | 1.0662 | 1.0440 | 0.6009 |  |
-| 57 | 0.7421 | 0.5585 | 1.0399 | 1.0183 | 0.5857 |  |
-| 60 | 0.7241 | 0.5448 | 1.0149 | 0.9940 | 0.5712 |  |
-| 63 | 0.7069 | 0.5317 | 0.9911 | 0.9707 | 0.5574 | 0.7091 |
+| 0 | 1.4112 | 1.0754 | 1.9642 | 1.8791 | 1.1384 | 1.4136 |
+| 3 | 1.3474 | 1.0255 | 1.8771 | 1.7962 | 1.0852 |  |
+| 6 | 1.2891 | 0.9801 | 1.7975 | 1.7203 | 1.0368 |  |
+| 9 | 1.2356 | 0.9385 | 1.7243 | 1.6506 | 0.9925 |  |
+| 12 | 1.1864 | 0.9003 | 1.6569 | 1.5863 | 0.9519 |  |
+| 15 | 1.1410 | 0.8651 | 1.5945 | 1.5268 | 0.9144 |  |
+| 18 | 1.0989 | 0.8326 | 1.5367 | 1.4716 | 0.8798 |  |
+| 21 | 1.0598 | 0.8024 | 1.4829 | 1.4203 | 0.8477 |  |
+| 24 | 1.0234 | 0.7743 | 1.4327 | 1.3724 | 0.8179 | 1.0262 |
+| 26 | 1.0005 | 0.7567 | 1.4011 | 1.3423 | 0.7992 |  |
+| 27 | 0.9894 | 0.7481 | 1.3858 | 1.3277 | 0.7901 |  |
+| 30 | 0.9576 | 0.7237 | 1.3419 | 1.2857 | 0.7641 |  |
+| 33 | 0.9278 | 0.7008 | 1.3007 | 1.2464 | 0.7398 |  |
+| 36 | 0.8998 | 0.6792 | 1.2620 | 1.2094 | 0.7170 |  |
+| 39 | 0.8734 | 0.6590 | 1.2255 | 1.1745 | 0.6955 |  |
+| 42 | 0.8486 | 0.6399 | 1.1910 | 1.1416 | 0.6753 |  |
+| 45 | 0.8251 | 0.6220 | 1.1584 | 1.1104 | 0.6563 |  |
+| 48 | 0.8028 | 0.6050 | 1.1276 | 1.0810 | 0.6382 |  |
+| 51 | 0.7818 | 0.5889 | 1.0984 | 1.0530 | 0.6212 |  |
+| 54 | 0.7618 | 0.5736 | 1.0706 | 1.0265 | 0.6050 |  |
+| 57 | 0.7428 | 0.5591 | 1.0442 | 1.0012 | 0.5897 |  |
+| 60 | 0.7247 | 0.5453 | 1.0191 | 0.9772 | 0.5751 |  |
+| 63 | 0.7075 | 0.5322 | 0.9952 | 0.9543 | 0.5612 | 0.7097 |
 
 ![frequency against trim code](img/f_code.png)
 
 ## Drift against temperature
 
-Each corner is trimmed in the model at 27 C to the code nearest 1 MHz at gt = 01 (the gain code the sign-off trim chose at every corner), and the drift is read against that frequency. The model moves R by both resistors' TC1 and holds k and C, so supply and the devices' own temperature terms are not in this record. The sign-off trim's code (transistors, extracted core) stands beside the model's.
+Each corner is trimmed in the model at 27 C to the code nearest 1 MHz at the gain code the sign-off trim chose there (00 at tt, slow and ss_bcs, 01 at fast and ff_wcs), and the drift is read against that frequency. The model moves R by both resistors' TC1 and holds k and C, so supply and the devices' own temperature terms are not in this record. The sign-off trim's code (transistors, extracted core) stands beside the model's.
 
 | corner | code, model | code, transistors | f at 27 C (MHz) | largest drift (%) | at (C) |
 |---|---|---|---|---|---|
-| tt | 25 | 25 | 1.0050 | -0.002 | -40 |
-| slow | 5 | 5 | 0.9975 | -0.804 | -40 |
-| fast | 60 | 58 | 0.9987 | +1.232 | -40 |
-| ss_bcs | 57 | 58 | 1.0025 | +1.232 | -40 |
-| ff_wcs | 6 | 5 | 1.0007 | -0.804 | -40 |
+| tt | 25 | 24 | 0.9996 | -0.002 | -40 |
+| slow | 4 | 5 | 1.0068 | -0.804 | -40 |
+| fast | 60 | 57 | 0.9991 | +1.232 | -40 |
+| ss_bcs | 55 | 56 | 0.9962 | +1.232 | -40 |
+| ff_wcs | 6 | 5 | 1.0040 | -0.804 | -40 |
 
 | temp (C) | tt | slow | fast | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
@@ -77,52 +77,52 @@ Each corner is trimmed in the model at 27 C to the code nearest 1 MHz at gt = 01
 
 Drift in %, model.
 
-The model's largest drift is 1.232%, against 2.09% from the sign-off drift row (transistors, extracted core, temperature and supply together). This record holds the loss resistor's tempco alone. Its two parts cancel at tt but not at the resistor corners, and corners that share a resistor corner give the same curve. The rest of the transistors' drift comes from terms that the model does not have, so this record does not stand for the drift row.
+The model's largest drift is 1.232%, against 1.9% from the sign-off drift row (transistors, extracted core, temperature and supply together). This record holds the loss resistor's tempco alone. Its two parts cancel at tt but not at the resistor corners, and corners that share a resistor corner give the same curve. The rest of the transistors' drift comes from terms that the model does not have, so this record does not stand for the drift row.
 
-The model's trim code is 2 codes from the transistors' at fast. The model carries that part from 85 C, 1.32 V to 27 C by the resistor tempco alone and has no supply term, so it misses the same terms there.
+The model's trim code is 3 codes from the transistors' at fast. The model carries that part from 85 C, 1.32 V to 27 C by the resistor tempco alone and has no supply term, so it misses the same terms there.
 
 ![drift against temperature](img/drift_temp.png)
 
 ## THD and amplitude against the gain code
 
-Model at each corner's trim code, at the corner's own temperature. The four k are the corner's k at gt = 11 times the steps of the gain code at tt (schematic). THD and amplitude are those of the differential node 1, so even harmonics are not in it. The specification's THD row is read per output (after trim, worst 1.19%, 1.13% at tt, sign-off trim bench, transistors, extracted core).
+Model at each corner's trim code, at the corner's own temperature. The four k are the corner's k at gt = 11 times the steps of the gain code at tt (schematic). THD and amplitude are those of the differential node 1, so even harmonics are not in it. The specification's THD row is read per output (after trim, worst 1.99%, 1.29% at tt, sign-off trim bench, transistors, extracted core).
 
 | corner | code | gt | k | f (MHz) | amplitude (mVpp) | THD (%) |
 |---|---|---|---|---|---|---|
-| tt | 25 | 00 | 1.4396 | 1.0043 | 292.0 | 0.319 |
-| tt | 25 | 01 | 1.4856 | 1.0050 | 459.1 | 0.886 |
-| tt | 25 | 10 | 1.5322 | 1.0067 | 561.2 | 1.462 |
-| tt | 25 | 11 | 1.5796 | 1.0104 | 630.7 | 2.050 |
-| slow | 5 | 00 | 1.4308 | 0.9891 | 164.9 | 0.207 |
-| slow | 5 | 01 | 1.4765 | 0.9895 | 275.6 | 0.812 |
-| slow | 5 | 10 | 1.5229 | 0.9904 | 346.1 | 1.395 |
-| slow | 5 | 11 | 1.5699 | 0.9919 | 397.6 | 1.980 |
-| fast | 60 | 00 | 1.4459 | 0.9770 | 421.5 | 0.335 |
-| fast | 60 | 01 | 1.4921 | 0.9883 | 560.4 | 0.801 |
-| fast | 60 | 10 | 1.5390 | 1.0013 | 646.7 | 1.230 |
-| fast | 60 | 11 | 1.5865 | 1.0149 | 715.8 | 1.613 |
-| ss_bcs | 57 | 00 | 1.4411 | 1.0140 | 253.2 | 0.327 |
-| ss_bcs | 57 | 01 | 1.4872 | 1.0148 | 385.1 | 0.906 |
-| ss_bcs | 57 | 10 | 1.5338 | 1.0161 | 469.5 | 1.513 |
-| ss_bcs | 57 | 11 | 1.5812 | 1.0183 | 530.5 | 2.156 |
-| ff_wcs | 6 | 00 | 1.4387 | 1.0008 | 322.0 | 0.277 |
-| ff_wcs | 6 | 01 | 1.4847 | 1.0077 | 471.3 | 0.757 |
-| ff_wcs | 6 | 10 | 1.5313 | 1.0178 | 553.5 | 1.198 |
-| ff_wcs | 6 | 11 | 1.5786 | 1.0290 | 614.9 | 1.610 |
+| tt | 25 | 00 | 1.4669 | 0.9996 | 434.4 | 0.653 |
+| tt | 25 | 01 | 1.5224 | 1.0015 | 579.5 | 1.354 |
+| tt | 25 | 10 | 1.5745 | 1.0056 | 664.5 | 1.999 |
+| tt | 25 | 11 | 1.6295 | 1.0118 | 730.8 | 2.615 |
+| slow | 4 | 00 | 1.5350 | 0.9987 | 427.1 | 1.556 |
+| slow | 4 | 01 | 1.5930 | 1.0013 | 492.3 | 2.319 |
+| slow | 4 | 10 | 1.6476 | 1.0051 | 539.4 | 3.041 |
+| slow | 4 | 11 | 1.7051 | 1.0099 | 580.7 | 3.745 |
+| fast | 60 | 00 | 1.4517 | 0.9748 | 474.5 | 0.399 |
+| fast | 60 | 01 | 1.5066 | 0.9887 | 626.2 | 0.945 |
+| fast | 60 | 10 | 1.5582 | 1.0033 | 715.2 | 1.400 |
+| fast | 60 | 11 | 1.6126 | 1.0191 | 789.9 | 1.817 |
+| ss_bcs | 55 | 00 | 1.5033 | 1.0084 | 451.7 | 1.105 |
+| ss_bcs | 55 | 01 | 1.5601 | 1.0105 | 547.4 | 1.865 |
+| ss_bcs | 55 | 10 | 1.6135 | 1.0133 | 613.8 | 2.548 |
+| ss_bcs | 55 | 11 | 1.6699 | 1.0179 | 665.6 | 3.305 |
+| ff_wcs | 6 | 00 | 1.4520 | 1.0006 | 403.1 | 0.420 |
+| ff_wcs | 6 | 01 | 1.5069 | 1.0111 | 539.1 | 0.978 |
+| ff_wcs | 6 | 10 | 1.5585 | 1.0232 | 618.6 | 1.440 |
+| ff_wcs | 6 | 11 | 1.6129 | 1.0368 | 682.1 | 1.882 |
 
 ![THD against gain code](img/thd_gain.png)
 
 ## Phase noise (estimate)
 
-An estimate, from .noise of one stage: the stage's output noise current at the oscillation frequency, white, on four alike and uncorrelated nodes with a sinusoidal impulse sensitivity. Flicker noise and the bias's own noise are not in it. Model at each corner's trim code, gt = 01, at the corner's own temperature.
+An estimate, from .noise of one stage: the stage's output noise current at the oscillation frequency, white, on four alike and uncorrelated nodes with the ring's impulse sensitivity (Gamma_rms^2 = 1/4 a node). Flicker noise and the bias's own noise are not in it. Model at each corner's trim codes, at the corner's own temperature.
 
 | corner | code | amplitude (mVpp) | L at 10 kHz (dBc/Hz) | L at 100 kHz (dBc/Hz) | L at 1000 kHz (dBc/Hz) |
 |---|---|---|---|---|---|
-| tt | 25 | 459.1 | -87.8 | -107.8 | -127.8 |
-| slow | 5 | 275.6 | -84.0 | -104.0 | -124.0 |
-| fast | 60 | 560.4 | -89.6 | -109.6 | -129.6 |
-| ss_bcs | 57 | 385.1 | -88.4 | -108.4 | -128.4 |
-| ff_wcs | 6 | 471.3 | -86.4 | -106.4 | -126.4 |
+| tt | 25 | 434.4 | -90.1 | -110.1 | -130.1 |
+| slow | 4 | 427.1 | -90.0 | -110.0 | -130.0 |
+| fast | 60 | 626.2 | -93.5 | -113.5 | -133.5 |
+| ss_bcs | 55 | 451.7 | -92.3 | -112.3 | -132.3 |
+| ff_wcs | 6 | 539.1 | -90.3 | -110.3 | -130.3 |
 
 ## Phase error against mismatch
 
@@ -130,27 +130,27 @@ benches/model_mismatch.sp holds node 1 and reads the transfers of stages 2, 3 an
 
 | corner | seeds read | sigma of k (%) | sigma of tau (%) | correlation | k, stages 2, 3, 4 | f45, stages 2, 3, 4 (MHz) |
 |---|---|---|---|---|---|---|
-| slow | 30 | 2.035 | 0.277 | -0.46 | 1.5767, 1.5821, 1.5802 | 0.7502, 0.7510, 0.7485 |
-| fast | 30 | 0.999 | 0.186 | -0.29 | 1.5877, 1.5897, 1.5895 | 1.3355, 1.3369, 1.3327 |
+| slow | 30 | 1.632 | 0.290 | -0.09 | 1.7182, 1.7142, 1.7180 | 0.7437, 0.7433, 0.7417 |
+| fast | 30 | 0.840 | 0.172 | -0.29 | 1.6172, 1.6163, 1.6176 | 1.3324, 1.3309, 1.3288 |
 
-The model then runs the ring at default codes with all four stages scaled by independent Gaussian draws of those sigmas (200 draws, numpy seed 7). Its phases are those of the differential nodes. Beside it stands the sign-off phase_error figure (ring bench, 30 fixed-seed samples, transistors, extracted core), which is taken on the single-ended outputs. Both are the mean plus 3 sigma.
+The model then runs the ring at default codes with all four stages scaled by independent Gaussian draws of those sigmas (200 draws, numpy seed 7). Its phases are those of the differential nodes. Beside it stands the sign-off phase_error figure (ring bench, 30 fixed-seed samples, transistors, extracted core, 1 MHz only), which is taken on the single-ended outputs. Both are the mean plus 3 sigma.
 
 | corner | draws | quad error, model (deg) | step error, model (deg) | largest quad error, model (deg) | quad error, transistors, extracted core (deg) |
 |---|---|---|---|---|---|
-| slow | 200 | 0.224 | 0.206 | 0.252 | 0.890 |
-| fast | 200 | 0.166 | 0.153 | 0.190 | 1.169 |
+| slow | 200 | 0.239 | 0.217 | 0.256 | 0.369 |
+| fast | 200 | 0.155 | 0.143 | 0.176 | 0.636 |
 
 To see where the two part, the ring bench ran at default codes on the extracted core without mismatch and on seeds 1 to 10 at each corner (transistors, extracted core), and both quadrature errors were read from the same records.
 
 | corner | no mismatch, single-ended (deg) | no mismatch, differential (deg) | seeds 1..10, single-ended, mean + 3 sigma (deg) | differential, mean + 3 sigma (deg) | differential, largest (deg) |
 |---|---|---|---|---|---|
-| slow | 0.569 | 0.061 | 0.858 | 0.220 | 0.198 |
-| fast | 0.610 | 0.052 | 0.963 | 0.671 | 0.605 |
+| slow | 0.105 | 0.074 | 0.376 | 0.301 | 0.232 |
+| fast | 0.096 | 0.062 | 0.519 | 0.426 | 0.337 |
 
 The model has no single-ended outputs, so it cannot hold the error that the extracted core shows on every output even without mismatch. Its figure is to be read against the differential column. It draws only k and tau of each stage, from small-signal transfers, so offsets and other large-signal terms of the mismatch are not in it. Stage 1 carries the kick and is not read by this bench, so its spread is taken as that of the other three.
 
-- slow: the model gives 0.224 deg against 0.220 deg differential on the transistors. The largest, 0.198 deg on seed 1, has stage steps of 44.89, 44.91, 45.19, 45.00 deg (stages 2, 3, 4 and 1).
-- fast: the model gives 0.166 deg against 0.671 deg differential on the transistors. The largest, 0.605 deg on seed 10, has stage steps of 45.44, 44.36, 45.03, 45.17 deg (stages 2, 3, 4 and 1).
+- slow: the model gives 0.239 deg against 0.301 deg differential on the transistors. The largest, 0.232 deg on seed 8, has stage steps of 44.92, 44.85, 45.11, 45.13 deg (stages 2, 3, 4 and 1).
+- fast: the model gives 0.155 deg against 0.426 deg differential on the transistors. The largest, 0.337 deg on seed 9, has stage steps of 45.02, 45.31, 44.64, 45.02 deg (stages 2, 3, 4 and 1).
 
 ## Failures
 
