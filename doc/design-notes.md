@@ -924,7 +924,10 @@ Each was met while building the first cut; the run that showed it is named.
    trimmed parts run at 0.9754 to 0.9903 MHz (drift 1.47 to 2.16%), THD 1.69 to 2.49%, start-up
    7.66 to 9.94 us. The part without mismatch trims to ft = 5, gt = 00 at 0.9940 MHz, starts in
    9.13 us and drifts 1.90% there. The start-up margin of the review's high-k part (14.8 us, 245
-   mVpp) was not seen in these ten; the trim bench does not print the amplitude.
+   mVpp) was not seen in these ten; the trim bench does not print the amplitude. With the pins
+   rising with the supply, `make mode-range` (extracted) gives the same settling times as item 35
+   to 0.01 us (7.88, 13.63, 7.51 us from rng 0 to 1 and 5.87, 7.10, 4.79 us back, at tt, slow and
+   fast); `make modes` was not rerun.
 43. **The model at 250 kHz misses its 1% and does not run at tt and slow (open).** `make
    model-low-range VIEW=extracted` and `make model-mismatch RNG=1 VIEW=extracted`
    (doc/model-records-250k.md). At fast the model gives 0.3487 MHz against the transistor ring's
