@@ -927,7 +927,13 @@ Each was met while building the first cut; the run that showed it is named.
    mVpp) was not seen in these ten; the trim bench does not print the amplitude. With the pins
    rising with the supply, `make mode-range` (extracted) gives the same settling times as item 35
    to 0.01 us (7.88, 13.63, 7.51 us from rng 0 to 1 and 5.87, 7.10, 4.79 us back, at tt, slow and
-   fast); `make modes` was not rerun.
+   fast). `make modes` (tt / slow / fast, schematic) starts and sustains every run: en ramped over
+   10 us 11.29 / 14.04 / 10.66 us; re-enable 3.90 / 5.45 / 2.52 us; kick held, no oscillation;
+   outputs pulled to vdd 4.75 / 6.66 / 3.14 us, to vss 4.75 / 6.78 / 3.14 us; vdd ramped over
+   10 us with en high 10.00 / 12.77 / 19.66 us from t = 0 (13.2 us at fast before the code pins
+   rose with the supply); gt = 00 sustained at all three (377 / 352 / 450 mVpp, 10.14 / 10.05 /
+   7.76 us). The vdd ramp at fast now takes 9.7 us after the supply is up; we have not traced the
+   6.5 us it gained.
 43. **The model at 250 kHz misses its 1% and does not run at tt and slow (open).** `make
    model-low-range VIEW=extracted` and `make model-mismatch RNG=1 VIEW=extracted`
    (doc/model-records-250k.md). At fast the model gives 0.3487 MHz against the transistor ring's
