@@ -932,8 +932,13 @@ Each was met while building the first cut; the run that showed it is named.
    outputs pulled to vdd 4.75 / 6.66 / 3.14 us, to vss 4.75 / 6.78 / 3.14 us; vdd ramped over
    10 us with en high 10.00 / 12.77 / 19.66 us from t = 0 (13.2 us at fast before the code pins
    rose with the supply); gt = 00 sustained at all three (377 / 352 / 450 mVpp, 10.14 / 10.05 /
-   7.76 us). The vdd ramp at fast now takes 9.7 us after the supply is up; we have not traced the
-   6.5 us it gained.
+   7.76 us). The vdd ramp at fast now takes 9.7 us after the supply is up. Its record shows why:
+   the kick holds and releases stage 1 between 3 and 4.5 us, while vdd is still below 0.7 V and
+   the core draws 27 to 158 uA of its 213 uA, so the 15 mV it leaves dies away. From 6 us the ring
+   sits balanced, and it grows from the simulator's noise floor (0.3 mV at 13.5 us, 612 mVpp at
+   19.5 us). A part would grow from its own noise in a similar time, but the kick does not serve
+   this case: its ready level does not wait for the supply. Open; the datasheet says only that the
+   macro starts with en high while vdd ramps.
 43. **The model at 250 kHz misses its 1% and does not run at tt and slow (open).** `make
    model-low-range VIEW=extracted` and `make model-mismatch RNG=1 VIEW=extracted`
    (doc/model-records-250k.md). At fast the model gives 0.3487 MHz against the transistor ring's
