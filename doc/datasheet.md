@@ -55,7 +55,9 @@ then build that error into the part. The output common mode is about 0.70 V at t
   en to 200 mVpp on every differential pair is given by the startup row below (4.9 us at tt,
   6.9 us at slow; with rng = 1 10.8 us at tt and 13.1 us at fast, the longest). The macro also starts with en ramped over 10 us, with en high while vdd ramps
   over 10 us, from either output rail, and 0.5 us after a disable (`make modes` at tt, slow and
-  fast, schematic).
+  fast, schematic). With en high while vdd ramps, the kick may act before the core has gain: at
+  fast it releases while vdd is 0.4 to 0.6 V, and the ring then grows from its own noise, steady
+  9.7 us after the supply is up (design notes item 42).
 - **Enable glitch.** A low pulse on en as short as 20 ns collapses the ring, because en resets
   the bias and the kick. The ring then restarts as after an enable, about 5 us later at tt (review
   run of the signed-off macro, extracted core). en must stay high while the phases are in use.

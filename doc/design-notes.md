@@ -933,7 +933,7 @@ Each was met while building the first cut; the run that showed it is named.
    10 us with en high 10.00 / 12.77 / 19.66 us from t = 0 (13.2 us at fast before the code pins
    rose with the supply); gt = 00 sustained at all three (377 / 352 / 450 mVpp, 10.14 / 10.05 /
    7.76 us). The vdd ramp at fast now takes 9.7 us after the supply is up. Its record shows why:
-   the kick holds and releases stage 1 between 3 and 4.5 us, while vdd is still below 0.7 V and
+   the kick holds and releases stage 1 between 3 and 4.5 us, while vdd is still 0.4 to 0.6 V and
    the core draws 27 to 158 uA of its 213 uA, so the 15 mV it leaves dies away. From 6 us the ring
    sits balanced, and it grows from the simulator's noise floor (0.3 mV at 13.5 us, 612 mVpp at
    19.5 us). A part would grow from its own noise in a similar time, but the kick does not serve
