@@ -175,7 +175,7 @@ def ring_quad_errors(path: Path, rng: int = 0) -> tuple:
     the sustained span scales with the period, four times as long at rng = 1."""
     try:
         rec = read_record(path)
-        f = measure.check_sustained(rec, span=measure.SUSTAIN_SPAN * (1 + 3 * rng)).freq.f
+        f = measure.check_sustained(rec, span=measure.SUSTAIN_SPAN * nominal.RANGE_SCALE[rng]).freq.f
         h = measure.harmonics(rec, measure.PHASES, f)
         return f, measure.phases_from(h).quad_err_deg, differential_quad_err(h), differential_steps(h)
     except (RecordError, measure.MeasureError) as e:

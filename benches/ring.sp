@@ -41,9 +41,9 @@ Iref 0 iref 10u
 Rref iref 0 10Meg
 Ven end 0 pulse(0 {vdd} {ten} {tren} 5n {pwen} {peren})
 Ren end en 1k
-* The code and range pins rise with the supply, as a register on the same vdd drives them: held at 1.2 V
-* while vdd ramps from 0 V, a mismatch sample at slow (seed 5, ft = 4) stopped the run at 52 ns
-* with 'timestep too small'.
+* The code and range pins rise with the supply, as a register on the same vdd drives them: held
+* at 1.2 V while vdd ramps from 0 V, a mismatch sample at slow (seed 5, ft = 4) stopped the run at
+* 52 ns with 'timestep too small'.
 Vrng rngd 0 pwl(0 0 {tvdd} {rng*vdd} {trng} {rng*vdd} {trng+5n} {(1-rng)*vdd})
 Rrng rngd rng 1k
 Vf5 f5d 0 pwl(0 0 {tvdd} {b5*vdd})
