@@ -140,6 +140,20 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - Trim bench at five corners on the extracted core: codes 5 (slow, ff_wcs) to 58 (fast,
        ss_bcs) (design notes item 24). The step at codes 0 to 2 is above the plan's 1.5%
        (signoff/pending).
+   * - Minor (R10 to R14)
+     - Stale size comments (pr_trim unit, pr_stage MIM, the Ra rsil share); the README's CI wall
+       time (286 s) against 689 s on a clean clone; a 26 us record too short at slow with
+       ft = 63; a report that tools/simrun cannot find spice/pr_stage.spice in a fresh clone (not
+       reproduced at the review).
+     - low
+     - The comments beside the devices give the drawn sizes: pr_stage's MIM side (38.9 um) is tied
+       to layout/pr_core.tcl's mim_side, pr_trim's unit is 5.58 um, and the Ra comment gives its
+       rsil share (41% against R's 43%; not recomputed at this check). The README records the
+       wall time and CPU-minutes of the last clean-clone CI. Runs at the end codes take 50 us
+       records (``make ring-codes``), and the trim's reading at ft = 32 runs 32 us (design notes
+       item 42). tools/simrun: no fix, the report was not reproduced.
+     - The README's CI section (clean-clone run); 50 us runs at slow, ft = 63 and 0 (design notes
+       item 29, extracted); ``make trim-mismatch``. No test runs tools/simrun from a fresh clone.
    * - C1
      - A kick large enough to start the mode near 540 mVpp leaves no small-signal growth to read
        k from.
