@@ -951,15 +951,16 @@ Each was met while building the first cut; the run that showed it is named.
    at each restart of its inner sweep, ngspice finds no operating point with rng = 1 (gmin
    stepping, source stepping and the transient op fail; vmax warnings on the bias replica's
    resistors). For the same reason the mismatch record at slow read 10 of 30 stage samples. What
-   we tried, on copies of the decks:
-   - A transient op with a 10 us supply ramp (`optran 1 1 1 10n 20u 10u`) finds the first point,
-     but ngspice then leaves the sources at zero: 599 of 625 table points and the AC transfers
-     read zero. Not usable.
-   - The transient op without a ramp (`optran 1 1 1 10n 20u 0`, and 40u) runs through the restarts
+   we tried, on copies of the decks (attempts at the operating point; none yet at the 1%):
+   1. A transient op with a 10 us supply ramp (`optran 1 1 1 10n 20u 10u`) finds the first point,
+     but ngspice then leaves the sources at zero: at slow 599 of 625 table points read zero and
+     the AC transfer reads a gain of 0.007. Not usable.
+   2. The transient op without a ramp (`optran 1 1 1 10n 20u 0`, and 40u) runs through the restarts
      but took more than 15 minutes a table at tt and did not finish.
-   - rshunt 1e10 in place of 1e12 runs the whole slow deck in 2 minutes, but at tt it still fails
-     at restarts; with itl1 and itl2 at 500 the restarts still need the transient op, and the
-     fourth of them failed at tt.
+   3. rshunt 1e10 in place of 1e12 runs the whole slow deck in 2 minutes, but at tt it still fails
+     at restarts.
+   4. itl1 and itl2 at 500: at tt the restarts still need the transient op, and the fourth of
+     them failed.
    The decks are unchanged. The ring itself runs at rng = 1 at every corner (it starts from a
    supply ramp, not from an operating point). Pending: pennon_ring_model_low_range.
 44. **Stale and mislabelled figures in the model's records.** `make ring-codes` ran the schematic,
@@ -971,5 +972,7 @@ Each was met while building the first cut; the run that showed it is named.
    the clean-clone CI run of 41c968c, and the model's trim takes each corner's own trimmed gain
    code (00 at tt, slow and ss_bcs, 01 at fast and ff_wcs) in place of 01 at every corner.
    `make model-corners`, `make model-records` and `make model-mismatch` were rerun on the
-   extracted core (doc/model-records.md).
+   extracted core (doc/model-records.md). The 250 kHz mismatch report also read its ring records
+   with the 1 MHz sustained span, which holds no whole cycle at 0.19 MHz ("span 5 us holds no
+   whole cycle"); it now scales the span with the range (nominal.RANGE_SCALE).
 
