@@ -196,26 +196,27 @@ in `signoff/`, planted faults included. It then checks that the ring, trim, supp
 model runs simulated the extracted core (`tools/extracted_view`), runs `make test` and prints
 `signoff/pending`.
 
-The last whole run on a clean clone (of 856ffa6, sign-off run of 2026-12-25 23:11 UTC; 8 cores,
-empty HOME, nothing else running) took 1725 s (28 min 45 s) of wall time and 182 CPU-minutes (user plus system, /usr/bin/time). The budget is 30 minutes on 8 cores and 200 CPU-minutes; this run keeps the wall-time budget and keeps the CPU budget. On 2 cores it would take at least 91 minutes (its CPU-minutes over two), within the 120 minutes
+The last whole run on a clean clone (of main at cd99c88 in a sibling folder, sign-off run of
+2026-12-25 23:46 UTC; 8 cores, empty HOME, nothing else running) took 1621 s (27 min 1 s) of wall time and 167 CPU-minutes (user plus system, /usr/bin/time). The budget is 30 minutes on 8 cores and 200 CPU-minutes; this run keeps the wall-time budget and keeps the CPU budget. On 2 cores it would take at least 84 minutes (its CPU-minutes over two), within the 120 minutes
 after which a run does not land. `.ci/run` printed SIGNOFF OPEN for pennon_ring, with its two
 failed rows (sideband_20k at fast, sideband_low_range at slow) on the pending list, SIGNOFF PASS
 for pr_core (planted layout fault caught), the three planted circuit faults caught, `make rules`
 PASS, tools/extracted_view PASS and 189 tests passed (2 listed misses), and exited 0. Its figures
-equal those of the run of 41c968c before it.
+equal those of the runs of 41c968c and 856ffa6 before it, from which the tables above were made
+(sign-off run of 23:11 UTC, 1725 s and 182 CPU-minutes).
 
 Seconds of each bench run of that sign-off (from the deck written to the last file written; each run is one ngspice thread, so this is close to its CPU time), from `tools/run_times`:
 
 | bench | range | runs | seconds a run (mean) | longest run (s) | seconds in all |
 |---|---|---|---|---|---|
-| cmfb | 1 MHz | 5 | 3 | 4 | 15 |
-| model | 1 MHz | 5 | 124 | 186 | 621 |
-| ring | 1 MHz | 65 | 43 | 52 | 2789 |
-| ring | 250 kHz | 3 | 44 | 48 | 132 |
+| cmfb | 1 MHz | 5 | 3 | 4 | 14 |
+| model | 1 MHz | 5 | 113 | 174 | 563 |
+| ring | 1 MHz | 65 | 39 | 46 | 2537 |
+| ring | 250 kHz | 3 | 40 | 41 | 120 |
 | servo | 1 MHz | 5 | 3 | 3 | 14 |
-| supply | 1 MHz | 5 | 65 | 69 | 324 |
-| supply | 250 kHz | 3 | 87 | 90 | 260 |
-| supply_lf | 1 MHz | 3 | 96 | 106 | 289 |
-| trim | 1 MHz | 35 | 133 | 151 | 4646 |
-| trim_box | 250 kHz | 3 | 274 | 303 | 823 |
-| all | | 132 | | | 9915 |
+| supply | 1 MHz | 5 | 62 | 66 | 311 |
+| supply | 250 kHz | 3 | 67 | 70 | 200 |
+| supply_lf | 1 MHz | 3 | 71 | 75 | 214 |
+| trim | 1 MHz | 35 | 125 | 146 | 4390 |
+| trim_box | 250 kHz | 3 | 232 | 253 | 695 |
+| all | | 132 | | | 9057 |
