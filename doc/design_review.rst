@@ -262,3 +262,9 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - tests/test_model.py (charge kicks on the model's ring at 12 phases: 0.236 per node
        against 0.25); -90.8 dBc/Hz at 10 kHz at tt (model, nominal parameters); loads 54% and
        loss resistors 15% of the stage's noise at 1 MHz (design notes item 38).
+   * - Minor
+     - The datasheet gave iref an unmeasured 0.3 to 0.4 V, and said a 1 to 0 range change keeps
+       the ring running; it collapses and restarts.
+     - low
+     - Datasheet corrected.
+     - Datasheet, Pins and Operation; design notes item 35.

@@ -21,7 +21,7 @@ pennon/model.py with its parameters from block runs at the same corner.
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iref | input | 10 uA into the macro, constant over temperature; the pin sits at 0.3 to 0.4 V |
+| iref | input | 10 uA into the macro, constant over temperature; the pin is an NMOS diode to vss, so its voltage falls with temperature and is below 0.3 V at tt and fast |
 | en | input | CMOS level, high enables the macro |
 | rng | input | range, CMOS level, static: 0 for 1 MHz (reset value), 1 for 250 kHz |
 | ft5..ft0 | input | frequency code, binary, CMOS levels; reset value 26 (011010) |
@@ -68,8 +68,9 @@ then build that error into the part. The output common mode is about 0.70 V at t
   and the supply power falls from 163 to 91 uW, because the core's current falls to a quarter
   while the bias and the reference stay (sign-off main_typical, main_low_range, power and
   power_low_range, ring bench at tt, extracted core). rng is static. After a
-  change the ring runs on without a restart and is steady again within the times of the table
-  below (`make mode-range`, extracted core, default codes).
+  change from 0 to 1 the ring runs on. A change from 1 to 0 collapses the ring, which then
+  restarts as after an enable. In both directions it is steady again within the times of the
+  table below (`make mode-range`, extracted core, default codes).
 
 | corner | rng 0 to 1: steady after | rng 1 to 0: steady after |
 |---|---|---|

@@ -519,8 +519,10 @@ Each was met while building the first cut; the run that showed it is named.
 35. **Range changes while running (`make mode-range`, extracted core).** rng is toggled with the
    ring running at default codes, and the ring is taken as steady again after the last cycle whose
    period is more than 1% or whose smallest pair swing is more than 5% off the final ten cycles.
-   The ring never stops: the range lines move the slices' gates and the bypass gates, and the
-   servo follows.
+   From 0 to 1 the ring runs on: the range lines move the slices' gates and the bypass gates,
+   and the servo follows. From 1 to 0 the ring collapses and then restarts as after an enable.
+   The steady points below hold in both directions, but the check reads no swing between the
+   edge and the steady point.
 
    | corner | rng 0 to 1 at 30 us: steady after | f after | rng 1 to 0 at 100 us: steady after | f after |
    |---|---|---|---|---|
