@@ -35,6 +35,7 @@ Cinj cmb inj 1
 Vinj inj 0 dc 0 ac 1
 
 .control
+set num_threads=1
 set noaskquit
 op
 let vcm_out = (v(op)+v(on))/2

@@ -24,6 +24,7 @@ Io4p 0 o4p dc 0 ac 0
 Io4n 0 o4n dc 0 ac 0
 
 .control
+set num_threads=1
 set noaskquit
 op
 let vcm = (v(o1p) + v(o1n) + v(o2p) + v(o2n) + v(o3p) + v(o3n) + v(o4p) + v(o4n)) / 8

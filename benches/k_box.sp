@@ -32,6 +32,7 @@ Cnn nxn 0 1.26p
 Itst outn outp dc 0 ac 0
 
 .control
+set num_threads=1
 * Figures go to figures.txt because ngspice notes on stderr can split lines of the log.
 echo "" > figures.txt
 set noaskquit

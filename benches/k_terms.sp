@@ -77,6 +77,7 @@ XRa3 na2 na3 0 rsil w=0.5u l=1050.5u b=0
 XRa4 na3 0 0 rhigh w=5u l=72.23u b=0
 
 .control
+set num_threads=1
 echo "" > figures.txt
 set noaskquit
 

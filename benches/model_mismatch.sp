@@ -43,6 +43,7 @@ C315 ph315 0 0.2p
 Vin1 ph000 ph180 dc 0 ac 1
 
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

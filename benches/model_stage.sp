@@ -47,6 +47,7 @@ Rout2 ph045 o2f 1m
 Iinj2 ph225 ph045 dc 0 ac 0
 
 .control
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

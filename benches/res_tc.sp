@@ -17,6 +17,7 @@ XRc1 c m 0 rsil w=0.5u l=1274u b=0
 XRc2 m 0 0 rhigh w=2.5u l=40.7u b=0
 
 .control
+set num_threads=1
 set noaskquit
 
 * TEMPERATURE SWEEP

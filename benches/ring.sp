@@ -76,6 +76,7 @@ C315 ph315 0 0.2p
 .save v(ph000) v(ph045) v(ph090) v(ph135) v(ph180) v(ph225) v(ph270) v(ph315) v(vdd) i(vsup)
 
 .control
+set num_threads=1
 set noaskquit
 * The run is a power-up from 0 V with no operating point. At ss, -40 C the nodes that only leakage
 * holds (trim bottom plates, the kick's shunt) leave ngspice's operating point singular.

@@ -49,6 +49,7 @@ C8 o4n 0 0.2p
 .nodeset v(o1p)=0.7 v(o1n)=0.7 v(o2p)=0.7 v(o2n)=0.7 v(o3p)=0.7 v(o3n)=0.7 v(o4p)=0.7 v(o4n)=0.7
 
 .control
+set num_threads=1
 set noaskquit
 ac dec 20 1 1g
 * negative feedback, so T > 0 at DC

@@ -35,6 +35,7 @@ C315 ph315 0 0.2p
 .save v(vdd) v(ph000) v(ph180) v(xdut.xcore.xs1.xgm.sp) v(xdut.xcore.xs1.xgm.sn)
 
 .control
+set num_threads=1
 set noaskquit
 tran 2n 25u 0 5n uic
 

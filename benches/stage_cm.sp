@@ -23,6 +23,7 @@ XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
 
 .control
+set num_threads=1
 set noaskquit
 op
 let vr = v(vcmref)

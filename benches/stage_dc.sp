@@ -26,6 +26,7 @@ XCtp outp 0 cap_cmim w=26.6u l=26.6u
 XCtn outn 0 cap_cmim w=26.6u l=26.6u
 
 .control
+set num_threads=1
 set noaskquit
 dc vsw -0.6 0.6 0.002
 let vo = v(outp) - v(outn)

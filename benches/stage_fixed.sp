@@ -49,6 +49,7 @@ Cnpb nxpb 0 1.26p
 Cnnb nxnb 0 1.26p
 
 .control
+set num_threads=1
 set noaskquit
 option temp=27
 op

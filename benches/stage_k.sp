@@ -30,6 +30,7 @@ Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
 
 .control
+set num_threads=1
 set noaskquit
 
 * k AT EVERY GAIN CODE

@@ -30,6 +30,7 @@ Cnp nxp 0 1.26p
 Cnn nxn 0 1.26p
 
 .control
+set num_threads=1
 set noaskquit
 * The band is 20 kHz about 1 MHz, so each device's integrated output noise over the band gives
 * its density at the ring's frequency. Without KLU: it breaks .noise.

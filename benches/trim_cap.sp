@@ -29,6 +29,7 @@ Rg0 g0 ft0 1k
 Xt top 0 ft5 ft4 ft3 ft2 ft1 ft0 pr_trim
 
 .control
+set num_threads=1
 set rp = $curplot
 * results start at zero, so a run that fails leaves C = 0 (never a plausible old value)
 let yr = vector(64)*0

@@ -120,8 +120,8 @@ to bit 2 (model_agreement), and the m sink's slice switches entered on the wrong
 leaves the ring without gain at 1 MHz (startup).
 
 The 250 kHz range is judged at tt, slow and fast on the ring, trim and supply benches (the rows
-under the second table above). Its trim rows share one trim a corner: the trim_box bench trims
-once and then runs the box's four corners. Its phase error under mismatch is recorded by `make
+under the second table above). In both ranges the trim rows share one trim a corner: the
+trim_box bench trims once at 27 C, 1.2 V and then runs the box's four corners. Its phase error under mismatch is recorded by `make
 model-mismatch RNG=1`: ten fixed-seed mismatch samples of the ring give mean + 3 sigma of 0.445
 deg at slow and 1.171 deg at fast (ring bench, extracted core, single-ended outputs), and the
 model's draws 0.357 deg at fast. Its model agreement comes from `make model-low-range`. Both run

@@ -176,8 +176,9 @@ and samples; a dash is a corner the row does not run at.
 
 The model_agreement row compares the model's frequency at default codes with the transistor ring
 at the same corner. At fast it is met with 0.008% to spare, because the model over-estimates the
-ring's large-signal frequency shift there (design notes item 41). The frequency trimmed, drift and THD rows are taken after the production trim
-of each corner, drift and THD over -40 and 85 C and 1.08 and 1.32 V. The phase error row is
+ring's large-signal frequency shift there (design notes item 41). The frequency trimmed, drift and THD rows come from one production trim
+a corner at 27 C, 1.2 V (the trim_box bench), drift and THD as the worst of the four corners of
+-40 and 85 C and 1.08 and 1.32 V after that trim. The phase error row is
 3 sigma of 30 fixed-seed mismatch samples. With rng = 1, ten fixed-seed samples of the ring give
 mean + 3 sigma of 0.445 deg at slow and 1.171 deg at fast (`make model-mismatch RNG=1`, ring bench,
 extracted core). The drawn core adds a fixed quadrature error of about 0.1 deg without mismatch

@@ -978,3 +978,10 @@ Each was met while building the first cut; the run that showed it is named.
    with the 1 MHz sustained span, which holds no whole cycle at 0.19 MHz ("span 5 us holds no
    whole cycle"); it now scales the span with the range (nominal.RANGE_SCALE).
 
+45. **CI past its budget with the trim rows of the lock on trim_box.** The first clean-clone run of
+   55870dc took 2190 s and 229 CPU-minutes (13,660 s user and 100 s system) against 30 minutes
+   and 200 CPU-minutes, with the same rows passing as before. Every bench run took about 1.6
+   times its seconds in the README (ring 62 s against 39 s). Cause: no deck set num_threads, so
+   each ngspice run used two OpenMP threads, 16 threads on 8 cores. The ring deck at tt alone
+   took 39 s and 75 s of user time with two threads, and 50 s and 50 s of user time with one,
+   with the same record to the byte. Fix: `set num_threads=1` opens every deck's control block.
