@@ -37,11 +37,14 @@ def main(argv) -> int:
     # --box trims once and runs the box's four corners, printing the worst of them, so that the
     # rows of the 250 kHz range share one trim
     box = "--box" in argv[1:]
+    # --trim-only stops after the trim, for rows that read only trim_flags and the codes
+    trim_only = "--trim-only" in argv[1:]
     temp, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
     rng = int(float(env.get("SIGNOFF_RNG", "0")))
     chip = SpiceChip(Path(env["SIGNOFF_DIR"]) / "chip", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     chip.set_range(rng)
-    where = "the box's four corners" if box else f"{temp:g} C {vdd:g} V"
+    where = ("none" if trim_only else "the box's four corners" if box
+             else f"{temp:g} C {vdd:g} V")
     print(f"trim: corner {env.get('SIGNOFF_CORNER', '?')}, rng = {rng}, trim at "
           f"{nominal.TRIM_TEMP:g} C {nominal.TRIM_VDD:g} V, rows at {where}")
     # 24 us a verify run at 1 MHz: it starts within 10 us (the chip scales record lengths by the
@@ -57,6 +60,8 @@ def main(argv) -> int:
     for line in res.lines():
         print(line)
     print("trim_flags = 0")
+    if trim_only:
+        return 0
 
     # ROW RUNS
     # 34 us: at the box's low end k may be near K_START, and the ring takes up to 13 us to

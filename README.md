@@ -179,7 +179,7 @@ datasheet's PNGs.
 |---|---|
 | `spice/` | one block a file: pr_gm, pr_cmfb, pr_stage, pr_core, pr_bias, pr_trim, pr_kick, pr_kick_load, pennon_ring |
 | `layout/` | `pr_core.tcl`, the drawn core in Magic Tcl from the kit's device generators; the GDS fix-up and the PNG command |
-| `benches/` | ngspice decks (ring, supply at 200 and 20 kHz, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py` (with `--box`, the trim_box bench) and `model.py`, the command benches |
+| `benches/` | ngspice decks (ring, supply at 200 and 20 kHz, cmfb, servo, core capacitance, block benches) and their post scripts; `trim.py` (the trim bench; with `--box`, the trim_box bench; with `--trim-only`, the trim_read bench) and `model.py`, the command benches |
 | `pennon/` | measurement (record, measure), the ring's model and its nominal parameters, the trim procedure, the chip interface (simulated and synthetic), plots |
 | `tests/` | pytest tests; `tests/cases/` holds the waveforms they read, written by `tests/gen_cases.py`; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`pennon_ring.toml`, kind models, the whole macro; `pr_core.toml`, kind analog, the drawn core), the copied lock (`pennon_ring.limits.toml`, never edited) and `pending` |
