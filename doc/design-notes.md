@@ -978,10 +978,29 @@ Each was met while building the first cut; the run that showed it is named.
    with the 1 MHz sustained span, which holds no whole cycle at 0.19 MHz ("span 5 us holds no
    whole cycle"); it now scales the span with the range (nominal.RANGE_SCALE).
 
-45. **CI past its budget with the trim rows of the lock on trim_box.** The first clean-clone run of
-   55870dc took 2190 s and 229 CPU-minutes (13,660 s user and 100 s system) against 30 minutes
-   and 200 CPU-minutes, with the same rows passing as before. Every bench run took about 1.6
-   times its seconds in the README (ring 62 s against 39 s). Cause: no deck set num_threads, so
-   each ngspice run used two OpenMP threads, 16 threads on 8 cores. The ring deck at tt alone
-   took 39 s and 75 s of user time with two threads, and 50 s and 50 s of user time with one,
-   with the same record to the byte. Fix: `set num_threads=1` opens every deck's control block.
+45. **CI past its budget (open).** With the lock's 1 MHz trimmed frequency, drift and THD rows
+   on trim_box (one trim a corner at 27 C, 1.2 V, then the box's four corners), the first
+   clean-clone run (55870dc) took 2190 s and 229 CPU-minutes against 30 minutes and 200
+   CPU-minutes, with the same figures as before. Every bench run took about 1.6 times its seconds
+   of the run of 2026-12-25 (ring 62 s against 39 s). We made three attempts.
+   1. No deck set num_threads, so each ngspice run used two OpenMP threads, 16 threads on 8
+      cores. The ring deck at tt alone took 39 s and 75 s of user time with two threads, and 50 s
+      and 50 s with one, with the same record to the byte. `set num_threads=1` now opens every
+      deck's control block. The next run (51b7ed1) took 2233 s and 215 CPU-minutes: its ring
+      runs took 52 s, the trim work was unchanged, and the planted faults took 536 s.
+   2. trim_reads_k reads the trim_box runs at 27 C, 1.2 V, which hold the same trim, so the trim
+      bench runs only at tt for the thd_typical row. The ten mismatch trims of
+      trim_reads_k_mismatch run as trim_read (`benches/trim.py --trim-only`), which stops after
+      the trim because the row reads only its flag (147 s a run against 230 s for the trim bench in
+      the same run). The 250 kHz rows, whose trim_box runs are the longest, come first among the
+      project's rows. Work fell from 132 to 113 runs. The clean-clone run of 68f3179 took 2076 s
+      and 214 CPU-minutes: its ring runs took 62 s each against 52 s in the run before, with the
+      same ring deck.
+   3. The planted faults each get two of the eight jobs, so the model bench's five corners take
+      515 to 536 s. With 12 jobs (c4e7d99) the faults took 256 s and the whole run 1895 s, but the
+      rows took 1531 s, every run about twice as long, and 226 CPU-minutes: more user time for the
+      same work. The sign-off is back on one job a core.
+   The run-to-run spread of this machine (ring 52 to 62 s on one thread) is as large as the cuts.
+   The plan's 130 CPU-minutes for today's two modes needs shorter runs, not fewer: the ring's 68
+   runs and the eight trim_box runs are 66% of the bench seconds. Pending:
+   pennon_ring_ci_budget.
