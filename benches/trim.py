@@ -35,7 +35,7 @@ def row_run(chip: SpiceChip, res, temp: float, vdd: float, run_id: str) -> dict:
 def main(argv) -> int:
     env = os.environ
     # --box trims once and runs the box's four corners, printing the worst of them, so that the
-    # rows of the 250 kHz range share one trim
+    # trim rows of each range share one trim
     box = "--box" in argv[1:]
     # --trim-only stops after the trim, for rows that read only trim_flags and the codes
     trim_only = "--trim-only" in argv[1:]
