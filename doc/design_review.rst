@@ -6,7 +6,7 @@ The plan was reviewed before any circuit by reviewers who had only the requireme
 its netlists, benches and sign-off records, with runs at the crossings that no corner then covered
 (R10 to R14). The plan's sections 9 to 11 (the second range, the amplitude loop, every block
 drawn) were reviewed before their design (R15 to R19), and the signed-off macro with its drawn
-core after its landing (R20 to R24). Each finding below has its failing case, its severity, the fix or the reason for
+core after its landing (R20 to R24). The two-range macro and the plan's next pass (section 9a, section 10 against the built stage, the CI budget) were reviewed after that (R25 to R37), and none of those findings is fixed yet. Their figures are the reviewers' own runs or hand arithmetic, as the review gives them, and were not repeated here. Each finding below has its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. No requirement was eased for any of them.
 
 "Sign-off" is ``signoff run signoff/pennon_ring.toml`` (CI runs it whole); its rows on the ring,
@@ -262,6 +262,101 @@ luck or a check cannot tell; *low*, a budget or a document is wrong.
      - tests/test_model.py (charge kicks on the model's ring at 12 phases: 0.236 per node
        against 0.25); -90.8 dBc/Hz at 10 kHz at tt (model, nominal parameters); loads 54% and
        loss resistors 15% of the stage's noise at 1 MHz (design notes item 38).
+   * - R25
+     - Slow, rng = 1, default codes: with the tone at 0 V the supply bench still reads a lower
+       sideband of -35.70 dBc, because f0 - 200 kHz lies in the window's main lobe around DC.
+     - medium
+     - None yet: the sideband from tone and tone-free records or by demodulation, and no figure
+       where the search band takes in DC or the tone.
+     - None yet (signoff/pending, pennon_ring:spec:sideband_low_range).
+   * - R26
+     - stage_k at fast: k at gt = 00 is 4.2% higher with rng = 1 than with rng = 0 (plan +-1%),
+       because the off three-quarter tails leak about 50 nA each.
+     - medium
+     - None yet: a series switch under the off tails in stage and replica.
+     - None yet (signoff/pending, pennon_ring_range_k).
+   * - R27
+     - The bypass gate's on-resistance is about 2.3 to 2.7% of R at slow and ss_bcs (plan 1.5%)
+       and moves with vdd through the PMOS body.
+     - low
+     - None yet: the PMOS in its own well tied to cm, or wider; the replica's Ra gates alike.
+     - None yet (signoff/pending, pennon_ring_bypass_drop).
+   * - R28
+     - No run shows the CMFB or servo loop with rng = 1, which let R26 through.
+     - medium
+     - None yet: stability rows at rng = 1; rng a parameter of the CMFB bench.
+     - None yet (signoff/pending, pennon_ring_loops_low_range).
+   * - R29
+     - The model bench's DC table at tt, rng = 1 finds no operating point: the off slice's source
+       nodes float, held only by leakage and rshunt.
+     - medium
+     - None yet: .nodeset on those nodes, or the sweep from one transient operating point.
+     - None yet (signoff/pending, pennon_ring_model_low_range).
+   * - R30
+     - Slow, extracted core: a 20 mV, 20 kHz tone between the macro's vss and the bench ground
+       gives -42.1 dBc through en and rng, which drive bias switches directly.
+     - medium
+     - None yet: en and rng through inverters on the macro's own rails.
+     - None yet (signoff/pending, pennon_ring_ground_tone).
+   * - R31
+     - The range work spent margins: sideband 2.8 dB at ss_bcs, model_agreement 0.008% at fast,
+       THD 1.99% at ff_wcs.
+     - medium
+     - None yet: 6 dB on the sideband at every corner and model agreement within 0.5%.
+     - None yet (signoff/pending, pennon_ring_margins).
+   * - R32
+     - With rng = 1 a 20 mV, 5 kHz tone gives -39.1 dBc at tt, and the 70 us record of the
+       20 kHz bench is too short at rng = 1.
+     - medium
+     - None yet: the pushing budget at both ranges; a 20 kHz row at rng = 1 with a long enough
+       record.
+     - None yet (signoff/pending, pennon_ring_supply_pushing and pennon_ring_sideband_20k_low_range).
+   * - Minor
+     - The range lines make before they break; the supply decks hold the code and range pins at
+       vdd while vdd ramps; disabled_current_rng1 measures the same state as disabled_current;
+       the servo bench's dummy gates take their source from vdd.
+     - low
+     - None yet.
+     - None yet.
+   * - R33
+     - With the amplitude loop, THD at most 0.5% at slow needs the target trimmed and L sized at
+       the held k.
+     - high
+     - Not built yet: the amplitude-control loop has no circuit. The finding binds its design.
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R34
+     - A squarer with its gates at the ring's common mode has about +-0.15 V of square-law range
+       at ss_bcs, against +-0.175 V at 350 mVpp.
+     - high
+     - Not built yet (amplitude loop). The finding binds its design.
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R35
+     - The amplitude loop's rows as planned cost about 130 CPU-minutes, against 80 planned.
+     - low
+     - Partly: the trim rows share trim_box runs and the mismatch trims stop after the trim
+       (trim_read, the trim procedure alone, in place of the trim bench's full runs); the agc
+       rows are not built.
+     - The README's CI section (214 and 232 CPU-minutes, over budget; signoff/pending,
+       pennon_ring_ci_budget).
+   * - R36
+     - The agc records and the settling row are too short at slow (66 to 70 us needed against a
+       60 us record).
+     - high
+     - Not built yet (amplitude loop). The finding binds its design.
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - Lesser
+     - The agc pass's lesser points: gain bits that still switch with agc = 1, the MIM left for
+       the loop filter, the preset's release, pr_agc's tails with en low, the control current's
+       slicing, rng toggled in agc mode, the loops in agc mode, the detector's gates as a load.
+     - low
+     - Not built yet (amplitude loop). The points bind its design.
+     - None yet (signoff/pending, pennon_ring_agc).
+   * - R37
+     - The replica's drains cannot follow vcmref without a folded stage, and the servo's share
+       of the pushing at fast was measured on a clean supply for the rest.
+     - low
+     - None yet: split that share first (make supply-terms with the split groups).
+     - None yet (signoff/pending, pennon_ring_supply_pushing).
    * - Minor
      - The datasheet gave iref an unmeasured 0.3 to 0.4 V, and said a 1 to 0 range change keeps
        the ring running; it collapses and restarts.
