@@ -211,7 +211,7 @@ it; the tables above were made from the first (sign-off run of 16:56 UTC).
 
 The whole CI run took 1621 s and 167 CPU-minutes on 2026-12-25 with more work: every 1 MHz drift
 and THD point then had a trim of its own (35 trim runs), and each ngspice run used two threads.
-On the machine of the last run one ring run at tt takes 49 s alone on one thread, and 62 to 68 s
+On the machine of the last run one ring run at tt (the sign-off's deck, extracted core, run alone with ngspice) takes 49 s on one thread, and 62 to 68 s
 on average in the sign-off, against 39 s in the run of 2026-12-25. Design notes item 45 has the
 cuts made and the figures of each run.
 

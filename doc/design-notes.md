@@ -984,7 +984,7 @@ Each was met while building the first cut; the run that showed it is named.
    CPU-minutes, with the same figures as before. Every bench run took about 1.6 times its seconds
    of the run of 2026-12-25 (ring 62 s against 39 s). We made three attempts.
    1. No deck set num_threads, so each ngspice run used two OpenMP threads, 16 threads on 8
-      cores. The ring deck at tt alone took 39 s and 75 s of user time with two threads, and 50 s
+      cores. The sign-off's ring deck at tt (extracted core), run alone, took 39 s and 75 s of user time with two threads, and 50 s
       and 50 s with one, with the same record to the byte. `set num_threads=1` now opens every
       deck's control block. The next run (51b7ed1) took 2233 s and 215 CPU-minutes: its ring
       runs took 52 s, the trim work was unchanged, and the planted faults took 536 s.
