@@ -196,22 +196,23 @@ in `signoff/`, planted faults included. It then checks that the ring, trim, supp
 model runs simulated the extracted core (`tools/extracted_view`), runs `make test` and prints
 `signoff/pending`.
 
-The last whole run on a clean clone (of main at 60cc0c1 in a sibling folder, sign-off run of
-2026-12-26 18:10 UTC; 8 cores, empty HOME, nothing else running) took 2211 s (36 min 51 s) of
-wall time and 232 CPU-minutes (13,838 s user and 102 s system, /usr/bin/time). The run of
-68f3179 before it, with the same benches, took 2076 s and 214 CPU-minutes. The budget is 30
-minutes on 8 cores and 200 CPU-minutes, so both runs miss it (signoff/pending,
-pennon_ring_ci_budget). On 2 cores the last run would take at least 116 minutes (its CPU-minutes
-over two), just within the 120 minutes after which a run does not land. `.ci/run` printed SIGNOFF
-OPEN for pennon_ring, with its two failed rows (sideband_20k at fast, sideband_low_range at slow)
-on the pending list, SIGNOFF PASS for pr_core (planted layout fault caught), the three planted
-circuit faults caught, `make rules` PASS, tools/extracted_view PASS and 189 tests passed (2
-listed misses), and exited 0. Its figures equal those of the runs of c4e7d99 and 68f3179 before
-it; the tables above were made from the first (sign-off run of 16:56 UTC).
+The last whole run on a clean clone (of main at 445818e in a sibling folder, sign-off run of
+2026-12-26 18:56 UTC; 8 cores, empty HOME, nothing else running) took 2400 s (40 min 0 s) of
+wall time and 256 CPU-minutes (15,256 s user and 110 s system, /usr/bin/time). The runs of
+68f3179 and 60cc0c1 before it, with the same benches, took 2076 s and 214 CPU-minutes and 2211 s
+and 232 CPU-minutes. The budget is 30 minutes on 8 cores and 200 CPU-minutes, so these runs miss
+it (signoff/pending, pennon_ring_ci_budget). On 2 cores the last run would take at least 128
+minutes (its CPU-minutes over two), past the 120 minutes after which a run does not land.
+`.ci/run` printed SIGNOFF OPEN for pennon_ring, with its two failed rows (sideband_20k at fast,
+sideband_low_range at slow) on the pending list, SIGNOFF PASS for pr_core (planted layout fault
+caught), the three planted circuit faults caught, `make rules` PASS, tools/extracted_view PASS
+and 189 tests passed (2 listed misses), and exited 0. Its figures equal those of the runs of
+c4e7d99, 68f3179 and 60cc0c1 before it; the tables above were made from the first (sign-off run
+of 16:56 UTC).
 
 The whole CI run took 1621 s and 167 CPU-minutes on 2026-12-25 with more work: every 1 MHz drift
 and THD point then had a trim of its own (35 trim runs), and each ngspice run used two threads.
-On the machine of the last run one ring run at tt (the sign-off's deck, extracted core, run alone with ngspice) takes 49 s on one thread, and 62 to 68 s
+On the machine of the last run one ring run at tt (the sign-off's deck, extracted core, run alone with ngspice) takes 49 s on one thread, and 62 to 79 s
 on average in the sign-off, against 39 s in the run of 2026-12-25. Design notes item 45 has the
 cuts made and the figures of each run.
 
@@ -220,19 +221,19 @@ each run is one ngspice thread, so this is close to its CPU time), from `tools/r
 
 | bench | range | runs | seconds a run (mean) | longest run (s) | seconds in all |
 |---|---|---|---|---|---|
-| cmfb | 1 MHz | 5 | 3 | 4 | 14 |
-| model | 1 MHz | 5 | 170 | 280 | 848 |
-| ring | 1 MHz | 65 | 68 | 93 | 4429 |
-| ring | 250 kHz | 3 | 68 | 75 | 203 |
-| servo | 1 MHz | 5 | 3 | 4 | 17 |
-| supply | 1 MHz | 5 | 89 | 94 | 445 |
-| supply | 250 kHz | 3 | 114 | 123 | 342 |
-| supply_lf | 1 MHz | 3 | 139 | 141 | 416 |
-| trim | 1 MHz | 1 | 204 | 204 | 204 |
-| trim_box | 1 MHz | 5 | 463 | 515 | 2315 |
-| trim_box | 250 kHz | 3 | 425 | 477 | 1275 |
-| trim_read | 1 MHz | 10 | 183 | 204 | 1835 |
-| all | | 113 | | | 12342 |
+| cmfb | 1 MHz | 5 | 3 | 6 | 16 |
+| model | 1 MHz | 5 | 198 | 308 | 990 |
+| ring | 1 MHz | 65 | 79 | 92 | 5137 |
+| ring | 250 kHz | 3 | 75 | 79 | 224 |
+| servo | 1 MHz | 5 | 4 | 6 | 22 |
+| supply | 1 MHz | 5 | 112 | 117 | 562 |
+| supply | 250 kHz | 3 | 128 | 133 | 383 |
+| supply_lf | 1 MHz | 3 | 143 | 149 | 430 |
+| trim | 1 MHz | 1 | 267 | 267 | 267 |
+| trim_box | 1 MHz | 5 | 473 | 490 | 2367 |
+| trim_box | 250 kHz | 3 | 451 | 484 | 1353 |
+| trim_read | 1 MHz | 10 | 202 | 210 | 2015 |
+| all | | 113 | | | 13766 |
 
-The planted faults run after the rows, each on two of the eight jobs, and took 520 s of the run;
+The planted faults run after the rows, each on two of the eight jobs, and took 521 s of the run;
 the model bench's five corners on two jobs set that time.

@@ -1001,8 +1001,9 @@ Each was met while building the first cut; the run that showed it is named.
       rows took 1531 s, every run about twice as long, and 226 CPU-minutes: more user time for the
       same work. The sign-off is back on one job a core.
    The next clean-clone run (60cc0c1, the same benches) took 2211 s and 232 CPU-minutes, with
-   ring runs of 68 s. The run-to-run spread of this machine (ring 52 to 68 s on one thread) is as
-   large as the cuts.
+   ring runs of 68 s, and the one after (445818e) 2400 s and 256 CPU-minutes with ring runs of
+   79 s. The run-to-run spread of this machine (ring 52 to 79 s on one thread) is larger than the
+   cuts.
    The plan's 130 CPU-minutes for today's two modes needs shorter runs, not fewer: the ring's 68
    runs and the eight trim_box runs are 66% of the bench seconds. Pending:
    pennon_ring_ci_budget.
